@@ -1,0 +1,50 @@
+* Envelope detector on an OOK carrier at -50 dBm
+
+* Source, coil, pad and match capacitor
+xsource source 0 rfsource prf_dbm=-50 tsettle=0.5u tspace=1.5u tmark=2.5u
+xcoil source rfin coil
+xpad rfin 0 pad
+xcm rfin 0 cap_cmim w=13.7u l=13.7u
+cwrf rfin 0 15f
+
+* Detector, replica, bias and preamp load
+vsense rfin rfdet 0
+xdet rfdet det vgb vbn vpr vdd 0 envdet
+xrep 0 rep vgb vbn vpr vdd 0 envdet
+xbias vbn vbp vgb vref vthr vpr vdd 0 bias
+xpre det rep out mir vbp vdd 0 preamp
+vdd vdd 0 {vdd}
+
+.include benches/parts/rfsource.sp
+.include benches/parts/coil.sp
+.include benches/parts/pad.sp
+
+.control
+set num_threads=1
+
+* Print the resting levels
+op
+let det_v = v(det)
+let rep_v = v(rep)
+let vgb_v = v(vgb)
+let gate_shift_mv = 1000*(v(xdet.gate) - v(vgb))
+print det_v rep_v vgb_v gate_shift_mv
+
+* Take the gate load from the current through the DC block
+ac lin 1 868meg 868meg
+let cgg_ff = 1e15*abs(i(vsense))/(2*pi*868e6*abs(v(xdet.gate)))
+print cgg_ff
+
+* Run a space and a mark
+save v(det) v(rep) v(xdet.gate)
+tran 20p 4.5u 0 20p
+let diff = v(det) - v(rep)
+meas tran space_v avg diff from=1.5u to=2u
+meas tran mark_v avg diff from=4u to=4.5u
+meas tran gate_hi max v(xdet.gate) from=4.3u to=4.5u
+meas tran gate_lo min v(xdet.gate) from=4.3u to=4.5u
+let step_mv = 1000*(mark_v - space_v)
+let gate_mv = 500*(gate_hi - gate_lo)
+print gate_mv step_mv
+.endc
+.end

@@ -1,0 +1,38 @@
+* Preamplifier output headroom
+.include ../ip/core.sp
+.include parts/coil.sp
+.include parts/pad.sp
+
+vsup vdd 0 {vdd}
+rsig src 0 50
+xcoil src rfin coil
+xpad rfin 0 pad
+xcm rfin 0 cap_cmim w=13.7u l=13.7u
+
+* Bias and detector core
+* The coupling capacitors that follow out and mir draw no DC current, so the
+* operating point needs only the bias and the core.
+xbias vbn vbp vgb vref vthr vpr vdd 0 bias
+xcore rfin det rep out mir vgb vbn vbp vpr vdd 0 core
+
+* Read VSD - VSDsat of the output-side devices
+* xm4b is the lower half of the mirror stack and runs in triode by design.
+.control
+op
+let margin_pair_mv = 1e3 * (abs(@n.xcore.xpre.xm2.nsg13_lv_pmos[vds]) - abs(@n.xcore.xpre.xm2.nsg13_lv_pmos[vdss]))
+let margin_mirror_mv = 1e3 * (abs(@n.xcore.xpre.xm4a.nsg13_lv_nmos[vds]) - abs(@n.xcore.xpre.xm4a.nsg13_lv_nmos[vdss]))
+let margin_tail_mv = 1e3 * (abs(@n.xcore.xpre.xm5.nsg13_lv_pmos[vds]) - abs(@n.xcore.xpre.xm5.nsg13_lv_pmos[vdss]))
+let out_v = v(out)
+let mir_v = v(mir)
+let det_v = v(det)
+let least = vecmin(margin_pair_mv)
+if margin_mirror_mv < least
+  let least = margin_mirror_mv
+end
+if margin_tail_mv < least
+  let least = margin_tail_mv
+end
+let headroom_mv = least
+print det_v out_v mir_v margin_pair_mv margin_mirror_mv margin_tail_mv headroom_mv
+.endc
+.end

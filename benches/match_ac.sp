@@ -1,0 +1,38 @@
+* L-match from the 50 ohm source to the detector gate
+
+* Source, coil, pad and match capacitor
+xsource source 0 rfsource
+xcoil source rfin coil
+xpad rfin 0 pad
+xcm rfin 0 cap_cmim w=13.7u l=13.7u
+cwrf rfin 0 15f
+
+* Detector, replica and bias
+xbias vbn vbp vgb vref vthr vpr vdd 0 bias
+xdet rfin det vgb vbn vpr vdd 0 envdet
+xrep 0 rep vgb vbn vpr vdd 0 envdet
+xpre det rep out mir vbp vdd 0 preamp
+vdd vdd 0 {vdd}
+
+.include benches/parts/rfsource.sp
+.include benches/parts/coil.sp
+.include benches/parts/pad.sp
+
+.control
+set num_threads=1
+save v(xdet.gate) v(rfin)
+ac lin 401 700meg 1000meg
+
+* Find the peak of the gate response
+let gain = abs(v(xdet.gate))
+let slope = deriv(gain)
+meas ac f_peak when slope=0 fall=1
+let f_res_mhz = f_peak/1e6
+let peak_db = 20*log10(vecmax(gain))
+
+* Read the gain at the carrier
+meas ac gain_868 find gain at=868meg
+let gain_db = 20*log10(gain_868)
+print f_res_mhz peak_db gain_db
+.endc
+.end

@@ -1,0 +1,194 @@
+Design review
+=============
+
+Instar's plan was read three times by readers who had no part in it and got only the
+specification and the plan. Each reading worked concrete cases by hand and reported only
+the faults it could show. The tables below keep each finding with its failing case, its
+severity, what was done about it, and the run that covers it. A run named here is a bench
+of ``signoff/instar.toml`` (``signoff sim signoff/instar.toml BENCH --corner C``), a row of
+that configuration, or a make target. Figures are from the schematic unless they say
+otherwise.
+
+First reading of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - run
+   * - R1
+     - A mean-tracking coupling on PRBS-9 settles the baseline at the data mean, so marks
+       stand S/2 above it against T = 8 mV; the margin falls to 2.25 sigma (BER 6e-3).
+     - serious
+     - The coupling takes the comparator's decision: a strong pseudo-resistor path is
+       closed only during spaces, a weak path is always on. The plan's sign-dependent
+       clamp was simulated first and refuted (see C1 below).
+     - Row ``clamp_space`` (bench clamp, every corner). The transistor case from the
+       data-settled state is bench clamp, which starts from the quiet operating point
+       and runs until the data has settled the coupling. The model case waits for the
+       model (pending ``model``).
+   * - R2
+     - The detector step and the pair's gm/ID both fall as 1/UT, so the weakest signal
+       is at 70 C, not at the cold slow corner.
+     - serious
+     - The slicing budget is checked at fast and at the ss, 1.08 V, 70 C crossing.
+     - Rows ``preamp_gain_slow_hot`` and ``mark_space_slow_hot`` (preamp and rx at the
+       slow corner moved to 70 C); ``preamp_gain`` and ``mark_space`` at fast.
+   * - R3
+     - A gainstage pair of 40 um^2 has 0.18 to 0.25 pF, so a 0.3 pF coupling passes only
+       0.6 of the signal.
+     - serious
+     - Cc is 1.5 pF against a pair Cgg of 0.28 pF (k about 0.84).
+     - Bench preamp prints the coupling ratio k and the pair's cgg at every corner (row
+       ``coupling_ratio``). The model comparison at 1, 10 and 50 kHz waits for the model.
+   * - R4
+     - An 84 um^2 detector at L 0.5 um fills the 0.4 pF tank and halves the step.
+     - serious
+     - The follower is W 30 um, L 1 um (Cgg about 60 fF); Cm is 0.28 pF and Cdc 1.5 pF.
+     - Bench envdet_rf at every corner prints gate_mv, step_mv and cgg_ff (rows
+       ``envdet_step``); bench match_ac prints the resonance.
+   * - R5
+     - A plain pMOS pseudo-resistor moves 100 to 2000 times over PVT.
+     - serious
+     - Every pseudo-resistor gate is biased from vpr, a replica carrying a fraction of
+       the reference current.
+     - Bench accouple_ac prints the coupling corner at every corner (row
+       ``coupling_corner``); bench burst prints the droop of a 16-mark burst (row
+       ``burst_droop``).
+   * - R6
+     - At slow the preamp output has too little room for 3 sigma of offset times A_dm.
+     - serious
+     - The mirror is two stacked 10 um devices at IC 1 to 2. The room is still short at
+       fast and at the hot crossing (see A3).
+     - Bench headroom, 20 mismatch samples at slow, prints the least VSD - VSDsat of
+       the output-side devices (row ``preamp_headroom``).
+   * - R7
+     - An aligned pattern matches on three samples, and pattern 0 wakes at reset.
+     - minor
+     - Belongs to the correlator, which is not written yet; the rule is in the pending
+       row ``correlator``.
+     - The correlator's wake and reset benches (pending ``correlator``).
+   * - R8
+     - The slicer sees noise up to the chain's poles, beyond 100 kHz.
+     - minor
+     - The noise bench integrates at the slicer over 100 Hz to 10 MHz as well.
+     - Bench noise prints ``slicer_uvrms`` (row ``slicer_noise``).
+   * - R9
+     - The rx run is 3e5 to 1.3e6 time points a corner.
+     - minor
+     - Corners run in parallel in CI. The run time at tt is recorded in the README.
+     - ``make rx``.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - run
+   * - C1
+     - A subthreshold pMOS conducts at most exp(S/UT), about 2 times, more one way than
+       the other, so a sign-dependent clamp settles spaces 8.3 mV below the return at
+       S = 20 mV.
+     - serious
+     - Held on transistors: the plan's clamp settled spaces 12.3 mV below the return and
+       marks 10.8 mV above it at tt. Fixed by the decision-directed coupling (R1).
+     - Row ``clamp_space``.
+   * - C2
+     - At ss, 1.08 V, 70 C the gate still sees about 9 mV and the step falls to
+       0.41 mV, so S drops below the 15 mV the budget needs.
+     - serious
+     - The crossing is a row of its own for gain and for the receiver.
+     - Rows ``preamp_gain_slow_hot`` and ``mark_space_slow_hot``.
+   * - C3
+     - Rows that must hold on the extracted core could pass on the schematic core.
+     - serious
+     - The core is not drawn yet. The rx, noise, psrr and preamp benches must load the
+       extracted core once it exists and fail if it is missing; the rule stands in the
+       pending row ``layout_core``.
+     - Pending ``layout_core``.
+
+Reading of the changed plan
+---------------------------
+
+The decision-directed coupling changed the plan, so it was read again against the
+specification. The reading worked by hand and simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - run
+   * - A1
+     - With dout high only the weak path holds the coupling nodes. At fast the gate
+       leakage difference across a weak path of 4.4 GOhm or more gives 9 to 20 mV,
+       above T - h, so the comparator can stay high for ever once it starts high.
+     - serious
+     - Open. The strong path is sized several units above the leakage; a power-on
+       hold of the strong switch and a watchdog on long marks are the planned fix.
+     - Pending ``coupling_startup``.
+   * - A2
+     - One vpr serves returns at vref and at vthr = vref + T, so the two strong paths
+       differ by exp(T/(n UT)), 1.23 to 1.36, and the common gate leakage turns into a
+       threshold shift of 1.6 to 2.7 mV toward marks.
+     - serious
+     - Reduced: the outn side is narrower by that ratio. The residue is measured by the
+       clamp bench at every corner.
+     - Row ``clamp_space``.
+   * - A3
+     - The preamp output rests 0.06 to 0.09 V above the mirror knee at fast, against
+       0.15 V for 3 sigma of offset times A_dm, so a 2 sigma die loses its gain.
+     - serious
+     - Open. A level-shifted mirror or a slow offset loop is the planned fix.
+     - Row ``preamp_headroom`` (slow); the offset row prints the balance point.
+   * - A4
+     - With the as-built noise (107 to 121 nV/sqrt(Hz) at det) the slicing budget does
+       not close at fast and cold with T fixed.
+     - serious
+     - Open. A deliberate noise pole and a gain-tracking T are the planned fix; the BER
+       row waits for the model.
+     - Bench noise (``slicer_uvrms``); pending ``model``.
+   * - A5
+     - The plan's model still describes the sign-dependent clamp.
+     - serious
+     - The model is not written yet; its coupling must follow the decision-directed
+       circuit and carry the leakage, and that rule stands in the pending row ``model``.
+     - Pending ``model``.
+   * - A6
+     - The follower drain sits at vdd - VSG, so it moves with the supply.
+     - minor
+     - Open; a cascode referred to vss is the planned fix.
+     - Bench envdet_rf at the crossings.
+   * - A7
+     - The ripple term assumes 55 dB of rejection, the row holds 45 dB.
+     - minor
+     - The psrr bench reports the least rejection; the budget is kept at the measured
+       figure.
+     - Row ``psrr``.
+   * - A8
+     - The preamp pole is nearer 76 kHz than 120 kHz, which widens marks by 1.4 to
+       2.2 us.
+     - minor
+     - The rx bench prints the dout edges; the correlator bench must cover the measured
+       widening (pending ``correlator``).
+     - Bench rx (t_rise, t_fall).
+   * - A9
+     - After power-up or a long strong carrier the nodes recover at the saturated
+       pseudo-resistor current, about 45 ms.
+     - minor
+     - Open; listed as a known limit until the power-up run exists.
+     - Pending ``coupling_startup``.

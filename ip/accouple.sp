@@ -1,0 +1,29 @@
+* AC coupling with space clamp
+.subckt accouple in inref outp outn vref vthr vpr dout vdd vss
+
+* Coupling capacitors
+xcoupp outp in cap_cmim w=31.6u l=31.6u $ 1.5 pF, five times the gainstage Cgg; bottom plate on the driven side
+xcoupn outn inref cap_cmim w=31.6u l=31.6u $ matched to xcoupp
+
+* Switch drive
+xinvn spaceon dout vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ L 0.5 um keeps leakage low
+xinvp spaceon dout vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ spaceon is high while dout reads a space
+
+* Strong path, outp
+* Place the switch at the coupling node, not at the return. At the return end the switch
+* leaves the pseudo-resistor's 7 fF source node charging to the mark level, and that charge
+* is lost from outp on every mark.
+xswitchp outp spaceon strongp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ smallest device, 0.2 fF on outp and under 0.1 fC of injection
+xstrongp strongp vpr vref vdd sg13_lv_pmos w=12u l=10u ng=12 $ twelve vpr units, 25 pA at tt against 2.3 pA of gainstage leakage; corner 90 Hz tt, 115 Hz at ss/70 C
+
+* Strong path, outn
+xswitchn outn spaceon strongn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ matched to xswitchp, so injection is common mode
+xstrongn strongn vpr vthr vdd sg13_lv_pmos w=9u l=10u ng=9 $ nine units; the source at vthr adds exp(T/UT) = 1.36, so 9 x 1.36 matches the 12 on outp
+
+* Weak paths
+* One vpr unit a side stays on through marks, 1/12 of the strong path. It carries
+* about the gainstage's gate leakage, so a long carrier or a missed mark cannot hold a
+* node away from its return, at the cost of a space level about S/12 low in random data.
+xweakp outp vpr vref vdd sg13_lv_pmos w=1u l=10u ng=1 $ one vpr unit, 2 pA at tt
+xweakn outn vpr vthr vdd sg13_lv_pmos w=1u l=10u ng=1 $ matched to xweakp; exp(T/UT) is left to the strong-path ratio
+.ends accouple

@@ -1,0 +1,117 @@
+# Instar
+
+Instar is an 868 MHz on-off-keyed wake-up receiver macro for a low-power microcontroller
+on IHP SG13G2. Its analog front end listens on a few microwatts. A subthreshold envelope
+detector and an identical replica drive a current-mirror-loaded preamplifier, so supply
+ripple that reaches both detectors is rejected as common mode. The preamplifier output
+is AC-coupled into a five-transistor gainstage and a continuous-time hysteretic
+comparator, whose output dout goes to a 16-bit correlator that wakes the core.
+
+This release is the first cut: every analog block as transistors at the schematic level,
+wired into one receiver with a testbench for every transistor row of the specification.
+The correlator, the Verilog-A model, the core's layout and the datasheet are not built
+yet, and stand in the open-items list `signoff/pending`.
+
+## Block diagram
+
+```
+ 50 ohm    off-chip coil  rfin  Cdc    det  +---------+ out  Cc   +-----------+   +------------+  dout
+ source --[ 84 nH, Q 20 ]--+--||--[envdet]--| preamp  |---||--+->| gainstage |-->| comparator |--+--> correlator
+ -50 dBm                Cm |               | pMOS    |       |  | 5T, pMOS  |   | CT, hyst.  |  |
+                       vss |   vss --||--[envdet]---| pair,   |---||--+->| pair      |-->|            |  |
+                                         rep  | nMOS    | mir  Cc'     +-----------+   +------------+  |
+                                              | mirror  |       ^  space path closed while dout is low  |
+                                              +---------+       +---------------------------------------+
+ bias: beta multiplier with start-up -> vbn, vbp, vgb, vref, vthr = vref + T, vpr
+```
+
+| cell | file | ports | current at tt |
+|---|---|---|---|
+| envdet | ip/envdet.sp | rf out vgb vbn vpr vdd vss | 0.2 uA each |
+| preamp | ip/preamp.sp | inp inn out mir vbp vdd vss | 1.0 uA |
+| accouple | ip/accouple.sp | in inref outp outn vref vthr vpr dout vdd vss | ~0 |
+| gainstage | ip/gainstage.sp | inp inn out mir vbp vdd vss | 0.5 uA |
+| comparator | ip/comparator.sp | inp inn out vbp vdd vss | 0.4 uA at rest |
+| bias | ip/bias.sp | vbn vbp vgb vref vthr vpr vdd vss | 0.45 uA |
+| core | ip/core.sp | rfin det rep out mir vgb vbn vbp vpr vdd vss | level above envdet and preamp |
+| top | ip/instar_afe.sp | rfin vdd vss dout | level above every block |
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` (ihp-sg13g2 with its compiled
+OSDI models), Python 3.11 or newer, GNU make, and the `signoff` command. `signoff` is the
+project's sign-off tool and is installed on the design machines; it runs the benches at
+the specification's corners and judges every row. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is
+`SIGNOFF OPEN`.
+
+Two commands do all the work on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make rx` | the main job: sweeps the kit into gm/ID tables, writes the operating-point guesses, runs the receiver at tt (space, mark, space at -50 dBm with 10 mV of supply ripple) and plots det, out and dout into `doc/rx_tt.png` |
+| `make test` | passes the tests: installs nothing itself, rebuilds the tables and guesses, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
+
+`bash .ci/run` installs the apt and pip packages first (`requirements.txt`) and then calls
+`make test`; CI runs exactly that. `make size` prints every key device's W, L, inversion
+coefficient, gm/ID and Early voltage from the tables, and `signoff sim signoff/instar.toml
+BENCH --corner tt` runs one bench at one corner while you design.
+
+## Design
+
+### Sizing by inversion coefficient
+
+Every device is sized from tables that `sizing/sweep.py` sweeps out of sg13_lv_nmos and
+sg13_lv_pmos in ngspice at tt, slow, fast and the ss, 1.08 V, 70 C crossing: gm/ID,
+ID/(W/L), gm/gds, the Early voltage and Cgg against inversion coefficient and L. The
+slope factor n and the specific current per square are taken from the same data, so
+IC = ID / (Ispec W/L) and gm/ID = 2/(n UT (1 + sqrt(1 + 4 IC))) describe the kit as it
+is. Each block lists its key devices in `sizing/devices/BLOCK.toml`, and the reason for
+each size stands beside the device in its netlist. The preamplifier pair runs at IC 2.3
+(gm/ID 15) with WL 60 um^2 for its offset; its mirror is two stacked L 10 um devices a
+side at IC 0.9 to 1.9.
+
+The current-mirror-loaded differential amplifier notes (section on differential gain)
+give the most gain for a given length when nMOS and pMOS output resistances are equal.
+On this kit the nMOS Early voltage at the mirror's low VDS is only 2 to 4 V, so ro4
+(8.8 MOhm) stays well below ro2 (57 MOhm); equal resistances would cost about 5 dB and
+fail the 30 dB row, and that trade is kept open in the design review.
+
+### Slicing and the decision-directed coupling
+
+A mark raises det, so out rises and mir falls. The two couplings return outp to vref
+and outn to vthr = vref + T (T about 8 mV), so the idle gainstage output sits below its
+own mirror node and the comparator rests low. A coupling whose conductance depends only
+on the sign of its voltage cannot hold the space level on random data, because a
+subthreshold pMOS conducts at most about twice as much one way as the other at 20 mV.
+Each coupling node therefore returns through a strong path of twelve vpr units (nine on
+the vthr side) that an nMOS switch closes only while dout reads a space, and through one
+always-on unit that keeps a long carrier or a missed mark from holding the node.
+
+### Operating point
+
+The pseudo-resistors carry picoamperes, and Newton can stop on false points where vpr sits
+high and the detector gates float, or fall back to a transient operating point that
+leaves the 47 ms gate networks unsettled. The receiver benches therefore include
+`benches/nodesets.sp`, written by `scripts/nodesets.py` from Newton solutions of the
+quiet receiver at tt and slow, and each prints det so that a false point shows.
+
+## Verification
+
+Each bench in `benches/` is a plain ngspice deck that prints its figures as
+`name = value`; `signoff/instar.toml` lists them with the specification's locked rows
+(`signoff/instar.limits.toml`, an equal copy of the lock) and the project's own rows
+from the design review (`doc/design_review.rst`). The receiver benches drive rfin from a
+50 ohm source through the coil and the kit's bond pad, feed vdd from a 2 ohm source, and
+load dout with a kit buffer in place of the correlator's input. Baseband benches replace
+the coil by its 22.9 ohm series resistance. Design failures met on the way are kept in
+`doc/failures.md`.
+
+Figures come from the schematic with estimated wire loads; nothing here is from an
+extracted layout yet, and the rows that the specification binds to the extracted core
+(mark_space, noise, psrr, preamp_gain) are judged on the schematic until the core is
+drawn, as the pending row `layout_core` says.

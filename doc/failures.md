@@ -1,0 +1,115 @@
+# Design failures
+
+Each entry is a failure met while designing Instar, with its cause and the fix that
+went in. Figures are from ngspice runs on the schematic.
+
+## Sizing tables
+
+**pMOS sweep folded back on itself.** The first tables took |VGS|, so the pMOS sweep
+doubled back through zero. Cause: the sign was dropped before sorting. Fix: the sweep
+keeps the sign of VGS.
+
+**Slope factor of 0.02 for pMOS.** At pA currents the kit's leakage terms give
+meaningless gm/ID, and the fit took them as weak inversion. Fix: the weak-inversion
+plateau is found by walking down from strong inversion, and rows more than 10% below
+the peak gm/ID are dropped.
+
+**Cgg constant over a DC sweep.** The model's cgg operating-point value does not update
+during a DC sweep. Fix: Cgg comes from a gate-ramp transient.
+
+## Preamplifier
+
+**Tail at 0.87 uA instead of 1.0 uA.** Two 5 um fingers were set against the 1 um vbp
+unit, and the narrow-width effect made them carry less per micron. Fix: the tail uses
+ten 1 um fingers (ng=10). Every ratioed pair now keeps its finger width.
+
+**Gain collapse at fast.** The first cut (pair 12/5, mirror stack 9.5/10) gave 36.5 dB
+at tt but 32.8 dB at fast, with the output resting at 0.17 V and the top of the mirror
+stack near triode. Fix: mirror IC raised to 1.9 (W 6.5 um), which lifts the output, and
+pair IC to 2.3 (8/7.5) to trim the gain.
+
+## Envelope detector and bias
+
+**Weak-inversion current does not scale with finger width.** At equal VGS an nMOS of
+w=19u ng=1 carried 9.6 times one of w=4.75u, and ng=2 carried 6 times, instead of 4.
+Fix: every ratioed pair in the detector and bias uses equal finger widths and scales by
+ng.
+
+**Gate-drain tunnelling into the follower gate.** With the follower drain at vdd, 20 pA
+(tt) to 255 pA (fast) flowed into the gate, which then sat 74 mV above vgb at tt through
+the pseudo-resistor. Fix: a pMOS diode holds the follower drain near 0.5 V, and the
+follower is L 1 um, W 30 um (the same 30 um^2). The leak is now at most 9.5 pA, at fast.
+
+**Pseudo-resistor n-well leakage.** With the detector stack's n-wells at vdd, the
+junction leaked 14 pA into the gate at fast against a few pA of channel current. Fix:
+the stack's n-wells go to vgb.
+
+**vpr drifted 12 times over PVT.** The level shift in the vpr generator was rhigh,
+which does not follow n UT. Fix: the shift is rppd, and the generator's n-well is at
+vdd like the users'. Both the unit and the detector stack now stay within about 2 times.
+
+**Detector gate 0.1 V below the vpr reference level.** vpr is defined at vref, but the
+detector gate bias sits near 0.31 V. Fix: eight units in series with wells at vgb, and
+vref held 0.1 V above vgb by the resistor string.
+
+**Tank read low with gear at 40 ps.** Gear damped the 868 MHz tank and read the gate 4%
+low and the step 8% low at tt. Fix: envdet_rf steps at 20 ps.
+
+## AC coupling, gainstage and comparator
+
+**The planned space clamp does not hold the space level.** A pMOS pseudo-resistor
+gated from vpr, with no switch, settled spaces 12.3 mV below the return and marks
+10.8 mV above it on 50%-density data at tt (S about 23 mV), so marks stood only about
+3 mV above T. Cause: a subthreshold pMOS conducts at most exp(S/UT), about 2 times, more
+one way than the other, and with the gate at vpr it conducts more on the mark side.
+Fix: the coupling takes the comparator's decision, with a strong path closed only during
+spaces and a weak path always on.
+
+**Gate leakage of the gainstage pair as large as the pseudo-resistor current.** The
+W 90 um, L 1 um thin-oxide pair leaks 1.6 pA (tt) to 4.8 pA (fast) per input, against
+2 pA in one vpr unit, and the leakage differs between the inputs and with the output
+state. With one unit as the strong path the space level sat 11.8 mV low. Fix, in part:
+the strong path is twelve units (25 pA at tt), grounded-gate cascodes hold both pair
+drains near the input level, the pair's n-well is on the tail (25 to 35% less leakage),
+and a clamp from out to mir keeps the out-side device's VSD during a mark. The residue
+at fast is about 2.6 mV of differential shift (see the coupling rows).
+
+**Out clamp cost 4 dB of gain at fast.** A W 1 um, L 4 um clamp leaked at VGS = 0 at
+ff and 70 C, and A2 fell to 25 dB. Fix: two W 1 um, L 10 um devices in series; A2 is
+35.2 dB at fast.
+
+**Narrow pseudo-resistors do not scale.** Widths of 0.15 to 0.74 um were set against a
+1 um vpr unit, but weak-inversion current does not scale with W at that size. Fix:
+every pseudo-resistor is built of whole 1 um-wide units, and the tails of the gainstage
+and comparator use 1 um fingers (ng=5, ng=4) like the vbp unit.
+
+**Weak path too weak.** An always-on path of eight units in series (0.26 pA) could not
+hold a node against the gainstage leakage while dout was high, which leaves a DC state
+with dout stuck high. Fix: one unit a side, 1/12 of the strong path.
+
+## Receiver integration
+
+**The correlator load drove dout.** The kit buffer standing in for the correlator's input
+was wired with its output (first port, X) on dout, so it fought the comparator, and
+the operating point failed at every corner. Fix: the buffer's input A is on dout.
+
+**False operating points.** Newton often stopped on points where the bias block's vpr
+sat near 0.4 V, the pseudo-resistors were off and the detector gates floated near 0 V,
+or fell back to ngspice's transient operating point, which leaves the 47 ms gate
+networks unsettled (det read 0.002 to 0.14 V instead of 0.19 V). Gmin stepping leads
+there most often. Fix: the receiver benches start from nodesets written by
+scripts/nodesets.py from Newton solutions of the quiet receiver at tt and slow, and
+print det so a false point shows.
+
+**Slicer noise band open to several hundred kHz.** The gainstage input reached through
+the coupling is only about 60 fF, so the preamp pole sat far above the planned 120 kHz
+and the noise at the gainstage inputs was 4.3 mV rms from 100 Hz to 10 MHz. Fix: a
+0.12 pF cap_cmim on out and on mir puts the pole near 110 kHz; the noise is 2.9 mV rms,
+still above the 1.4 mV of the slicing budget.
+
+**Timestep too small at baseband.** Millisecond runs stopped at dout edges on the source
+and coil nodes. Fix: baseband benches replace the coil by its 22.9 ohm series
+resistance and set chgtol=1e-18 and abstol=1e-14.
+
+**Coarse tolerance misreads the detector.** With reltol 1e-3 the detector step read
+2.2 to 2.8 mV against 0.96 mV at 1e-4. Fix: reltol stays 1e-4 in every run.
