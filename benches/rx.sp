@@ -27,12 +27,26 @@ xload dbuf dout vddd 0 sg13g2_buf_1
 
 * Sample dout late in each bit
 * The transient starts from the operating point, the settled state of a quiet
-* receiver. Steps of 29 ps give 40 points a carrier cycle, and the trapezoidal rule
-* keeps the tank's amplitude where gear damps it by a few percent.
+* receiver. The trapezoidal rule keeps the tank's amplitude where gear damps it by a
+* few percent. The detector gates hang on 28 GOhm, so whatever charge Newton leaves
+* behind stays there: its current tolerance is reltol times the gate's carrier current
+* of about 4 uA. At reltol 1e-4 the gate climbed 0.07 mV/us through the mark and held
+* det - rep 0.64 mV high after it; at 1e-5 it still held 0.09 mV, 5 mV at the slicer.
+* Newton runs to reltol 1e-6. The truncation-error limit scales as reltol times trtol:
+* trtol 700 would keep that of reltol 1e-4 and trtol 7, and 1000 takes 15% fewer steps
+* to fit the run in 6 minutes on one core. On a 2 us mark the detector step then reads
+* 0.91 mV against 0.93 mV at trtol 700 and 0.94 mV with chgtol 1e-16.
+* At this reltol Newton converges slowly on the picoampere nodes: from the guesses the
+* operating point took more than 1000 iterations at slow, so 5000 are allowed. Short
+* of that it falls to gmin stepping, which lands on the false point with the detector
+* gates at vss.
 .control
-option method=trap
+set num_threads=1
+option method=trap reltol=1e-6 trtol=1000 itl1=5000
 save v(xdut.det) v(xdut.rep) v(xdut.out) v(xdut.mir) v(xdut.outp) v(xdut.outn) v(xdut.gout) v(xdut.gmir) v(dout) v(vdd)
-tran 10n 23u 0 29p
+tran 10n 23u
+* det at rest shows a false operating point (near 0 V instead of 0.19 V)
+meas tran det_rest_v find v(xdut.det) at=1u
 meas tran space1_v find v(dout) at=2.5u
 meas tran mark_v find v(dout) at=12.5u
 meas tran space2_v find v(dout) at=22.5u
@@ -48,7 +62,7 @@ meas tran t_fall when v(dout)=0.6 fall=1
 let half = mean(v(vdd)) / 2
 let errors = (space1_v gt half) + (mark_v lt half) + (space2_v gt half)
 let step_mv = det_mark_mv - det_space_mv
-print step_mv slicer_space_mv slicer_mark_mv errors
+print det_rest_v step_mv slicer_space_mv slicer_mark_mv errors
 
 * Keep a coarse copy for the plot
 linearize v(xdut.det) v(xdut.rep) v(xdut.out) v(xdut.mir) v(xdut.outp) v(xdut.outn) v(dout)

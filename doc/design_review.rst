@@ -77,7 +77,7 @@ First reading of the plan
      - The slicer sees noise up to the chain's poles, beyond 100 kHz.
      - minor
      - The noise bench integrates at the slicer over 100 Hz to 10 MHz as well.
-     - Bench noise prints ``slicer_uvrms`` (row ``slicer_noise``).
+     - Bench noise prints ``slicer_mv`` (row ``slicer_noise``).
    * - R9
      - The rx run is 3e5 to 1.3e6 time points a corner.
      - minor
@@ -161,7 +161,7 @@ specification. The reading worked by hand and simulated nothing.
      - serious
      - Open. A deliberate noise pole and a gain-tracking T are the planned fix; the BER
        row waits for the model.
-     - Bench noise (``slicer_uvrms``); pending ``model``.
+     - Bench noise (``slicer_mv``, row ``slicer_noise``); pending ``model``.
    * - A5
      - The plan's model still describes the sign-dependent clamp.
      - serious
@@ -176,8 +176,10 @@ specification. The reading worked by hand and simulated nothing.
    * - A7
      - The ripple term assumes 55 dB of rejection, the row holds 45 dB.
      - minor
-     - The psrr bench reports the least rejection; the budget is kept at the measured
-       figure.
+     - The psrr bench reports the least rejection over 10 to 200 kHz at the slicer.
+       The first cut held only 39 to 43 dB: vbp lagged vdd above 10 kHz and the
+       preamp tail turned ripple into common-mode current that the mirror passes to
+       out. A 4 pF bypass from vbp to vdd fixed it (doc/failures.md).
      - Row ``psrr``.
    * - A8
      - The preamp pole is nearer 76 kHz than 120 kHz, which widens marks by 1.4 to

@@ -28,6 +28,12 @@ xrb vref vgb vss rppd w=0.5u l=1157u $ vref sits 0.1 V above vgb
 xm10 vgb vgb level vss sg13_lv_nmos w=25u l=1u ng=5 $ five 5 um fingers of the detector (six), 167 nA at its current density
 xra level vss vss rhigh w=0.5u l=340u $ 1.1 MOhm puts level, and so det, at 0.19 V
 
+* Supply bypass of vbp
+* vbp follows vdd to 0.98 at 10 kHz but lags above it, and every pMOS source on vbp then
+* sees the ripple as VSG: 2.6% of it at 200 kHz moves the preamp tail, whose common-mode
+* current the mirror (pole near 1 MHz) passes on to out. Tying vbp to vdd here holds VSG.
+xcvbp vbp vdd cap_cmim w=51.6u l=51.6u $ 4 pF: supply gain to the slicer 11 dB lower at 200 kHz; 2 pF left 0.5 dB of margin at fast
+
 * Pseudo-resistor gate bias
 xm8 top vpr vpr vdd sg13_lv_pmos w=20u l=10u ng=20 $ twenty pseudo-resistor units at 31 nA, n-well at vdd like the users
 xm9a vpr n1 n9a vss sg13_lv_nmos w=2u l=2u ng=1 $ three xm1 copies in series sink 31 nA

@@ -19,6 +19,13 @@ CORNERS = {
     "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "hbt": "hbt_wcs", "dio": "dio_ss", "vdd": 1.08, "temp": 0},
 }
 
+# Steps from the typical solution to the slow corner
+SLOW_PATH = [
+    {"temp": 27, "vdd": 1.2}, {"temp": 27, "vdd": 1.14}, {"temp": 27, "vdd": 1.08},
+    {"temp": 18, "vdd": 1.08}, {"temp": 9, "vdd": 1.08}, {"temp": 0, "vdd": 1.08},
+]
+assert SLOW_PATH[-1] == {key: CORNERS["slow"][key] for key in ("temp", "vdd")}
+
 # Option sets tried in turn until the operating point is sane
 ATTEMPTS = ["reltol=1e-4 klu", "reltol=1e-4", "reltol=1e-3", "reltol=1e-3 klu", "reltol=1e-3 gminsteps=0"]
 
@@ -37,9 +44,9 @@ def kit():
     return models, stdcell
 
 
-def deck(corner, options, models, stdcell, guesses=None):
+def deck(corner, options, models, stdcell, guesses=None, step=None):
     folder = models / "models"
-    setting = CORNERS[corner]
+    setting = dict(CORNERS[corner], **(step or {}))
     lines = [
         f"* receiver operating point at {corner}",
         f".lib {folder}/cornerMOSlv.lib {setting['mos']}",
@@ -76,31 +83,44 @@ def deck(corner, options, models, stdcell, guesses=None):
     return "\n".join(lines) + "\n"
 
 
-def solve(corner, models, stdcell, work, guesses=None):
+# Newton to the rx bench's own tolerance, from a solution already found. Near the
+# solution Newton converges slowly on the picoampere nodes, so it gets many iterations.
+REFINE = "reltol=1e-6 itl1=5000"
+
+
+def solve(corner, models, stdcell, work, guesses=None, step=None, attempts=ATTEMPTS):
     environment = dict(os.environ, PDK="ihp-sg13g2")
     shutil.copy(models / ".spiceinit", work / ".spiceinit")
-    for options in ATTEMPTS:
+    where = corner + "".join(f" {key} {value}" for key, value in (step or {}).items())
+    for options in attempts:
         path = work / f"op_{corner}.sp"
-        path.write_text(deck(corner, options, models, stdcell, guesses))
+        path.write_text(deck(corner, options, models, stdcell, guesses, step))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True, env=environment, timeout=600)
         text = done.stdout + done.stderr
         volts = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(xdut\.[\w.]+) = (\S+)$", done.stdout)}
         fallback = "Transient op started" in text
         det, vpr, vref = volts.get("xdut.det", 0.0), volts.get("xdut.vpr", 0.0), volts.get("xdut.vref", 0.0)
         sane = 0.12 < det < 0.3 and 0.1 < vpr < 0.35 and 0.3 < vref < 0.55
-        print(f"nodesets: {corner} with {options}: det {det:.4f} V, vpr {vpr:.4f} V, "
+        print(f"nodesets: {where} with {options}: det {det:.4f} V, vpr {vpr:.4f} V, "
               f"{'transient fallback' if fallback else 'Newton'}, {'kept' if sane and not fallback else 'rejected'}")
         if sane and not fallback:
             return volts
-    sys.exit(f"nodesets: no sane operating point at {corner}")
+    sys.exit(f"nodesets: no sane operating point at {where}")
 
 
 def main():
     models, stdcell = kit()
     with tempfile.TemporaryDirectory() as folder:
-        # Start slow from the typical solution, since it fails from zero
         solutions = {"tt": solve("tt", models, stdcell, Path(folder))}
-        solutions["slow"] = solve("slow", models, stdcell, Path(folder), solutions["tt"])
+        # From zero, or from the typical solution, Newton stops at slow on a false point
+        # where the detector gates have fallen to vss. Walk there instead: slow models at
+        # 27 C and 1.2 V, then down in supply and temperature, each step from the last.
+        guesses = solutions["tt"]
+        for step in SLOW_PATH:
+            guesses = solve("slow", models, stdcell, Path(folder), guesses, step)
+        solutions["slow"] = guesses
+        solutions = {corner: solve(corner, models, stdcell, Path(folder), solutions[corner], attempts=[REFINE])
+                     for corner in solutions}
     nodes = sorted(set(solutions["tt"]) & set(solutions["slow"]))
     lines = [
         "* Receiver operating-point guesses",

@@ -112,4 +112,30 @@ and coil nodes. Fix: baseband benches replace the coil by its 22.9 ohm series
 resistance and set chgtol=1e-18 and abstol=1e-14.
 
 **Coarse tolerance misreads the detector.** With reltol 1e-3 the detector step read
-2.2 to 2.8 mV against 0.96 mV at 1e-4. Fix: reltol stays 1e-4 in every run.
+2.2 to 2.8 mV against 0.96 mV at 1e-4. Fix: reltol is 1e-4 or tighter in every run.
+
+**Slow operating point lost.** At slow (ss, 1.08 V, 0 C) Newton from zero, or from the
+typical solution, always stopped on the false point with the detector gates at vss:
+there the pseudo-resistor units see no VSG and the follower's gate tunnelling holds
+the gates down, so the point is self-consistent. Fix: scripts/nodesets.py walks from
+the typical solution with slow models at 27 C and 1.2 V, down in supply and then in
+temperature, each step seeded by the last; every step lands on the true point.
+
+**Numerical charge on the detector gates.** The rx bench failed at tt (one error): after
+the mark det - rep stayed 0.64 mV high and dout never fell. The gate climbed 0.07 mV/us
+through the mark. The envdet bench, with fewer nodes, showed a fifth of that, and
+reltol 1e-5 cut it twentyfold, so the cause is Newton's tolerance, not the circuit:
+the gate carries about 4 uA of carrier current through its capacitance, a current
+tolerance of reltol times that is left on a node that hangs on 28 GOhm, and it adds
+up over 10^5 steps. Fix: the rx transient runs Newton to reltol 1e-6 with trtol 700,
+so the truncation limit is that of reltol 1e-4; the step count did not change. At
+that tolerance the operating point needs itl1=1000, or it falls to gmin stepping and
+the false point.
+
+**Supply rejection 39 to 43 dB.** The supply reached out at -13 dB at 200 kHz and mir at
+-31 dB. vbp followed vdd to 0.98 at 10 kHz but lagged above it, so the preamp tail
+saw ripple as VSG, and the mirror (pole near 1 MHz) passed a growing share of that
+common-mode current to out: 1% at 10 kHz, 20% at 200 kHz. With an ideal vbp the
+supply gain at out fell to -34 dB. Fix: a 4 pF cap_cmim from vbp to vdd in the bias
+block holds VSG; the least rejection over 20 samples is 53.2 dB at tt, 52.9 dB at slow
+and 49.4 dB at fast (2 pF left 45.5 dB at fast).
