@@ -13,6 +13,15 @@ xdet rfdet det vgb vbn vpr vdd 0 envdet
 xrep 0 rep vgb vbn vpr vdd 0 envdet
 xbias vbn vbp vgb vref vthr vpr vdd 0 bias
 xpre det rep out mir vbp vdd 0 preamp
+
+* Guide the operating point
+* The picoampere nodes of the pseudo-resistors let Newton stop on false points, or fall
+* back to a transient operating point that leaves the detector gates unsettled. Start
+* from the receiver's own solution.
+.include nodesets_blocks.sp
+* With mismatch at slow, Newton from these guesses can need several hundred iterations;
+* short of them ngspice falls to gmin stepping and the false point.
+.options itl1=5000
 vdd vdd 0 {vdd}
 
 .include benches/parts/rfsource.sp

@@ -15,6 +15,15 @@ xcm rfin 0 cap_cmim w=13.7u l=13.7u
 xbias vbn vbp vgb vref vthr vpr vdd 0 bias
 xcore rfin det rep out mir vgb vbn vbp vpr vdd 0 core
 
+* Guide the operating point
+* The picoampere nodes of the pseudo-resistors let Newton stop on false points, or fall
+* back to a transient operating point that leaves the detector gates unsettled. Start
+* from the receiver's own solution.
+.include nodesets_core.sp
+* With mismatch at slow, Newton from these guesses can need several hundred iterations;
+* short of them ngspice falls to gmin stepping and the false point.
+.options itl1=5000
+
 * Read VSD - VSDsat of the output-side devices
 * xm4b is the lower half of the mirror stack and runs in triode by design.
 .control

@@ -21,11 +21,21 @@ xcm rfin 0 cap_cmim w=13.7u l=13.7u
 xbias vbn vbp vgb vref vthr vpr vdd 0 bias
 xcore rfin det rep out mir vgb vbn vbp vpr vdd 0 core
 
+* Guide the operating point
+* The picoampere nodes of the pseudo-resistors let Newton stop on false points, or fall
+* back to a transient operating point that leaves the detector gates unsettled. Start
+* from the receiver's own solution.
+.include nodesets_core.sp
+* With mismatch at slow, Newton from these guesses can need several hundred iterations;
+* short of them ngspice falls to gmin stepping and the false point.
+.options itl1=5000
+
 .tran 1u 1550u
 
 * Find the balance point
 * Untrimmed offset at det is the signal det - rep must carry, from its rest, to
 * bring out level with mir, as a matched circuit rests.
+.meas tran det_rest_v find v(det) at=40u
 .meas tran rest_mv find par('1e3*(v(det)-v(rep))') at=40u
 .meas tran out_mir_rest_mv find par('1e3*(v(out)-v(mir))') at=40u
 .meas tran t_balance when v(out)=v(mir) td=560u

@@ -100,6 +100,24 @@ leaves the 47 ms gate networks unsettled. The receiver benches therefore include
 `benches/nodesets.sp`, written by `scripts/nodesets.py` from Newton solutions of the
 quiet receiver at tt and slow, and each prints det so that a false point shows.
 
+### Supply rejection
+
+Detector and replica see the same ripple, and the preamplifier rejects it as common mode
+only as far as its mirror copies the tail current. The mirror's pole lies near 1 MHz, so
+the share of common-mode current that reaches out grows from 1% at 10 kHz to 20% at
+200 kHz. The tail is fed from vbp, which lagged vdd above 10 kHz; a 4 pF cap_cmim from
+vbp to vdd in the bias block holds the tail's VSG, and with it the rejection at the top
+of the ripple band (see `doc/failures.md`).
+
+### Simulating the receiver
+
+The detector gates hang on 28 GOhm and carry about 4 uA of carrier current through their
+capacitance. Newton's current tolerance, reltol times that current, is left on the gate
+at every step and adds up over the 10^5 steps of a mark: at reltol 1e-4 the gate climbed
+0.07 mV/us and det - rep stayed 0.64 mV high after the mark. The rx bench therefore runs
+Newton to reltol 1e-6 (with trtol 1000, so the truncation-error steps stay near those of
+reltol 1e-4) and gives its operating point 5000 iterations, which it needs at slow.
+
 ## Verification
 
 Each bench in `benches/` is a plain ngspice deck that prints its figures as
