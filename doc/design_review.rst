@@ -6,8 +6,8 @@ specification and the plan. Each reading worked concrete cases by hand and repor
 the faults it could show. The tables below keep each finding with its failing case, its
 severity, what was done about it, and the run that covers it. A run named here is a bench
 of ``signoff/instar.toml`` (``signoff sim signoff/instar.toml BENCH --corner C``), a row of
-that configuration, or a make target. Figures are from the schematic unless they say
-otherwise.
+that configuration, or a make target. Figures are from the schematic, in the run
+``signoff run signoff/instar.toml`` of 2026-12-25, unless they say otherwise.
 
 First reading of the plan
 -------------------------
@@ -30,43 +30,51 @@ First reading of the plan
        clamp was simulated first and refuted (see C1 below).
      - Row ``clamp_space`` (bench clamp, every corner). The transistor case from the
        data-settled state is bench clamp, which starts from the quiet operating point
-       and runs until the data has settled the coupling. The model case waits for the
-       model (pending ``model``).
+       and runs until the data has settled the coupling. Every bit is read
+       (``clamp_errors`` 0), but spaces settle 2.4 (fast) to 8.3 mV (slow) below their
+       return against 1 mV: unmet, pending. The model case waits for the model
+       (pending ``model``).
    * - R2
      - The detector step and the pair's gm/ID both fall as 1/UT, so the weakest signal
        is at 70 C, not at the cold slow corner.
      - serious
      - The slicing budget is checked at fast and at the ss, 1.08 V, 70 C crossing.
      - Rows ``preamp_gain_slow_hot`` and ``mark_space_slow_hot`` (preamp and rx at the
-       slow corner moved to 70 C); ``preamp_gain`` and ``mark_space`` at fast.
+       slow corner moved to 70 C): 34.8 dB, and every bit read with a 0.47 mV step
+       and the slicer at 23.5 mV in the mark against -6.5 mV in the space.
+       ``preamp_gain`` (34.1 dB) and ``mark_space`` (no error) at fast.
    * - R3
      - A gainstage pair of 40 um^2 has 0.18 to 0.25 pF, so a 0.3 pF coupling passes only
        0.6 of the signal.
      - serious
      - Cc is 1.5 pF against a pair Cgg of 0.28 pF (k about 0.84).
      - Bench preamp prints the coupling ratio k and the pair's cgg at every corner (row
-       ``coupling_ratio``). The model comparison at 1, 10 and 50 kHz waits for the model.
+       ``coupling_ratio``: 0.94 at fast to 0.96). The model comparison at 1, 10 and
+       50 kHz waits for the model.
    * - R4
      - An 84 um^2 detector at L 0.5 um fills the 0.4 pF tank and halves the step.
      - serious
      - The follower is W 30 um, L 1 um (Cgg about 60 fF); Cm is 0.28 pF and Cdc 1.5 pF.
      - Bench envdet_rf at every corner prints gate_mv, step_mv and cgg_ff (rows
-       ``envdet_step``); bench match_ac prints the resonance.
+       ``envdet_gate``, 10.5 to 12.0 mV, and ``envdet_step``, 0.79 to 0.95 mV; cgg
+       about 60 fF); bench match_ac prints the resonance (``match_resonance``, 837 to
+       896 MHz).
    * - R5
      - A plain pMOS pseudo-resistor moves 100 to 2000 times over PVT.
      - serious
      - Every pseudo-resistor gate is biased from vpr, a replica carrying a fraction of
        the reference current.
      - Bench accouple_ac prints the coupling corner at every corner (row
-       ``coupling_corner``); bench burst prints the droop of a 16-mark burst (row
-       ``burst_droop``).
+       ``coupling_corner``: 117 to 196 Hz); bench burst prints the droop of a 16-mark
+       burst (row ``burst_droop``: 0.84% at slow, 2.04% at tt and 5.54% at fast
+       against 2%: unmet, pending).
    * - R6
      - At slow the preamp output has too little room for 3 sigma of offset times A_dm.
      - serious
      - The mirror is two stacked 10 um devices at IC 1 to 2. The room is still short at
        fast and at the hot crossing (see A3).
      - Bench headroom, 20 mismatch samples at slow, prints the least VSD - VSDsat of
-       the output-side devices (row ``preamp_headroom``).
+       the output-side devices (row ``preamp_headroom``: 44 mV at the worst sample).
    * - R7
      - An aligned pattern matches on three samples, and pattern 0 wakes at reset.
      - minor
@@ -77,12 +85,14 @@ First reading of the plan
      - The slicer sees noise up to the chain's poles, beyond 100 kHz.
      - minor
      - The noise bench integrates at the slicer over 100 Hz to 10 MHz as well.
-     - Bench noise prints ``slicer_mv`` (row ``slicer_noise``).
+     - Bench noise prints ``slicer_mv`` (row ``slicer_noise``: 2.76 to 2.89 mV rms
+       against the budget's 1.4 mV: unmet, pending).
    * - R9
      - The rx run is 3e5 to 1.3e6 time points a corner.
      - minor
-     - Corners run in parallel in CI. The run time at tt is recorded in the README.
-     - ``make rx``.
+     - Corners run in parallel in CI. The rx bench ran in 5 min 15 s at tt on one core
+       (one ngspice thread) with Newton at reltol 1e-6; see the README.
+     - ``signoff sim signoff/instar.toml rx --corner tt`` of 2026-12-25 (``make rx``).
 
 Second reading of the plan
 --------------------------
@@ -102,13 +112,16 @@ Second reading of the plan
        S = 20 mV.
      - serious
      - Held on transistors: the plan's clamp settled spaces 12.3 mV below the return and
-       marks 10.8 mV above it at tt. Fixed by the decision-directed coupling (R1).
-     - Row ``clamp_space``.
+       marks 10.8 mV above it at tt. The decision-directed coupling (R1) reads every
+       bit of the clamp run, but spaces still settle 2.4 to 8.3 mV low: still open.
+     - Row ``clamp_space`` (pending).
    * - C2
      - At ss, 1.08 V, 70 C the gate still sees about 9 mV and the step falls to
        0.41 mV, so S drops below the 15 mV the budget needs.
      - serious
-     - The crossing is a row of its own for gain and for the receiver.
+     - The crossing is a row of its own for gain and for the receiver. It holds there:
+       in the rx run the step is 0.47 mV and the slicer swings from -6.5 mV in the
+       space to 23.5 mV in the mark; the preamp gain is 34.8 dB.
      - Rows ``preamp_gain_slow_hot`` and ``mark_space_slow_hot``.
    * - C3
      - Rows that must hold on the extracted core could pass on the schematic core.

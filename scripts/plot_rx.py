@@ -44,7 +44,7 @@ def main():
     axes[2].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    figure.suptitle("Instar receiver at tt, -50 dBm: space, mark, space (schematic)")
+    figure.suptitle("Instar receiver at tt, -50 dBm: space, mark, space\nschematic, signoff sim signoff/instar.toml rx --corner tt", fontsize=10)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)

@@ -38,7 +38,63 @@ yet, and stand in the open-items list `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from `signoff run signoff/instar.toml` of 2026-12-25 (verdict SIGNOFF OPEN,
+760 s of bench runs on 8 cores), on the schematic with estimated wire loads; nothing is
+from an extracted layout yet. Each bench runs at tt (1.2 V, 27 C), slow (ss, 1.08 V,
+0 C, high resistance and capacitance) and fast (ff, 1.32 V, 70 C), with 20 fixed-seed
+mismatch samples where the row asks for them. Unmet rows stand in `signoff/pending` with
+their reasons.
+
+Rows of the specification:
+
+| row | limit | figure over corners and samples | worst at | bench | status |
+|---|---|---|---|---|---|
+| wake_tt | at most 0 bits | 0 bits | tt | rx | met |
+| mark_space | at most 0 bits | 0 bits at every corner | tt | rx | met |
+| noise | at most 50 uV rms | 40.4 to 41.1 uV rms | slow | noise | met |
+| psrr | at least 45 dB | 49.4 to 54.2 dB (60 runs) | fast sample 15 | psrr | met |
+| preamp_gain | at least 30 dB | 34.1 to 35.9 dB | fast | preamp | met |
+| offset | at most 5 mV | 0.0173 to 2.34 mV (60 runs) | fast sample 9 | offset | met |
+| power | at most 6 uW | 3.28 uW | tt | power | met |
+| ber | at most 0.001 | not measured |  | ber | not built, pending |
+| ber_bits | at least 20000 | not measured |  | ber | not built, pending |
+| startup | at most 100 us | 11.0 to 18.6 us | slow | startup | met |
+| model_gain | at most 1.5 dB | not measured |  | model | not built, pending |
+| wake_logic | at most 0 | not measured |  | wake | not built, pending |
+| reset_x | at most 0 | not measured |  | reset | not built, pending |
+| flow_route | at most 0 | not measured |  | flow | not built, pending |
+| flow_derate | at least 5 | not measured |  | flow | not built, pending |
+| flow_setup_slow | at least 0 ns | not measured |  | flow | not built, pending |
+| flow_hold_slow | at least 0 ns | not measured |  | flow | not built, pending |
+| flow_setup_fast | at least 0 ns | not measured |  | flow | not built, pending |
+| flow_hold_fast | at least 0 ns | not measured |  | flow | not built, pending |
+
+Rows of the project's own configuration, from the design review (`doc/design_review.rst`) and the operating-point guards:
+
+| row | limit | figure over corners and samples | worst at | bench | status |
+|---|---|---|---|---|---|
+| det_rest | at least 0.15 and at most 0.25 V | 0.184 to 0.229 V | fast | preamp | met |
+| rx_det_rest | at least 0.15 and at most 0.25 V | 0.184 to 0.229 V | fast | rx | met |
+| offset_det_rest | at least 0.1 and at most 0.35 V | 0.175 to 0.25 V (60 runs) | slow sample 16 | offset | met |
+| headroom_det_rest | at least 0.1 and at most 0.35 V | 0.175 to 0.196 V (20 runs) | slow sample 16 | headroom | met |
+| envdet_det_rest | at least 0.15 and at most 0.25 V | 0.184 to 0.229 V | fast | envdet_rf | met |
+| preamp_gain_slow_hot | at least 30 dB | 34.8 dB | slow temp=70 | preamp | met |
+| mark_space_slow_hot | at most 0 bits | 0 bits | slow temp=70 | rx | met |
+| coupling_ratio | at least 0.8 | 0.941 to 0.963 | fast | preamp | met |
+| envdet_step | at least 0.5 mV | 0.788 to 0.951 mV | fast | envdet_rf | met |
+| envdet_gate | at least 9 mV | 10.5 to 12.0 mV | slow | envdet_rf | met |
+| match_resonance | at least 825 and at most 911 MHz | 837 to 896 MHz | slow | match_ac | met |
+| coupling_corner | at most 200 Hz | 117 to 196 Hz | fast | accouple_ac | met |
+| burst_droop | at most 2 % | 0.84 to 5.54 % | fast | burst | unmet, pending |
+| clamp_space | at most 1 mV | 2.44 to 8.29 mV | slow | clamp | unmet, pending |
+| clamp_errors | at most 0 bits | 0 bits at every corner | tt | clamp | met |
+| preamp_headroom | at least 0 mV | 44.1 to 195 mV (20 runs) | slow sample 2 | headroom | met |
+| slicer_noise | at most 1.4 mV rms | 2.76 to 2.89 mV rms | fast | noise | unmet, pending |
+
+The rx bench took 5 min 15 s at tt on one core (one ngspice thread; `signoff sim
+signoff/instar.toml rx --corner tt` of 2026-12-25). Its waveforms at tt, from that run:
+
+![det - rep, out - mir, outp - outn and dout at tt](doc/rx_tt.png)
 
 ## Getting started
 
@@ -98,7 +154,12 @@ The pseudo-resistors carry picoamperes, and Newton can stop on false points wher
 high and the detector gates float, or fall back to a transient operating point that
 leaves the 47 ms gate networks unsettled. The receiver benches therefore include
 `benches/nodesets.sp`, written by `scripts/nodesets.py` from Newton solutions of the
-quiet receiver at tt and slow, and each prints det so that a false point shows.
+quiet receiver at tt and slow; the benches of the bias and core blocks alone include the
+same solution under their own names (`nodesets_core.sp`, `nodesets_blocks.sp`). At slow
+Newton finds the true point only by continuation: the script walks from the typical
+solution through slow models at 27 C and 1.2 V, down in supply and then in temperature.
+Every bench prints det, and the rows det_rest, rx_det_rest, offset_det_rest,
+headroom_det_rest and envdet_det_rest fail on a false point.
 
 ### Supply rejection
 
