@@ -17,10 +17,7 @@ xswitchp outp spaceon strongp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ smallest d
 xstrongp strongp vpr vref vdd sg13_lv_pmos w=12u l=10u ng=12 $ twelve vpr units, 25 pA at tt against 2.3 pA of gainstage leakage; corner 90 Hz tt, 115 Hz at ss/70 C
 
 * Strong path, outn
-* outn carries almost none of the signal (mir stays within 0.2 mV), so its return stays
-* closed. Gated like outp, it was left to the weak path through every mark while the
-* gainstage pair leaked into it, and sat 4.6 mV above vthr on 50% data at tt.
-xswitchn outn vdd strongn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ gate held on; same device as xswitchp so both nodes see the same switch capacitance
+xswitchn outn spaceon strongn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ matched to xswitchp, so injection is common mode
 xstrongn strongn vpr vthr vdd sg13_lv_pmos w=9u l=10u ng=9 $ nine units; the source at vthr adds exp(T/UT) = 1.36, so 9 x 1.36 matches the 12 on outp
 
 * Weak paths

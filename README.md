@@ -144,16 +144,9 @@ and outn to vthr = vref + T (T about 8 mV), so the idle gainstage output sits be
 own mirror node and the comparator rests low. A coupling whose conductance depends only
 on the sign of its voltage cannot hold the space level on random data, because a
 subthreshold pMOS conducts at most about twice as much one way as the other at 20 mV.
-The signal node outp therefore returns to vref through a strong path of twelve vpr units
-that an nMOS switch closes only while dout reads a space, and through one always-on unit
-that keeps a long carrier or a missed mark from holding the node. The reference node outn
-carries almost none of the signal, because mir is a diode node, so its strong path of
-nine units to vthr stays closed. Both nodes take the gainstage pair's gate leakage,
-which rises on outn while a mark steers the tail current to its side. Gated like outp,
-outn was left to its weak unit through every mark and sat 4.6 mV above vthr on 50% data
-at tt. Held closed, it cuts the space error on 50% data from 7.4 to 2.0 mV at tt and
-from 8.3 to 4.2 mV at slow, but at fast, where the leakage holds both nodes near 20 mV
-above their returns, the spaces now settle 4.2 mV high instead of 2.4 mV low.
+Each coupling node therefore returns through a strong path of twelve vpr units (nine on
+the vthr side) that an nMOS switch closes only while dout reads a space, and through one
+always-on unit that keeps a long carrier or a missed mark from holding the node.
 
 ### Operating point
 

@@ -139,12 +139,3 @@ common-mode current to out: 1% at 10 kHz, 20% at 200 kHz. With an ideal vbp the
 supply gain at out fell to -34 dB. Fix: a 4 pF cap_cmim from vbp to vdd in the bias
 block holds VSG; the least rejection over 20 samples is 53.2 dB at tt, 52.9 dB at slow
 and 49.4 dB at fast (2 pF left 45.5 dB at fast).
-
-**Reference node left on its weak path.** With the outn switch driven by dout like the
-outp switch, outn sat 4.6 mV above vthr on 50% data at tt while outp settled 2.8 mV
-below vref in spaces, so the space level read 7.4 mV low. outn carries almost no signal,
-but through every mark only its weak unit drained the gainstage pair's gate leakage,
-which grows on that side while a mark steers the tail current there. Fix: the outn
-switch gate is tied to vdd, so its strong path stays closed. The space error fell to
-2.0 mV at tt and 4.2 mV at slow; at fast it went from 2.4 mV low to 4.2 mV high, since
-the leakage there holds both nodes near 20 mV above their returns.
