@@ -1,9 +1,9 @@
 Design review
 =============
 
-Instar's plan was read three times by readers who had no part in it and got only the
-specification and the plan. Each reading worked concrete cases by hand and reported only
-the faults it could show. The tables below keep each finding with its failing case, its
+Instar's plan was read four times by readers who had no part in it and got only the
+specification and the plan (the last reading also the coupling netlists). Each reading
+worked concrete cases by hand and reported only the faults it could show. The tables below keep each finding with its failing case, its
 severity, what was done about it, and the run that covers it. A run named here is a bench
 of ``signoff/instar.toml`` (``signoff sim signoff/instar.toml BENCH --corner C``), a row of
 that configuration, or a make target. Figures are from the schematic, in the run
@@ -207,3 +207,73 @@ specification. The reading worked by hand and simulated nothing.
      - minor
      - Open; listed as a known limit until the power-up run exists.
      - Pending ``coupling_startup``.
+
+Reading of a rejected change
+----------------------------
+
+A change that kept the reference node outn clamped through marks (its switch gate tied
+to vdd) was read against the specification before it went further. The reading worked
+by hand from the clamp, burst and rx figures and from one simulated I-V curve of a vpr
+unit. Its first finding showed a lock-up, so the change was taken out and outn is again
+gated by dout like outp (see ``doc/failures.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - run
+   * - B1
+     - With outn clamped and dout high without a carrier, outp rests on one weak unit and
+       outn on ten. The gainstage leakage then holds outp - outn about 12 mV above the
+       trip at fast and 2 to 5 mV at tt, so dout never falls after a start or brown-out
+       that leaves it high.
+     - serious
+     - The change was taken out. With both nodes gated the same state settles 4 to 5 mV
+       below the trip by the same estimate. A power-up run is still missing.
+     - Pending ``coupling_startup``.
+   * - B2
+     - With outn clamped the spaces at fast settle 4.2 mV above their return, which
+       leaves 0.9 mV of margin after e, r and h.
+     - serious
+     - Gone with the change: the spaces at fast settle 2.4 mV below their return.
+     - Row ``clamp_space`` at fast.
+   * - B3
+     - At 2.8 mV rms at the slicer a centred eye must be 23.2 mV wide, against 18 to
+       22 mV of data eye, so the bit error rate fails at every corner whatever T is.
+     - serious
+     - Open: the slicer noise must come down to about 1.9 mV or the eye must widen. The
+       bit error rate row waits for the model.
+     - Row ``slicer_noise`` (pending); pending ``model``.
+   * - B4
+     - The quiet offsets at fast (20.4 and 17.8 mV above the returns with both strong
+       paths closed) imply a unit current near 0.5 pA, ten times below what the 196 Hz
+       corner suggests. The corner is taken at that offset, where the unit conducts
+       exponentially more.
+     - minor
+     - Noted. The leakage at fast sets the coupling's operating point, which is the
+       open finding A1.
+     - Bench clamp (``outp_mv``, ``outn_mv``); bench accouple_ac.
+   * - B5
+     - A model with a fixed slicing level would pass the bit error rate where the
+       transistors give little margin, and would never lock.
+     - minor
+     - The model must carry the unit's exponential I-V and the leakage at each corner,
+       and its settled space level must be compared with the transistors; the rule
+       stands in the pending row ``model``.
+     - Pending ``model``.
+   * - B6
+     - At ss, 1.08 V, 70 C the rx bench has the space at -6.5 mV, 3.6 mV from the trip
+       after e, r and h, or 2.6 sigma at the budget's 1.4 mV.
+     - minor
+     - Open: every bit of the rx run is read there, but the margin needs the noise and
+       clamp work of B3 and C1.
+     - Row ``mark_space_slow_hot``; pending ``model``.
+   * - B7
+     - The xstrongp comment quoted an older corner and leakage.
+     - minor
+     - Fixed: it now gives the corners of bench accouple_ac and the gainstage leakage.
+     - Netlist ``ip/accouple.sp``.

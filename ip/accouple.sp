@@ -14,7 +14,7 @@ xinvp spaceon dout vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ spaceon is high whi
 * leaves the pseudo-resistor's 7 fF source node charging to the mark level, and that charge
 * is lost from outp on every mark.
 xswitchp outp spaceon strongp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ smallest device, 0.2 fF on outp and under 0.1 fC of injection
-xstrongp strongp vpr vref vdd sg13_lv_pmos w=12u l=10u ng=12 $ twelve vpr units, 25 pA at tt against 2.3 pA of gainstage leakage; corner 90 Hz tt, 115 Hz at ss/70 C
+xstrongp strongp vpr vref vdd sg13_lv_pmos w=12u l=10u ng=12 $ twelve vpr units; coupling corner 117 Hz tt, 123 Hz slow, 196 Hz fast against 1.8 pA (tt) to 5.2 pA (fast) of gainstage leakage
 
 * Strong path, outn
 xswitchn outn spaceon strongn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ matched to xswitchp, so injection is common mode

@@ -139,3 +139,13 @@ common-mode current to out: 1% at 10 kHz, 20% at 200 kHz. With an ideal vbp the
 supply gain at out fell to -34 dB. Fix: a 4 pF cap_cmim from vbp to vdd in the bias
 block holds VSG; the least rejection over 20 samples is 53.2 dB at tt, 52.9 dB at slow
 and 49.4 dB at fast (2 pF left 45.5 dB at fast).
+
+**Reference node held clamped, then restored.** Tying the outn switch on, so that the
+reference node keeps its strong return through marks, cut the space error on 50% data
+from 7.4 to 2.0 mV at tt and from 8.3 to 4.2 mV at slow. It was taken out again. With
+dout high and no carrier, outp then rests on its one weak unit and outn on ten. From the
+unit's I-V law, the gainstage leakage then holds outp - outn about 12 mV above the trip
+at fast and 2 to 5 mV above it at tt, so dout cannot fall after a power-up or brown-out
+that leaves it high (hand estimate of the design review, B1). With both switches driven
+by dout the same estimate puts that state 4 to 5 mV below the trip, so it recovers.
+At fast the spaces also moved from 2.4 mV below their return to 4.2 mV above it.
