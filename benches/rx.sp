@@ -65,7 +65,7 @@ let step_mv = det_mark_mv - det_space_mv
 print det_rest_v step_mv slicer_space_mv slicer_mark_mv errors
 
 * Keep a coarse copy for the plot
-linearize v(xdut.det) v(xdut.rep) v(xdut.out) v(xdut.mir) v(xdut.outp) v(xdut.outn) v(dout)
-wrdata rx_wave.txt v(xdut.det) v(xdut.rep) v(xdut.out) v(xdut.mir) v(xdut.outp) v(xdut.outn) v(dout)
+linearize v(xdut.det) v(xdut.rep) v(xdut.out) v(xdut.mir) v(xdut.outp) v(xdut.outn) v(xdut.gout) v(xdut.gmir) v(dout)
+wrdata rx_wave.txt v(xdut.det) v(xdut.rep) v(xdut.out) v(xdut.mir) v(xdut.outp) v(xdut.outn) v(xdut.gout) v(xdut.gmir) v(dout)
 .endc
 .end

@@ -90,7 +90,7 @@ First reading of the plan
    * - R9
      - The rx run is 3e5 to 1.3e6 time points a corner.
      - minor
-     - Corners run in parallel in CI. The rx bench ran in 5 min 15 s at tt on one core
+     - Corners run in parallel in CI. The rx bench ran in 4 min 53 s at tt on one core
        (one ngspice thread) with Newton at reltol 1e-6; see the README.
      - ``signoff sim signoff/instar.toml rx --corner tt`` of 2026-12-25 (``make rx``).
 

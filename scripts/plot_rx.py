@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 # Columns written by wrdata in benches/rx.sp: time and value pairs
-NAMES = ["det", "rep", "out", "mir", "outp", "outn", "dout"]
+NAMES = ["det", "rep", "out", "mir", "outp", "outn", "gout", "gmir", "dout"]
 
 
 def load(path):
@@ -23,28 +23,34 @@ def load(path):
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_rx.py WAVE.txt OUT.png")
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_rx.py WAVE.txt OUT.png [CORNER]")
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    corner = sys.argv[3] if len(sys.argv) == 4 else "tt"
     if not source.is_file():
         raise SystemExit(f"plot_rx: {source} is missing; run the rx bench first")
     print(f"plot_rx: reading {source}")
     time, wave = load(source)
 
     # Draw detector, preamp and comparator
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6))
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7, 7.5))
     axes[0].plot(time, 1e3 * (wave["det"] - wave["rep"]), color="tab:blue")
     axes[0].set_ylabel("det - rep (mV)")
     axes[1].plot(time, 1e3 * (wave["out"] - wave["mir"]), color="tab:green", label="out - mir")
     axes[1].plot(time, 1e3 * (wave["outp"] - wave["outn"]), color="tab:orange", label="outp - outn")
     axes[1].set_ylabel("mV")
     axes[1].legend(loc="upper right", fontsize=8)
-    axes[2].plot(time, wave["dout"], color="tab:red")
-    axes[2].set_ylabel("dout (V)")
-    axes[2].set_xlabel("time (us)")
+    axes[2].plot(time, wave["gout"], color="tab:purple", label="gout")
+    axes[2].plot(time, wave["gmir"], color="tab:gray", label="gmir")
+    axes[2].set_ylabel("comparator in (V)")
+    axes[2].legend(loc="upper right", fontsize=8)
+    axes[3].plot(time, wave["dout"], color="tab:red")
+    axes[3].set_ylabel("dout (V)")
+    axes[3].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    figure.suptitle("Instar receiver at tt, -50 dBm: space, mark, space\nschematic, signoff sim signoff/instar.toml rx --corner tt", fontsize=10)
+    figure.suptitle(f"Instar receiver at {corner}, -50 dBm: space, mark, space\n"
+                    f"schematic, signoff sim signoff/instar.toml rx --corner {corner}", fontsize=10)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)

@@ -91,10 +91,10 @@ Rows of the project's own configuration, from the design review (`doc/design_rev
 | preamp_headroom | at least 0 mV | 44.1 to 195 mV (20 runs) | slow sample 2 | headroom | met |
 | slicer_noise | at most 1.4 mV rms | 2.76 to 2.89 mV rms | fast | noise | unmet, pending |
 
-The rx bench took 5 min 15 s at tt on one core (one ngspice thread; `signoff sim
+The rx bench took 4 min 53 s at tt on one core (one ngspice thread; `signoff sim
 signoff/instar.toml rx --corner tt` of 2026-12-25). Its waveforms at tt, from that run:
 
-![det - rep, out - mir, outp - outn and dout at tt](doc/rx_tt.png)
+![det - rep, out - mir, outp - outn, the comparator inputs gout and gmir, and dout at tt](doc/rx_tt.png)
 
 ## Getting started
 
@@ -158,7 +158,7 @@ quiet receiver at tt and slow; the benches of the bias and core blocks alone inc
 same solution under their own names (`nodesets_core.sp`, `nodesets_blocks.sp`). At slow
 Newton finds the true point only by continuation: the script walks from the typical
 solution through slow models at 27 C and 1.2 V, down in supply and then in temperature.
-Every bench prints det, and the rows det_rest, rx_det_rest, offset_det_rest,
+The rx, preamp, offset, headroom and envdet benches print det, and the rows det_rest, rx_det_rest, offset_det_rest,
 headroom_det_rest and envdet_det_rest fail on a false point.
 
 ### Supply rejection

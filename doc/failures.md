@@ -123,14 +123,16 @@ temperature, each step seeded by the last; every step lands on the true point.
 
 **Numerical charge on the detector gates.** The rx bench failed at tt (one error): after
 the mark det - rep stayed 0.64 mV high and dout never fell. The gate climbed 0.07 mV/us
-through the mark. The envdet bench, with fewer nodes, showed a fifth of that, and
-reltol 1e-5 cut it twentyfold, so the cause is Newton's tolerance, not the circuit:
+through the mark. The envdet bench, with fewer nodes, showed about a quarter of that,
+and tighter reltol cut it in both, so the cause is Newton's tolerance, not the circuit:
 the gate carries about 4 uA of carrier current through its capacitance, a current
 tolerance of reltol times that is left on a node that hangs on 28 GOhm, and it adds
-up over 10^5 steps. Fix: the rx transient runs Newton to reltol 1e-6 with trtol 700,
-so the truncation limit is that of reltol 1e-4; the step count did not change. At
-that tolerance the operating point needs itl1=1000, or it falls to gmin stepping and
-the false point.
+up over 10^5 steps. At reltol 1e-5 det - rep still stayed 0.09 mV high. Fix: the rx
+transient runs Newton to reltol 1e-6, and det - rep returns to 0.003 mV. trtol 1000
+keeps the truncation limit near that of reltol 1e-4 and fits the run in 6 minutes on
+one core, at the cost of a detector step about 3% low. At reltol 1e-6 the operating
+point took more than 1000 iterations at slow, so itl1 is 5000; short of that it falls
+to gmin stepping and the false point.
 
 **Supply rejection 39 to 43 dB.** The supply reached out at -13 dB at 200 kHz and mir at
 -31 dB. vbp followed vdd to 0.98 at 10 kHz but lagged above it, so the preamp tail
