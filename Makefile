@@ -6,7 +6,7 @@ CONFIG := signoff/instar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RXRUN := build/signoff/instar.sim.rx/spec/rx/tt
 
-.PHONY: all sizing size nodesets rx unit signoff pending test clean
+.PHONY: all sizing size nodesets layout rules rx unit signoff pending test clean
 
 all: rx
 
@@ -21,6 +21,14 @@ size: sizing
 # Write the receiver's operating-point guesses
 nodesets:
 	$(PYTHON) scripts/nodesets.py
+
+# Draw the detector core
+layout:
+	$(PYTHON) layout/core.py
+
+# Measure latch-up and wide-line spacing on the core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/core.gds
 
 # Run the receiver at typical and plot it
 rx: sizing nodesets
@@ -41,7 +49,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
-test: sizing nodesets unit pending signoff
+test: sizing nodesets layout unit rules pending signoff
 
 clean:
 	rm -rf build
