@@ -6,7 +6,7 @@ CONFIG := signoff/instar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RXRUN := build/signoff/instar.sim.rx/spec/rx/tt
 
-.PHONY: all sizing size nodesets layout rules rx unit signoff pending test clean
+.PHONY: all sizing size nodesets layout rules layout-plot rx unit signoff pending test clean
 
 all: rx
 
@@ -29,6 +29,10 @@ layout:
 # Measure latch-up and wide-line spacing on the core
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/core.gds
+
+# Redraw the committed layout picture
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
 
 # Run the receiver at typical and plot it
 rx: sizing nodesets

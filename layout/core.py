@@ -30,6 +30,10 @@ PREAMP = {
 }
 PSEUDO_UNITS = 8
 
+# Wire pitches, wide enough to keep det, rep and the gates apart
+TRUNK_PITCH = 1.6
+SPINE_PITCH = 2.5
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "gds")
 LAYER = kit_layers()
@@ -218,14 +222,13 @@ def build_rows():
                  for k in range(PSEUDO_UNITS)]
         rows.append(("p", "vgb", chain))
 
-    # Capacitors, mirrored about the middle
-    caps = [("xdet.xcdc", ENVDET["xcdc"], ("rfin", "xdet.gate")),
-            ("xdet.xch", ENVDET["xch"], ("det", "vss")),
-            ("xpre.xcpole", PREAMP["xcpole"], ("out", "vss")),
-            ("xpre.xcpolem", PREAMP["xcpolem"], ("mir", "vss")),
-            ("xrep.xch", ENVDET["xch"], ("rep", "vss")),
-            ("xrep.xcdc", ENVDET["xcdc"], ("vss", "xrep.gate"))]
-    rows.append(("c", None, caps))
+    # Capacitors, one row a side
+    rows.append(("c", None, [("xdet.xcdc", ENVDET["xcdc"], ("rfin", "xdet.gate")),
+                             ("xdet.xch", ENVDET["xch"], ("det", "vss")),
+                             ("xpre.xcpole", PREAMP["xcpole"], ("out", "vss"))]))
+    rows.append(("c", None, [("xrep.xcdc", ENVDET["xcdc"], ("vss", "xrep.gate")),
+                             ("xrep.xch", ENVDET["xch"], ("rep", "vss")),
+                             ("xpre.xcpolem", PREAMP["xcpolem"], ("mir", "vss"))]))
     return rows
 
 
@@ -281,8 +284,9 @@ def main():
             wells.append((well, edge + 1.2, y - 2.0, x - gap + 0.8, top + 0.5))
         nets = sorted({pin[1] for pin in pins if pin[0] == len(bands)})
         base = top + (1.2 if kind != "c" else 1.6)
-        bands.append({net: snap(base + 0.8 * k) for k, net in enumerate(nets)})
-        y = base + 0.8 * len(nets) + 1.0
+        bands.append({net: snap(base + TRUNK_PITCH * k) for k, net in enumerate(nets)})
+        y = base + TRUNK_PITCH * len(nets) + 1.0
+    height = y + 1.0
 
     # Merge wells that share a net and touch
     merged = []
@@ -305,21 +309,21 @@ def main():
     spine = {}
     for net in sorted(use, key=lambda name: (name.split(".")[-1], name)):
         if len(use[net]) > 1:
-            spine[net] = snap(right + 1.0 * len(spine))
+            spine[net] = snap(right + SPINE_PITCH * len(spine))
 
     # Draw pins up to their trunks
-    for band, net, x, y, level in pins:
+    for band, net, x, start, level in pins:
         trunk = bands[band][net]
         if level in ("m1", "m2"):
-            riser(shapes, x, y, level)
-            rect(shapes, "Metal3", x - 0.15, y - 0.2, x + 0.15, trunk + 0.2)
+            riser(shapes, x, start, level)
+            rect(shapes, "Metal3", x - 0.15, start - 0.2, x + 0.15, trunk + 0.2)
             square(shapes, "Via3", x, trunk, 0.19)
             rect(shapes, "Metal4", x - 0.2, trunk - 0.15, x + 0.2, trunk + 0.15)
         elif level == "m5":
-            rect(shapes, "Metal5", x - 0.5, y - 0.1, x + 0.5, trunk + 0.3)
+            rect(shapes, "Metal5", x - 0.5, start - 0.1, x + 0.5, trunk + 0.3)
             square(shapes, "Via4", x, trunk, 0.19)
         else:
-            rect(shapes, "TopMetal1", x - 0.9, y - 0.1, x + 0.9, trunk + 0.9)
+            rect(shapes, "TopMetal1", x - 0.9, start - 0.1, x + 0.9, trunk + 0.9)
             square(shapes, "TopVia1", x, trunk, 0.42)
             square(shapes, "Metal5", x, trunk, 0.62)
             square(shapes, "Via4", x, trunk, 0.19)
@@ -346,7 +350,6 @@ def main():
 
     # Guard ring with substrate ties across the core
     width = spine and max(spine.values()) + 2.0 or right
-    height = y + 1.0
     tap(shapes, edge - 1.0, edge - 1.0, width + 1.0, edge, True)
     tap(shapes, edge - 1.0, height, width + 1.0, height + 1.0, True)
     tap(shapes, edge - 1.0, edge, edge, height, True)

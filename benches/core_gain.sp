@@ -1,0 +1,42 @@
+* Core gain from the drawn detectors
+.include ../ip/bias.sp
+.include ../ip/core.sp
+.include parts/coil.sp
+.include parts/pad.sp
+
+vsup vdd 0 {vdd}
+
+* RF port as in the receiver
+vsig open 0 dc 0 ac 1
+rsig open src 50
+xcoil src rfin coil
+xpad rfin 0 pad
+
+* Bias and detector core
+xbias vbn vbp vgb vref vthr vpr vdd 0 bias
+xcore rfin det rep out mir vgb vbn vbp vpr vdd 0 core
+
+* Guide the operating point at the ports
+* The inner nets of a drawn core are renamed, so only its ports and the bias get guesses.
+.nodeset v(det)={vdd < 1.1 ? 0.184 : 0.188}
+.nodeset v(rep)={vdd < 1.1 ? 0.184 : 0.188}
+.nodeset v(out)={vdd < 1.1 ? 0.285 : 0.257}
+.nodeset v(mir)={vdd < 1.1 ? 0.285 : 0.257}
+.nodeset v(vbn)={vdd < 1.1 ? 0.186 : 0.142}
+.nodeset v(vbp)={vdd < 1.1 ? 0.623 : 0.790}
+.nodeset v(vgb)={vdd < 1.1 ? 0.387 : 0.318}
+.nodeset v(vpr)={vdd < 1.1 ? 0.204 : 0.216}
+.options itl1=5000
+
+* Read the rest point and the gain from det - rep to out
+.control
+op
+let det_v = v(det)
+let out_mir_mv = 1e3 * (v(out) - v(mir))
+print det_v out_mir_mv
+ac lin 3 1k 100k
+let gain = mag(v(out) / (v(det) - v(rep)))
+let adm_db = db(gain[0])
+print adm_db
+.endc
+.end

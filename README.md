@@ -170,6 +170,71 @@ the share of common-mode current that reaches out grows from 1% at 10 kHz to 20%
 vbp to vdd in the bias block holds the tail's VSG, and with it the rejection at the top
 of the ripple band (see `doc/failures.md`).
 
+### Core layout
+
+The core (two envelope detectors and the preamplifier, `ip/core.sp`) is drawn by
+`layout/core.py`, a gdstk script that takes the kit's PCells for every device from KLayout
+(`layout/pcells.py`) and places them in hand-made rows. Every device's W, L and ng stand in
+the two tables at the top of the script, as in `ip/envdet.sp` and `ip/preamp.sp`, so a
+resize is an edit of those tables and `make layout`, and the rows follow the new sizes.
+`make layout` writes `build/gds/core.gds`, and `make layout-plot` redraws
+`doc/core_layout.png`.
+
+| row, bottom to top | devices | arrangement |
+|---|---|---|
+| 1 | xmd of both detectors | six single fingers a side, interdigitated, with a dummy at each end |
+| 2 | xms of both detectors | four single fingers a side, interdigitated, with end dummies |
+| 3 | xm3a, xm4a, xm4b, xm3b | ABBA, with end dummies |
+| 4 and 5 | xm1 (A) and xm2 (B) | ABBA over BAAB in one n-well on tail, with end dummies |
+| 6 | xrail, xm5, xrail | n-well on vdd |
+| 7 and 8 | the eight xpr units of each detector | n-well on vgb |
+| 9 and 10 | xcdc, xch and xcpole, then xcdc, xch and xcpolem | one row a side |
+
+Each row has a routing band above it. A pin rises on Metal3 to its net's Metal4 trunk in
+that band, and a net that reaches more than one band joins its trunks on a Metal5 spine at
+the right-hand side, so det and rep, and out and mir, take the same path. A p+ guard ring
+on vss surrounds the core, and a substrate tie stripe runs under each nMOS row, which
+keeps every N+ area within 8.4 um of a tie. Each n-well has an n+ tap stripe under each of
+its rows. Dummies have every terminal on one net (vss, or tail in the pair's well), so LVS
+drops them. The ports are labelled on Metal4 pins in the top cell.
+
+The input pair is drawn as four fingers of 2 um a side, where `ip/preamp.sp` gives two of
+4 um (w=8u ng=2), because ABBA over BAAB needs four units a device. LVS compares the total
+width and length and accepts it, and the extracted netlist simulates the 2 um fingers.
+
+`signoff/core.toml` judges the drawn core: DRC in the kit's KLayout deck, LVS against
+`ip/core.sp` with its children, and the row core_gain on the extracted netlist.
+`layout/rules.py` measures LU.b and the wide-line spacing on the same GDS, and
+`make test` runs it after `make layout`. The estimated wire loads (cwdet, cwrep, cwout,
+cwmir) were taken out of `ip/core.sp` when the core was drawn, because the extraction
+now gives the real ones and LVS refuses ideal elements. Results of `signoff run
+signoff/core.toml` of 2026-12-25 (SIGNOFF PASS), extracted layout:
+
+| check | result |
+|---|---|
+| drc | no violation |
+| lvs | 35 devices and 11 ports match |
+| core_gain (at least 30 dB) | 35.38 dB at tt, 36.16 dB at slow, 34.26 dB at fast |
+| area | 38122 um^2 (156 um by 244 um) |
+| wiring | 679 fF in all |
+| planted fault `tests/faults/missing_tie.patch` | caught by LU.b in drc |
+
+The extracted wiring on the signal nets is far above the old estimates:
+
+| net | extracted wiring | old estimate |
+|---|---|---|
+| det | 82 fF | 4 fF |
+| rep | 99 fF | 4 fF |
+| out | 52 fF | 3 fF |
+| mir | 87 fF | 3 fF |
+| xdet.gate | 72 fF | none |
+| xrep.gate | 78 fF | none |
+
+Most of it is the Metal4 trunks that run to the spines on the right and the spines
+themselves. The load on out lowers the preamp's noise-limiting pole, and the difference
+between det and rep, and between out and mir, is a common-mode to differential
+conversion that the schematic did not have.
+
 ### Simulating the receiver
 
 The detector gates hang on 28 GOhm and carry about 4 uA of carrier current through their

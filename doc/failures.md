@@ -151,3 +151,29 @@ at fast and 2 to 5 mV above it at tt, so dout cannot fall after a power-up or br
 that leaves it high (hand estimate of the design review, B1). With both switches driven
 by dout the same estimate puts that state 4 to 5 mV below the trip, so it recovers.
 At fast the spaces also moved from 2.4 mV below their return to 4.2 mV above it.
+
+## Core layout
+
+**Metal2 and Metal4 areas below the minimum, and Metal4 notches.** The first drawing had
+drain bars of 0.4 by 0.3 um on single-finger devices, a one-pin trunk of 0.4 um, and
+0.4 um via landings that stood out of the 0.3 um trunks. Fix: bars reach 0.3 um past the
+outer strips, a trunk is at least 1 um long, and the Metal4 landings are as high as the
+trunk.
+
+**LU.a in the long n-wells.** One n+ tap at the end of a row left pMOS more than 20 um
+from it. Fix: an n+ tap stripe runs under every pMOS row.
+
+**Guard ring short of the top row.** The pin loop reused the row loop's y, so the ring's
+top side was drawn at the last pin's height and the top capacitor row and its band stood
+outside the ring. Neither DRC nor LVS flags this. Fix: the ring height is taken when the
+rows are placed, and the picture in `doc/core_layout.png` is checked after each change.
+
+**Wiring capacitance far above the estimates.** The first extraction gave 131 fF on det,
+163 fF on rep, 117 fF on out, 145 fF on mir and 118 fF on the detector gate, with 33 fF
+from det to mir, against the 3 to 4 fF that `ip/core.sp` had assumed. Cause: every
+trunk runs to a Metal5 spine beyond the widest row, at 0.8 um pitch, and the spines were
+1 um apart. Fix so far: trunks at 1.6 um pitch, spines at 2.5 um, and the capacitors in
+two rows of half the width, which gave det 82 fF, rep 99 fF, out 52 fF and mir 87 fF.
+Still open: spines placed over the rows, next to their pins, and the same length of
+wire on det and rep and on out and mir.
+
