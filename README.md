@@ -255,7 +255,9 @@ load dout with a kit buffer in place of the correlator's input. Baseband benches
 the coil by its 22.9 ohm series resistance. Design failures met on the way are kept in
 `doc/failures.md`.
 
-Figures come from the schematic with estimated wire loads; nothing here is from an
-extracted layout yet, and the rows that the specification binds to the extracted core
-(mark_space, noise, psrr, preamp_gain) are judged on the schematic until the core is
-drawn, as the pending row `layout_core` says.
+The receiver figures under Results come from the schematic with estimated wire loads.
+The core is now drawn (see Core layout), and its estimated loads are gone from
+`ip/core.sp`, but `signoff/instar.toml` still simulates its schematic, so the rows that
+the specification binds to the extracted core (mark_space, noise, psrr, preamp_gain)
+are judged on the schematic without wire loads on det, rep, out and mir, as the pending
+row `layout_core` says.
