@@ -29,7 +29,7 @@ let vref_v = v(xdut.vref)
 let vthr_v = v(xdut.vthr)
 let outp_mv = 1e3*(v(xdut.outp) - v(xdut.vref))
 let outn_mv = 1e3*(v(xdut.outn) - v(xdut.vthr))
-let gate_v = v(xdut.xcore.xdet.gate)
+let gate_v = v(xdut.xcore.xdet_gate)
 print vref_v vthr_v outp_mv outn_mv gate_v
 
 * Sweep the coupling ratio

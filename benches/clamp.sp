@@ -39,9 +39,9 @@ xload dbuf dout vddd 0 sg13g2_buf_1
 .options chgtol=1e-18 abstol=1e-14
 
 .control
-save v(xdut.outp) v(xdut.outn) v(xdut.vref) v(xdut.vthr) v(dout) v(xdut.xcore.xdet.gate)
+save v(xdut.outp) v(xdut.outn) v(xdut.vref) v(xdut.vthr) v(dout) v(xdut.xcore.xdet_gate)
 op
-let gate_v = v(xdut.xcore.xdet.gate)
+let gate_v = v(xdut.xcore.xdet_gate)
 let outp_mv = 1e3*(v(xdut.outp) - v(xdut.vref))
 let outn_mv = 1e3*(v(xdut.outn) - v(xdut.vthr))
 print gate_v outp_mv outn_mv

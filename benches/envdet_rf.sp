@@ -1,4 +1,6 @@
 * Envelope detector on an OOK carrier at -50 dBm
+.include ../ip/envdet.sp
+.include ../ip/preamp.sp
 
 * Source, coil, pad and match capacitor
 xsource source 0 rfsource prf_dbm=-50 tsettle=0.5u tspace=1.5u tmark=2.5u

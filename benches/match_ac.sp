@@ -1,4 +1,6 @@
 * L-match from the 50 ohm source to the detector gate
+.include ../ip/envdet.sp
+.include ../ip/preamp.sp
 
 * Source, coil, pad and match capacitor
 xsource source 0 rfsource

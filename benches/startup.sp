@@ -1,4 +1,5 @@
 * Bias start-up on 1 us and 1 ms supply ramps
+.include ../ip/envdet.sp
 
 * Ramp the two supplies
 vrampfast srcfast 0 pwl(0 0 1u {vdd})

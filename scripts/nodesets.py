@@ -124,8 +124,19 @@ def rename(node, pairs):
         return node[len("xdut."):]
     for old, new in pairs:
         if node.startswith(old):
-            return new + node[len(old):]
+            return drawn(new + node[len(old):])
     return None
+
+
+def drawn(node):
+    """Name of a node inside the core as the extracted netlist has it (xcore.xdet.gate is
+    xcore.xdet_gate), or None for a node inside a kit device, which the extraction renumbers"""
+    head, found, inner = node.partition("xcore.")
+    if not found:
+        return node
+    if inner.count(".") > 1:
+        return None
+    return head + found + inner.replace(".", "_")
 
 
 def write(target, title, names, solutions):
@@ -154,7 +165,8 @@ def main():
         solutions = {corner: solve(corner, models, stdcell, Path(folder), solutions[corner], attempts=[REFINE])
                      for corner in solutions}
     nodes = sorted(set(solutions["tt"]) & set(solutions["slow"]))
-    write(TARGET, "Receiver operating-point guesses", {node: node for node in nodes}, solutions)
+    write(TARGET, "Receiver operating-point guesses",
+          {node: drawn(node) for node in nodes if drawn(node)}, solutions)
     for file, pairs in VIEWS.items():
         names = {node: rename(node, pairs) for node in nodes if rename(node, pairs)}
         write(TARGET.parent / file, "Operating-point guesses for benches of the bias and core blocks", names, solutions)
