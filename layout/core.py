@@ -1,5 +1,6 @@
 # Detector core layout
 
+import math
 import os
 import subprocess
 import sys
@@ -30,9 +31,22 @@ PREAMP = {
 }
 PSEUDO_UNITS = 8
 
-# Wire pitches, wide enough to keep det, rep and the gates apart
-TRUNK_PITCH = 1.6
-SPINE_PITCH = 2.5
+# Wire pitches and clearances
+TRUNK_PITCH = 1.2
+SPINE_PITCH = 1.6
+ZONE_GAP = 4.0
+GAP = 1.2
+EDGE = 4.0
+CAP_GAP = 2.0
+
+# Spines in the left channel, from the detector side inward; the right channel mirrors them.
+# The detector's spines stay left of det and mir right of it, so trunks coming from the two
+# columns never share a stretch of the channel. The preamplifier's other spines run over its
+# own rows (INNER_SPINES, x in um).
+GROUP_SPINES = ["vss", "vdd", "vgb", "vpr", "vbn", "xdet.rail", "xdet.gate"]
+INNER_SPINES = {"vss": 0.0, "xpre.tail": 2.0, "vdd": -2.0}
+BUS = ["vbn", "vpr", "vgb", "vdd"]
+MIRROR = {"det": "rep", "mir": "out", "rfin": "vss"}
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "gds")
@@ -94,7 +108,7 @@ def pcell_shapes(kind, w, l, ng):
 
 
 # Transistor with gate bar below and drain and source bars above
-def mos(name, kind, w, l, ng, drain, gate, source):
+def mos(name, kind, w, l, ng, drain, gate, source, reach=None, flip=False, turn=False):
     shapes = pcell_shapes(kind, w, l, ng)
     finger = w / ng
     metal = layer("Metal1")
@@ -105,9 +119,10 @@ def mos(name, kind, w, l, ng, drain, gate, source):
                     for polygon in shapes if (polygon.layer, polygon.datatype) == poly})
     assert len(strips) == ng + 1 and len(gates) == ng, (name, strips, gates)
 
-    rect(shapes, "GatPoly", gates[0][0], -0.70, gates[-1][1], -0.18)
+    # Contact each gate on a short poly tab and join the tabs on Metal1, to keep field poly small
     centres = [(left + right) / 2 for left, right in gates]
     for x in centres:
+        rect(shapes, "GatPoly", x - 0.3, -0.70, x + 0.3, -0.18)
         square(shapes, "Cont", x, -0.44, 0.16)
     rect(shapes, "Metal1", centres[0] - 0.2, -0.60, centres[-1] + 0.2, -0.28)
 
@@ -121,20 +136,56 @@ def mos(name, kind, w, l, ng, drain, gate, source):
     rect(shapes, "Metal2", drains[0] - 0.3, finger + 0.40, drains[-1] + 0.3, finger + 0.70)
     rect(shapes, "Metal2", sources[0] - 0.3, finger + 1.10, sources[-1] + 0.3, finger + 1.40)
 
-    pins = [(gate, centres[0], -0.44, "m1"), (drain, drains[0], finger + 0.55, "m2"),
-            (source, sources[-1], finger + 1.25, "m2")]
-    left = min(min(p[0] for p in polygon.points) for polygon in shapes)
-    right = max(max(p[0] for p in polygon.points) for polygon in shapes)
-    return Block(name, shapes, pins, (left, -0.70, right, finger + 1.40))
+    # Take the pins from the end that faces the channel
+    if reach is None:
+        picks = (centres[0], drains[0], sources[-1])
+    else:
+        last = -1 if (reach == "right") != flip else 0
+        picks = (centres[last], drains[last], sources[last])
+    pins = [(gate, picks[0], -0.44, "m1"), (drain, picks[1], finger + 0.55, "m2"),
+            (source, picks[2], finger + 1.25, "m2")]
+    # Turn a long device on its side, so its gate length runs up the row
+    if turn:
+        for polygon in shapes:
+            polygon.rotate(math.pi / 2)
+        pins = [(net, -y, x, level) for net, x, y, level in pins]
+    if flip:
+        for polygon in shapes:
+            polygon.mirror((0, 0), (0, 1))
+        pins = [(net, -x, y, level) for net, x, y, level in pins]
+    (left, bottom), (right, top) = gdstk.Cell("box").add(*shapes).bounding_box()
+    if not turn:
+        bottom, top = -0.70, finger + 1.40
+    return Block(name, shapes, pins, (left, bottom, right, top))
 
 
-# MIM capacitor with its plates brought out above
-def cap(name, w, top, bottom):
-    shapes = pcell_shapes("cmim", w, w, 1)
-    rect(shapes, "TopMetal1", 1.0, w - 1.0, 2.8, w + 0.9)
-    rect(shapes, "Metal5", w - 1.6, w, w - 0.6, w + 0.9)
-    pins = [(top, 1.9, w + 0.9, "tm1"), (bottom, w - 1.1, w + 0.9, "m5")]
-    return Block(name, shapes, pins, (-0.6, -0.6, w + 0.6, w + 0.9))
+# MIM capacitor with its plates brought out to the right at heights top_y and bottom_y
+def cap(shapes, w, x0, y0, top_x, top_y, bottom_x, bottom_y):
+    local = pcell_shapes("cmim", w, w, 1)
+    if top_x is not None:
+        if top_x > w:
+            rect(local, "TopMetal1", w - 2.0, top_y - 0.9, top_x + 0.9, top_y + 0.9)
+        else:
+            rect(local, "TopMetal1", top_x - 0.9, top_y - 0.9, 2.0, top_y + 0.9)
+        drop(local, top_x, top_y)
+    if bottom_x is not None and bottom_x > w:
+        rect(local, "Metal5", w + 0.5, bottom_y - 0.5, w + 3.3, bottom_y + 0.5)
+        square(local, "TopVia1", w + 2.7, bottom_y, 0.42)
+        rect(local, "TopMetal1", w + 1.8, bottom_y - 0.9, bottom_x + 0.9, bottom_y + 0.9)
+        drop(local, bottom_x, bottom_y)
+    elif bottom_x is not None:
+        rect(local, "Metal5", -3.3, bottom_y - 0.5, -0.5, bottom_y + 0.5)
+        square(local, "TopVia1", -2.7, bottom_y, 0.42)
+        rect(local, "TopMetal1", bottom_x - 0.9, bottom_y - 0.9, -1.8, bottom_y + 0.9)
+        drop(local, bottom_x, bottom_y)
+    for polygon in local:
+        shapes.append(polygon.translate(x0, y0))
+
+
+# Land a TopMetal1 stub on a Metal5 spine
+def drop(shapes, x, y):
+    square(shapes, "TopVia1", x, y, 0.42)
+    square(shapes, "Metal5", x, y, 0.62)
 
 
 # Substrate and well taps
@@ -163,219 +214,361 @@ def stack(shapes, x, y):
         square(shapes, metal, x, y, 0.4)
 
 
-def sizes(table, key):
-    kind, w, l, ng = table[key]
-    return kind, w, l, ng
-
-
 def interleave(first, second):
     return [item for pair in zip(first, second) for item in pair]
 
 
-# Rows, bottom to top
-def build_rows():
-    rows = []
+def mirror_net(net):
+    if net.startswith("xdet."):
+        return "xrep." + net[5:]
+    return MIRROR.get(net, net)
 
-    # Follower pair, interdigitated
-    kind, w, l, ng = sizes(ENVDET, "xmd")
-    unit = (kind, w / ng, l, 1)
-    det = [("xdet.xmd", unit, ("xdet.rail", "xdet.gate", "det")) for _ in range(ng)]
-    rep = [("xrep.xmd", unit, ("xrep.rail", "xrep.gate", "rep")) for _ in range(ng)]
-    dummy = ("dummy", unit, ("vss", "vss", "vss"))
-    rows.append(("n", None, [dummy] + interleave(det, rep) + [dummy]))
 
-    # Sinks, interdigitated
-    kind, w, l, ng = sizes(ENVDET, "xms")
-    unit = (kind, w / ng, l, 1)
-    det = [("xdet.xms", unit, ("det", "vbn", "vss")) for _ in range(ng)]
-    rep = [("xrep.xms", unit, ("rep", "vbn", "vss")) for _ in range(ng)]
-    dummy = ("dummy", unit, ("vss", "vss", "vss"))
-    rows.append(("n", None, [dummy] + interleave(det, rep) + [dummy]))
+# Band order that mirrors about the shared nets
+def band_key(net):
+    left = {"det": 0, "xdet.gate": 1, "xdet.rail": 2, "mir": 3}
+    right = {"rep": 0, "xrep.gate": 1, "xrep.rail": 2, "out": 3}
+    if net in left:
+        return (0, left[net], net)
+    if net in right:
+        return (2, -right[net], net)
+    return (1, 0, net)
 
-    # Mirror stacks, ABBA
-    kind, w, l, ng = sizes(PREAMP, "xm3a")
-    dummy = ("dummy", (kind, w / ng, l, 1), ("vss", "vss", "vss"))
-    mirror = [("xpre.xm3a", PREAMP["xm3a"], ("mir", "mir", "xpre.mid3")),
-              ("xpre.xm4a", PREAMP["xm4a"], ("out", "mir", "xpre.mid4")),
-              ("xpre.xm4b", PREAMP["xm4b"], ("xpre.mid4", "mir", "vss")),
-              ("xpre.xm3b", PREAMP["xm3b"], ("xpre.mid3", "mir", "vss"))]
-    rows.append(("n", None, [dummy] + mirror + [dummy]))
 
-    # Input pair, ABBA over BAAB, in the tail well
-    kind, w, l, ng = sizes(PREAMP, "xm1")
-    unit = (kind, w / 4, l, 1) if ng < 4 else (kind, w / 4, l, ng // 4)
-    a = ("xpre.xm1", unit, ("mir", "det", "xpre.tail"))
-    b = ("xpre.xm2", unit, ("out", "rep", "xpre.tail"))
-    dummy = ("dummy", (kind, unit[1] / unit[3], l, 1), ("xpre.tail",) * 3)
-    rows.append(("p", "xpre.tail", [dummy, a, b, b, a, dummy]))
-    rows.append(("p", "xpre.tail", [dummy, b, a, a, b, dummy]))
+# Detector rows, bottom to top, drawn as the left-hand group
+def detector_rows():
+    nodes = ["xdet.gate"] + [f"xdet.prs{k}" for k in range(1, PSEUDO_UNITS)] + ["vgb"]
+    units = [(f"xdet.xpr{k + 1}", ENVDET["xpr"], (nodes[k], "vpr", nodes[k + 1])) for k in range(PSEUDO_UNITS)]
+    half = PSEUDO_UNITS // 2
 
-    # Tail and drain rails in the vdd well
-    rows.append(("p", "vdd", [("xdet.xrail", ENVDET["xrail"], ("xdet.rail", "xdet.rail", "vdd")),
-                              ("xpre.xm5", PREAMP["xm5"], ("xpre.tail", "vbp", "vdd")),
-                              ("xrep.xrail", ENVDET["xrail"], ("xrep.rail", "xrep.rail", "vdd"))]))
+    # Pseudo-resistor chain in two rows, folded at the outer end, gate end next to the DC block
+    rows = [("p", "vgb", [unit + (False,) for unit in reversed(units[:half])]),
+            ("p", "vgb", [unit + (True,) for unit in units[half:]])]
 
-    # Pseudo-resistor chains in the vgb well
-    for side in ("xdet", "xrep"):
-        nodes = [f"{side}.gate"] + [f"{side}.prs{k}" for k in range(1, PSEUDO_UNITS)] + ["vgb"]
-        chain = [(f"{side}.xpr{k + 1}", ENVDET["xpr"], (nodes[k], "vpr", nodes[k + 1]))
-                 for k in range(PSEUDO_UNITS)]
-        rows.append(("p", "vgb", chain))
-
-    # Capacitors, one row a side
-    rows.append(("c", None, [("xdet.xcdc", ENVDET["xcdc"], ("rfin", "xdet.gate")),
-                             ("xdet.xch", ENVDET["xch"], ("det", "vss")),
-                             ("xpre.xcpole", PREAMP["xcpole"], ("out", "vss"))]))
-    rows.append(("c", None, [("xrep.xcdc", ENVDET["xcdc"], ("vss", "xrep.gate")),
-                             ("xrep.xch", ENVDET["xch"], ("rep", "vss")),
-                             ("xpre.xcpolem", PREAMP["xcpolem"], ("mir", "vss"))]))
+    # Drain rail, follower and sink
+    rows.append(("p", "vdd", [("xdet.xrail", ENVDET["xrail"], ("xdet.rail", "xdet.rail", "vdd"), False)]))
+    rows.append(("n", None, [("xdet.xmd", ENVDET["xmd"], ("xdet.rail", "xdet.gate", "det"), False)]))
+    rows.append(("n", None, [("xdet.xms", ENVDET["xms"], ("det", "vbn", "vss"), False)]))
     return rows
 
 
-def main():
-    rows = build_rows()
+# Preamplifier rows, bottom to top, centred on the axis
+def preamp_rows():
+    rows = []
 
-    # Draw every device variant once
-    variants = set()
-    for _, _, items in rows:
-        for _, (kind, w, l, ng), _ in items:
-            variants.add((kind, w, l, ng) if kind != "cmim" else (kind, w, w, 1))
-    make_pcells(variants)
+    # Mirror stacks, ABBA
+    kind, w, l, ng = PREAMP["xm3a"]
+    dummy = ("dummy", (kind, w / ng, l, 1), ("vss", "vss", "vss"), False)
+    rows.append(("n", None, [dummy,
+                             ("xpre.xm3a", PREAMP["xm3a"], ("mir", "mir", "xpre.mid3"), False),
+                             ("xpre.xm4a", PREAMP["xm4a"], ("out", "mir", "xpre.mid4"), False),
+                             ("xpre.xm4b", PREAMP["xm4b"], ("xpre.mid4", "mir", "vss"), False),
+                             ("xpre.xm3b", PREAMP["xm3b"], ("xpre.mid3", "mir", "vss"), False),
+                             dummy]))
 
-    shapes = []
-    pins = []
-    gap = 1.2
-    edge = 4.0
-    y = edge + 2.0
-    bands = []
-    wells = []
-    ties = []
+    # Input pair, ABBA over BAAB, in the tail well
+    kind, w, l, ng = PREAMP["xm1"]
+    unit = (kind, w / 4, l, 1) if ng < 4 else (kind, w / 4, l, ng // 4)
+    a = ("xpre.xm1", unit, ("mir", "det", "xpre.tail"), "turn")
+    b = ("xpre.xm2", unit, ("out", "rep", "xpre.tail"), "turn")
+    dummy = ("dummy", (kind, unit[1] / unit[3], l, 1), ("xpre.tail",) * 3, "turn")
+    rows.append(("p", "xpre.tail", [dummy, a, b, b, a, dummy]))
+    rows.append(("p", "xpre.tail", [dummy, b, a, a, b, dummy]))
 
-    # Place rows and their routing bands
+    # Tail source
+    rows.append(("p", "vdd", [("xpre.xm5", PREAMP["xm5"], ("xpre.tail", "vbp", "vdd"), False)]))
+    return rows
+
+
+def make_block(item, reach):
+    name, (device, w, l, ng), nets, flip = item
+    return mos(name, device, w, l, ng, *nets, reach=reach, flip=flip is True, turn=flip == "turn")
+
+
+def variants_of(rows):
+    return {tuple(item[1]) for _, _, items in rows for item in items}
+
+
+# Place rows upward from y, aligned to one side or centred on x = 0
+def place(rows, y, align, anchor, reach):
+    shapes, pins, bands, wells, ties = [], [], [], [], []
+    previous_well = None
     for kind, well, items in rows:
-        if kind == "n":
+        if well is None or well != previous_well:
             ties.append(y)
-            y += 0.6 + 1.2
-        if well:
+            y += 1.8
+        if well and well != previous_well:
             y += 1.6
-        blocks = []
-        for name, (device, w, l, ng), nets in items:
-            if device == "cmim":
-                blocks.append(cap(name, w, *nets))
-            else:
-                blocks.append(mos(name, device, w, l, ng, *nets))
-        x = edge + 2.0
+        elif well:
+            y += 1.6
+        previous_well = well
+        blocks = [make_block(item, reach) for item in items]
+        width = sum(block.width() for block in blocks) + GAP * (len(blocks) - 1)
+        x = {"right": anchor - width, "left": anchor, "centre": -width / 2}[align]
+        start = x
         bottom = y - min(block.box[1] for block in blocks)
         top = bottom
-        row_shapes = []
+        band = len(bands)
         for block in blocks:
             dx = x - block.box[0]
-            dy = bottom
             for polygon in block.shapes:
-                row_shapes.append(polygon.copy().translate(dx, dy))
+                shapes.append(polygon.copy().translate(dx, bottom))
             for net, px, py, level in block.pins:
-                pins.append((len(bands), net, px + dx, py + dy, level))
-            top = max(top, dy + block.box[3])
-            x += block.width() + gap
-        shapes += row_shapes
+                pins.append((band, net, px + dx, py + bottom, level))
+            top = max(top, bottom + block.box[3])
+            x += block.width() + GAP
+        end = x - GAP
+        # Well tap under the row, its pin beyond the row's end to keep clear of the device pins
         if well:
-            tap(shapes, edge + 1.5, y - 1.6, x - gap, y - 1.0, False)
-            pins.append((len(bands), well, edge + 1.9, y - 1.3, "m1"))
-            wells.append((well, edge + 1.2, y - 2.0, x - gap + 0.8, top + 0.5))
-        nets = sorted({pin[1] for pin in pins if pin[0] == len(bands)})
-        base = top + (1.2 if kind != "c" else 1.6)
-        bands.append({net: snap(base + TRUNK_PITCH * k) for k, net in enumerate(nets)})
-        y = base + TRUNK_PITCH * len(nets) + 1.0
-    height = y + 1.0
+            low, high = (start - 0.3, end + 1.3) if reach == "right" else (start - 1.3, end + 0.3)
+            tap(shapes, low, y - 1.6, high, y - 1.0, False)
+            pins.append((band, well, high - 0.4 if reach == "right" else low + 0.4, y - 1.3, "m1"))
+            wells.append([well, low - 0.3, y - 2.0, high + 0.3, top + 0.5])
+        band_nets = sorted({pin[1] for pin in pins if pin[0] == band}, key=band_key)
+        base = top + 1.2
+        bands.append({net: snap(base + TRUNK_PITCH * k) for k, net in enumerate(band_nets)})
+        y = base + TRUNK_PITCH * len(band_nets) + 0.6
 
-    # Merge wells that share a net and touch
+    # Merge wells that share a net and follow each other
     merged = []
     for well in wells:
         if merged and merged[-1][0] == well[0]:
             last = merged[-1]
-            merged[-1] = (well[0], min(last[1], well[1]), last[2], max(last[3], well[3]), well[4])
+            merged[-1] = [well[0], min(last[1], well[1]), last[2], max(last[3], well[3]), well[4]]
         else:
             merged.append(well)
-    for net, x0, y0, x1, y1 in merged:
+    for _, x0, y0, x1, y1 in merged:
         rect(shapes, "NWell", x0, y0, x1, y1)
+    return {"shapes": shapes, "pins": pins, "bands": bands, "ties": ties, "top": y}
 
-    # Give nets that span bands a Metal5 spine on the right
-    right = max(max(p[0] for p in polygon.points) for polygon in shapes) + 2.0
-    use = {}
-    for band, net, *_ in pins:
-        use.setdefault(net, set()).add(band)
-    if "vss" in use:
-        use["vss"].add(-1)
-    spine = {}
-    for net in sorted(use, key=lambda name: (name.split(".")[-1], name)):
-        if len(use[net]) > 1:
-            spine[net] = snap(right + SPINE_PITCH * len(spine))
 
-    # Draw pins up to their trunks
+# Join two-pin inner nets on Metal3 with one bend
+def jumpers(shapes, pins, keep):
+    count = {}
+    for _, net, *_ in pins:
+        count[net] = count.get(net, 0) + 1
+    local = {net for net, number in count.items() if number == 2 and net not in keep}
+    for net in sorted(local):
+        (_, _, xa, ya, la), (_, _, xb, yb, lb) = sorted((pin for pin in pins if pin[1] == net),
+                                                        key=lambda pin: pin[3])
+        riser(shapes, xa, ya, la)
+        riser(shapes, xb, yb, lb)
+        rect(shapes, "Metal3", xa - 0.15, ya - 0.15, xa + 0.15, yb + 0.15)
+        rect(shapes, "Metal3", min(xa, xb) - 0.15, yb - 0.15, max(xa, xb) + 0.15, yb + 0.15)
+    return local
+
+
+# Draw pins up to their trunks and the trunks out to the spines
+def route(shapes, placed, spines, skip, reach, labels, labelled):
+    pins, bands = placed["pins"], placed["bands"]
     for band, net, x, start, level in pins:
+        if net in skip:
+            continue
         trunk = bands[band][net]
-        if level in ("m1", "m2"):
-            riser(shapes, x, start, level)
-            rect(shapes, "Metal3", x - 0.15, start - 0.2, x + 0.15, trunk + 0.2)
-            square(shapes, "Via3", x, trunk, 0.19)
-            rect(shapes, "Metal4", x - 0.2, trunk - 0.15, x + 0.2, trunk + 0.15)
-        elif level == "m5":
-            rect(shapes, "Metal5", x - 0.5, start - 0.1, x + 0.5, trunk + 0.3)
-            square(shapes, "Via4", x, trunk, 0.19)
-        else:
-            rect(shapes, "TopMetal1", x - 0.9, start - 0.1, x + 0.9, trunk + 0.9)
-            square(shapes, "TopVia1", x, trunk, 0.42)
-            square(shapes, "Metal5", x, trunk, 0.62)
-            square(shapes, "Via4", x, trunk, 0.19)
+        riser(shapes, x, start, level)
+        rect(shapes, "Metal3", x - 0.15, start - 0.2, x + 0.15, trunk + 0.2)
+        square(shapes, "Via3", x, trunk, 0.19)
+        rect(shapes, "Metal4", x - 0.2, trunk - 0.15, x + 0.2, trunk + 0.15)
 
-    # Draw trunks on Metal4
-    labelled = set()
     for index, band in enumerate(bands):
         for net, trunk in band.items():
+            if net in skip:
+                continue
             xs = [pin[2] for pin in pins if pin[0] == index and pin[1] == net]
-            x1 = spine.get(net, max(max(xs), min(xs) + 1.0))
-            rect(shapes, "Metal4", min(xs) - 0.2, trunk - 0.15, x1 + 0.2, trunk + 0.15)
-            if net in spine:
-                square(shapes, "Via4", x1, trunk, 0.19)
-                square(shapes, "Metal5", x1, trunk, 0.4)
-            if "." not in net and net not in labelled:
+            ends = [x for x in spines.get(net, {}).keys()]
+            x0, x1 = min(xs + ends), max(xs + ends)
+            if x1 - x0 < 1.0:
+                x0, x1 = (x0 - 0.5, x1 + 0.5) if ends else (x0, x0 + 1.0)
+            rect(shapes, "Metal4", x0 - 0.2, trunk - 0.15, x1 + 0.2, trunk + 0.15)
+            for x in ends:
+                square(shapes, "Via4", x, trunk, 0.19)
+                square(shapes, "Metal5", x, trunk, 0.4)
+                spines[net][x].append(trunk)
+            if labels and "." not in net and net not in labelled:
                 labelled.add(net)
-                rect(shapes, "Metal4.pin", min(xs) - 0.15, trunk - 0.15, min(xs) + 0.15, trunk + 0.15)
-                number, datatype = layer("Metal4.pin")
-                shapes.append(gdstk.Label(net, (snap(min(xs)), trunk), layer=number,
-                                          texttype=datatype))
-    for net, x in spine.items():
-        ys = [bands[band][net] for band in use[net] if band >= 0]
-        rect(shapes, "Metal5", x - 0.18, min(ys) - 0.2, x + 0.18, max(ys) + 0.2)
+                spot = x0 if reach != "left" else x1
+                label(shapes, net, "Metal4", spot, trunk)
 
-    # Guard ring with substrate ties across the core
-    width = spine and max(spine.values()) + 2.0 or right
-    tap(shapes, edge - 1.0, edge - 1.0, width + 1.0, edge, True)
-    tap(shapes, edge - 1.0, height, width + 1.0, height + 1.0, True)
-    tap(shapes, edge - 1.0, edge, edge, height, True)
-    tap(shapes, width, edge, width + 1.0, height, True)
-    for level in ties:
-        tap(shapes, edge, level, width, level + 0.6, True)
 
-    # Tie vss to the ring through the spine
-    if "vss" in spine:
-        x = spine["vss"]
-        stack(shapes, x, edge - 0.5)
-        low = min(bands[band]["vss"] for band in use["vss"] if band >= 0)
-        rect(shapes, "Metal5", x - 0.18, edge - 0.7, x + 0.18, low)
+def label(shapes, net, metal, x, y):
+    rect(shapes, metal + ".pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    number, datatype = layer(metal + ".pin")
+    shapes.append(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+
+def draw_spines(shapes, spines):
+    for net, places in spines.items():
+        for x, ys in places.items():
+            if ys:
+                rect(shapes, "Metal5", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+
+
+def main():
+    group = detector_rows()
+    pre = preamp_rows()
+    cap_sizes = {ENVDET["xcdc"][1], ENVDET["xch"][1], PREAMP["xcpole"][1]}
+    make_pcells(variants_of(group) | variants_of(pre) | {("cmim", w, w, 1) for w in cap_sizes})
+
+    # Spine positions in the left channel
+    trial = place(pre, 0.0, "centre", 0.0, None)
+    inner = min(min(p[0] for p in polygon.points) for polygon in trial["shapes"])
+    mir_x = snap(inner - 1.5)
+    det_x = snap(mir_x - ZONE_GAP)
+    group_x = {net: snap(det_x - SPINE_PITCH * (len(GROUP_SPINES) - k))
+               for k, net in enumerate(GROUP_SPINES)}
+    group_edge = min(group_x.values()) - 1.5
+
+    # DC block at the foot of the group, its gate plate reaching the channel
+    floor = EDGE + 1.0
+    hold = ENVDET["xch"][1]
+    block = ENVDET["xcdc"][1]
+    block_y = floor + 0.6
+    block_x = group_edge - block - 2.5
+    gate_y = block_y + block - 2.0
+    rfin_y = gate_y - 4.0
+
+    # Detector rows above it, hold capacitor on top
+    placed = place(group, block_y + block + 0.6 + CAP_GAP, "right", group_edge, "right")
+    shapes = placed["shapes"]
+    left_edge = min(min(p[0] for p in polygon.points) for polygon in shapes)
+    hold_x = group_edge - hold - 2.5
+    hold_y = placed["top"] + 0.6 + CAP_GAP
+    top_y = hold_y + 2.0
+    hold_bottom_y = hold_y + 6.0
+    outer = min(left_edge, block_x) - 4.0
+    cap(shapes, hold, hold_x, hold_y, det_x - hold_x, top_y - hold_y,
+        group_x["vss"] - hold_x, hold_bottom_y - hold_y)
+    cap(shapes, block, block_x, block_y, outer - block_x, rfin_y - block_y,
+        group_x["xdet.gate"] - block_x, gate_y - block_y)
+    bands = placed["bands"]
+    cap_top = hold_y + hold + 0.6
+
+    spines = {net: {x: []} for net, x in group_x.items()}
+    spines["det"] = {det_x: [top_y]}
+    spines["vss"][group_x["vss"]].append(hold_bottom_y)
+    spines["xdet.gate"][group_x["xdet.gate"]].append(gate_y)
+
+    # Chain links, trunks and ties of the group
+    local = jumpers(shapes, placed["pins"], set(spines) | {"rfin"})
+    group_labels = set()
+    route(shapes, placed, spines, local, "right", True, group_labels)
+    for y in placed["ties"]:
+        tap(shapes, left_edge - 0.5, y, group_x["vss"] + 0.3, y + 0.6, True)
+        stack(shapes, group_x["vss"], y + 0.3)
+        spines["vss"][group_x["vss"]].append(y + 0.3)
+    group_top = max(max(band.values()) for band in bands)
+
+    # Preamplifier, centred, with its pole capacitors below the rows
+    # Preamplifier, its first pair band level with the follower's det trunk
+    pole = PREAMP["xcpole"][1]
+    first_pair = next(index for index, band in enumerate(trial["bands"]) if "det" in band)
+    follower = next(band["det"] for band in bands if "xdet.rail" in band and "det" in band)
+    start = max(floor + pole + 2.2, follower - trial["bands"][first_pair]["det"])
+    pre_placed = place(pre, snap(start), "centre", 0.0, None)
+    pole_y = snap(start - pole - 1.6)
+    pre_top = max(max(band.values()) for band in pre_placed["bands"])
+    bus_y = snap(max(group_top, pre_top) + 2.0)
+    bus = {net: snap(bus_y + TRUNK_PITCH * k) for k, net in enumerate(BUS)}
+    for net in BUS:
+        spines[net][group_x[net]].append(bus[net])
+    spines["vss"][group_x["vss"]].append(EDGE - 0.5)
+    stack(shapes, group_x["vss"], EDGE - 0.5)
+
+    spines["det"][det_x] += [band["det"] for band in pre_placed["bands"] if "det" in band]
+    draw_spines(shapes, spines)
+    labels = [shape for shape in shapes if isinstance(shape, gdstk.Label)]
+    polygons = [shape for shape in shapes if not isinstance(shape, gdstk.Label)]
+
+    # Replica group as the mirror image
+    everything = list(shapes)
+    for polygon in polygons:
+        everything.append(polygon.copy().mirror((0, 0), (0, 1)))
+    for text in labels:
+        twin = mirror_net(text.text)
+        if twin != text.text:
+            x, y = text.origin
+            everything.append(gdstk.Label(twin, (-x, y), layer=text.layer, texttype=text.texttype))
+    shapes = everything
+
+    # rfin leaves on the left, the replica's DC block reaches the ring on the right
+    rfin_x = outer
+    square(shapes, "Via4", rfin_x, rfin_y, 0.19)
+    square(shapes, "Metal4", rfin_x, rfin_y, 0.4)
+    label(shapes, "rfin", "Metal4", rfin_x, rfin_y)
+    group_labels.add("rfin")
+
+    # Preamplifier spines on both sides, det and rep at the zone boundary
+    pre_spines = {net: {x: []} for net, x in INNER_SPINES.items()}
+    pre_spines["mir"] = {mir_x: []}
+    pre_spines["out"] = {-mir_x: []}
+    pre_spines["det"] = {det_x: []}
+    pre_spines["rep"] = {-det_x: []}
+
+    # Pole capacitors, out on the right and its mirror mir on the left
+    pre_edge = -inner
+    right_cap = []
+    x0 = pre_edge - pole - 3.0
+    cap(right_cap, pole, x0, pole_y, -mir_x - x0, 2.0, INNER_SPINES["vss"] - x0, 7.0)
+    shapes += right_cap
+    shapes += [polygon.copy().mirror((0, 0), (0, 1)) for polygon in right_cap]
+    pre_spines["mir"][mir_x].append(pole_y + 2.0)
+    pre_spines["out"][-mir_x].append(pole_y + 2.0)
+    vss_x = INNER_SPINES["vss"]
+    pre_spines["vss"][vss_x] += [pole_y + 7.0, EDGE - 0.5]
+    stack(shapes, vss_x, EDGE - 0.5)
+
+    # Preamplifier trunks and ties
+    group_labels.add("rep")
+    route(shapes, pre_placed, pre_spines, set(), None, True, group_labels)
+    for y in pre_placed["ties"]:
+        tap(shapes, inner - 0.5, y, -inner + 0.5, y + 0.6, True)
+        stack(shapes, vss_x, y + 0.3)
+        pre_spines["vss"][vss_x].append(y + 0.3)
+    vdd_x = INNER_SPINES["vdd"]
+    pre_spines["vdd"][vdd_x].append(bus["vdd"])
+    square(shapes, "Via4", vdd_x, bus["vdd"], 0.19)
+    square(shapes, "Metal5", vdd_x, bus["vdd"], 0.4)
+    draw_spines(shapes, pre_spines)
+    shapes += pre_placed["shapes"]
+
+    # Bias bus across the top, between the detector spines
+    for net, y in bus.items():
+        x = group_x[net]
+        rect(shapes, "Metal4", x - 0.2, y - 0.15, -x + 0.2, y + 0.15)
+        for end in (x, -x):
+            square(shapes, "Via4", end, y, 0.19)
+            square(shapes, "Metal5", end, y, 0.4)
+
+    # Take the replica's DC block top plate over to the ring
+    body = [shape for shape in shapes if not isinstance(shape, gdstk.Label)]
+    (x_low, y_low), (x_high, y_high) = gdstk.Polygon(
+        [(min(min(p[0] for p in s.points) for s in body), min(min(p[1] for p in s.points) for s in body)),
+         (max(max(p[0] for p in s.points) for s in body), min(min(p[1] for p in s.points) for s in body)),
+         (max(max(p[0] for p in s.points) for s in body), max(max(p[1] for p in s.points) for s in body))]
+    ).bounding_box()
+    ring = snap(max(-x_low, x_high) + 1.5)
+    height = snap(y_high + 1.5)
+    square(shapes, "Via4", -rfin_x, rfin_y, 0.19)
+    rect(shapes, "Metal4", -rfin_x - 0.2, rfin_y - 0.2, ring + 0.7, rfin_y + 0.2)
+    for via, metal in (("Via3", "Metal3"), ("Via2", "Metal2"), ("Via1", None)):
+        square(shapes, via, ring + 0.5, rfin_y, 0.19)
+        if metal:
+            square(shapes, metal, ring + 0.5, rfin_y, 0.4)
+
+    # Guard ring
+    tap(shapes, -ring - 1.0, EDGE - 1.0, ring + 1.0, EDGE, True)
+    tap(shapes, -ring - 1.0, height, ring + 1.0, height + 1.0, True)
+    tap(shapes, -ring - 1.0, EDGE, -ring, height, True)
+    tap(shapes, ring, EDGE, ring + 1.0, height, True)
 
     library = gdstk.Library("instar", unit=1e-6, precision=1e-9)
     cell = library.new_cell("core")
     for shape in shapes:
-        if isinstance(shape, gdstk.Label):
-            cell.add(shape)
-        else:
-            cell.add(shape)
+        cell.add(shape)
     os.makedirs(BUILD, exist_ok=True)
     target = sys.argv[1] if len(sys.argv) > 1 else os.path.join(BUILD, "core.gds")
     library.write_gds(target)
-    print(f"core: {len(pins)} pins in {len(bands)} bands, {len(spine)} spines, "
-          f"{width + 1.0 - edge + 1.0:.1f} x {height + 1.0 - edge + 1.0:.1f} um, wrote {target}")
+    print(f"core: {2 * ring + 2.0:.1f} x {height + 1.0 - (EDGE - 1.0):.1f} um, wrote {target}")
 
 
 if __name__ == "__main__":
