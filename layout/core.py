@@ -43,7 +43,7 @@ CAP_GAP = 2.0
 # The detector's spines stay left of det and mir right of it, so trunks coming from the two
 # columns never share a stretch of the channel. The preamplifier's other spines run over its
 # own rows (INNER_SPINES, x in um).
-GROUP_SPINES = ["vss", "vdd", "vgb", "vpr", "vbn", "xdet.rail", "xdet.gate"]
+GROUP_SPINES = ["xdet.gate", "xdet.rail", "vss", "vdd", "vgb", "vpr", "vbn"]
 INNER_SPINES = {"vss": 0.0, "xpre.tail": 2.0, "vdd": -2.0}
 BUS = ["vbn", "vpr", "vgb", "vdd"]
 MIRROR = {"det": "rep", "mir": "out", "rfin": "vss"}
@@ -291,7 +291,7 @@ def variants_of(rows):
 
 # Place rows upward from y, aligned to one side or centred on x = 0
 def place(rows, y, align, anchor, reach):
-    shapes, pins, bands, wells, ties = [], [], [], [], []
+    shapes, pins, bands, wells, ties, spans = [], [], [], [], [], []
     previous_well = None
     for kind, well, items in rows:
         if well is None or well != previous_well:
@@ -318,6 +318,7 @@ def place(rows, y, align, anchor, reach):
             top = max(top, bottom + block.box[3])
             x += block.width() + GAP
         end = x - GAP
+        spans.append((start, end))
         # Well tap under the row, its pin beyond the row's end to keep clear of the device pins
         if well:
             low, high = (start - 0.3, end + 1.3) if reach == "right" else (start - 1.3, end + 0.3)
@@ -339,7 +340,7 @@ def place(rows, y, align, anchor, reach):
             merged.append(well)
     for _, x0, y0, x1, y1 in merged:
         rect(shapes, "NWell", x0, y0, x1, y1)
-    return {"shapes": shapes, "pins": pins, "bands": bands, "ties": ties, "top": y}
+    return {"shapes": shapes, "pins": pins, "bands": bands, "ties": ties, "spans": spans, "top": y}
 
 
 # Join two-pin inner nets on Metal3 with one bend
@@ -474,7 +475,11 @@ def main():
     spines["vss"][group_x["vss"]].append(EDGE - 0.5)
     stack(shapes, group_x["vss"], EDGE - 0.5)
 
-    spines["det"][det_x] += [band["det"] for band in pre_placed["bands"] if "det" in band]
+    # det reaches the lower pair row from the channel and the upper one over a spine beside the pair
+    pair_rows = [index for index, band in enumerate(pre_placed["bands"]) if "det" in band]
+    pair_x = snap(min(pre_placed["spans"][index][0] for index in pair_rows) - 3.0)
+    jog = {1: pre_placed["bands"][pair_rows[0]]["det"], -1: pre_placed["bands"][pair_rows[0]]["rep"]}
+    spines["det"][det_x] += list(jog.values())
     draw_spines(shapes, spines)
     labels = [shape for shape in shapes if isinstance(shape, gdstk.Label)]
     polygons = [shape for shape in shapes if not isinstance(shape, gdstk.Label)]
@@ -501,8 +506,14 @@ def main():
     pre_spines = {net: {x: []} for net, x in INNER_SPINES.items()}
     pre_spines["mir"] = {mir_x: []}
     pre_spines["out"] = {-mir_x: []}
-    pre_spines["det"] = {det_x: []}
-    pre_spines["rep"] = {-det_x: []}
+    pre_spines["det"] = {pair_x: []}
+    pre_spines["rep"] = {-pair_x: []}
+    for sign in (1, -1):
+        low, high = sorted((sign * det_x, sign * pair_x))
+        rect(shapes, "Metal4", low - 0.2, jog[sign] - 0.15, high + 0.2, jog[sign] + 0.15)
+        for x in (det_x, pair_x):
+            square(shapes, "Via4", sign * x, jog[sign], 0.19)
+            square(shapes, "Metal5", sign * x, jog[sign], 0.4)
 
     # Pole capacitors, out on the right and its mirror mir on the left
     pre_edge = -inner
