@@ -258,12 +258,12 @@ def preamp_rows():
 
     # Mirror stacks, ABBA
     kind, w, l, ng = PREAMP["xm3a"]
-    dummy = ("dummy", (kind, w / ng, l, 1), ("vss", "vss", "vss"), False)
+    dummy = ("dummy", (kind, w / ng, l, 1), ("vss", "vss", "vss"), "turn")
     rows.append(("n", None, [dummy,
-                             ("xpre.xm3a", PREAMP["xm3a"], ("mir", "mir", "xpre.mid3"), False),
-                             ("xpre.xm4a", PREAMP["xm4a"], ("out", "mir", "xpre.mid4"), False),
-                             ("xpre.xm4b", PREAMP["xm4b"], ("xpre.mid4", "mir", "vss"), False),
-                             ("xpre.xm3b", PREAMP["xm3b"], ("xpre.mid3", "mir", "vss"), False),
+                             ("xpre.xm3a", PREAMP["xm3a"], ("mir", "mir", "xpre.mid3"), "turn"),
+                             ("xpre.xm4a", PREAMP["xm4a"], ("out", "mir", "xpre.mid4"), "turn"),
+                             ("xpre.xm4b", PREAMP["xm4b"], ("xpre.mid4", "mir", "vss"), "turn"),
+                             ("xpre.xm3b", PREAMP["xm3b"], ("xpre.mid3", "mir", "vss"), "turn"),
                              dummy]))
 
     # Input pair, ABBA over BAAB, in the tail well
