@@ -241,13 +241,13 @@ def detector_rows():
     units = [(f"xdet.xpr{k + 1}", ENVDET["xpr"], (nodes[k], "vpr", nodes[k + 1])) for k in range(PSEUDO_UNITS)]
     half = PSEUDO_UNITS // 2
 
-    # Pseudo-resistor chain in two rows, folded at the outer end, gate end next to the DC block
-    rows = [("p", "vgb", [unit + (False,) for unit in reversed(units[:half])]),
-            ("p", "vgb", [unit + (True,) for unit in units[half:]])]
+    # Pseudo-resistor chain in two rows, folded at the outer end, gate end next to the follower
+    rows = [("p", "vgb", [unit + (True,) for unit in units[half:]]),
+            ("p", "vgb", [unit + (False,) for unit in reversed(units[:half])])]
 
-    # Drain rail, follower and sink
-    rows.append(("p", "vdd", [("xdet.xrail", ENVDET["xrail"], ("xdet.rail", "xdet.rail", "vdd"), False)]))
+    # Follower, drain rail and sink
     rows.append(("n", None, [("xdet.xmd", ENVDET["xmd"], ("xdet.rail", "xdet.gate", "det"), False)]))
+    rows.append(("p", "vdd", [("xdet.xrail", ENVDET["xrail"], ("xdet.rail", "xdet.rail", "vdd"), False)]))
     rows.append(("n", None, [("xdet.xms", ENVDET["xms"], ("det", "vbn", "vss"), False)]))
     return rows
 
