@@ -46,7 +46,7 @@ CAP_GAP = 2.0
 GROUP_SPINES = ["xdet.gate", "xdet.rail", "vss", "vdd", "vgb", "vpr", "vbn"]
 INNER_SPINES = {"vss": 0.0, "xpre.tail": 2.0, "vdd": -2.0}
 BUS = ["vbn", "vpr", "vgb", "vdd"]
-MIRROR = {"det": "rep", "mir": "out", "rfin": "vss"}
+MIRROR = {"det": "rep"}
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "gds")
@@ -159,7 +159,7 @@ def mos(name, kind, w, l, ng, drain, gate, source, reach=None, flip=False, turn=
     return Block(name, shapes, pins, (left, bottom, right, top))
 
 
-# MIM capacitor with its plates brought out to the right at heights top_y and bottom_y
+# MIM capacitor at (x0, y0) with TopMetal1 stubs from its plates to spines, in local coordinates
 def cap(shapes, w, x0, y0, top_x, top_y, bottom_x, bottom_y):
     local = pcell_shapes("cmim", w, w, 1)
     if top_x is not None:
@@ -212,10 +212,6 @@ def stack(shapes, x, y):
     for via, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5")):
         square(shapes, via, x, y, 0.19)
         square(shapes, metal, x, y, 0.4)
-
-
-def interleave(first, second):
-    return [item for pair in zip(first, second) for item in pair]
 
 
 def mirror_net(net):
@@ -442,7 +438,6 @@ def main():
     cap(shapes, block, block_x, block_y, outer - block_x, rfin_y - block_y,
         group_x["xdet.gate"] - block_x, gate_y - block_y)
     bands = placed["bands"]
-    cap_top = hold_y + hold + 0.6
 
     spines = {net: {x: []} for net, x in group_x.items()}
     spines["det"] = {det_x: [top_y]}
@@ -459,7 +454,6 @@ def main():
         spines["vss"][group_x["vss"]].append(y + 0.3)
     group_top = max(max(band.values()) for band in bands)
 
-    # Preamplifier, centred, with its pole capacitors below the rows
     # Preamplifier, its first pair band level with the follower's det trunk
     pole = PREAMP["xcpole"][1]
     first_pair = next(index for index, band in enumerate(trial["bands"]) if "det" in band)
@@ -502,7 +496,7 @@ def main():
     label(shapes, "rfin", "Metal4", rfin_x, rfin_y)
     group_labels.add("rfin")
 
-    # Preamplifier spines on both sides, det and rep at the zone boundary
+    # Preamplifier spines, and the jogs that bring det and rep in from the channels
     pre_spines = {net: {x: []} for net, x in INNER_SPINES.items()}
     pre_spines["mir"] = {mir_x: []}
     pre_spines["out"] = {-mir_x: []}
@@ -550,15 +544,15 @@ def main():
             square(shapes, "Via4", end, y, 0.19)
             square(shapes, "Metal5", end, y, 0.4)
 
-    # Take the replica's DC block top plate over to the ring
+    # Core extent
     body = [shape for shape in shapes if not isinstance(shape, gdstk.Label)]
-    (x_low, y_low), (x_high, y_high) = gdstk.Polygon(
-        [(min(min(p[0] for p in s.points) for s in body), min(min(p[1] for p in s.points) for s in body)),
-         (max(max(p[0] for p in s.points) for s in body), min(min(p[1] for p in s.points) for s in body)),
-         (max(max(p[0] for p in s.points) for s in body), max(max(p[1] for p in s.points) for s in body))]
-    ).bounding_box()
+    x_low = min(min(point[0] for point in shape.points) for shape in body)
+    x_high = max(max(point[0] for point in shape.points) for shape in body)
+    y_high = max(max(point[1] for point in shape.points) for shape in body)
     ring = snap(max(-x_low, x_high) + 1.5)
     height = snap(y_high + 1.5)
+
+    # Take the replica's DC block top plate over to the ring
     square(shapes, "Via4", -rfin_x, rfin_y, 0.19)
     rect(shapes, "Metal4", -rfin_x - 0.2, rfin_y - 0.2, ring + 0.7, rfin_y + 0.2)
     for via, metal in (("Via3", "Metal3"), ("Via2", "Metal2"), ("Via1", None)):

@@ -180,60 +180,124 @@ resize is an edit of those tables and `make layout`, and the rows follow the new
 `make layout` writes `build/gds/core.gds`, and `make layout-plot` redraws
 `doc/core_layout.png`.
 
-| row, bottom to top | devices | arrangement |
+The detector is drawn once, as a compact group left of the axis, and the replica is its
+mirror image on the right, so det and rep, and the two detector gates, run the same wires
+on the same layers beside the same neighbours. The preamplifier is centred on the axis.
+
+| place | devices | arrangement |
 |---|---|---|
-| 1 | xmd of both detectors | six single fingers a side, interdigitated, with a dummy at each end |
-| 2 | xms of both detectors | four single fingers a side, interdigitated, with end dummies |
-| 3 | xm3a, xm4a, xm4b, xm3b | ABBA, with end dummies |
-| 4 and 5 | xm1 (A) and xm2 (B) | ABBA over BAAB in one n-well on tail, with end dummies |
-| 6 | xrail, xm5, xrail | n-well on vdd |
-| 7 and 8 | the eight xpr units of each detector | n-well on vgb |
-| 9 and 10 | xcdc, xch and xcpole, then xcdc, xch and xcpolem | one row a side |
+| group, foot | xcdc | DC block, its inner edge at the channel |
+| group, rows 1 and 2 | the eight xpr units | two rows of four in one n-well on vgb, folded at the outer end, xpr1 at the channel end |
+| group, row 3 | xmd | six fingers |
+| group, row 4 | xrail | n-well on vdd |
+| group, row 5 | xms | four fingers |
+| group, top | xch | hold capacitor, its inner edge at the channel |
+| preamplifier, foot | xcpolem (left), xcpole (right) | mirror images |
+| preamplifier, row 1 | xm3a, xm4a, xm4b, xm3b | ABBA with end dummies, devices turned on their side |
+| preamplifier, rows 2 and 3 | xm1 (A) and xm2 (B) | ABBA over BAAB in one n-well on tail, with end dummies, turned on their side |
+| preamplifier, row 4 | xm5 | n-well on vdd |
 
 Each row has a routing band above it. A pin rises on Metal3 to its net's Metal4 trunk in
-that band, and a net that reaches more than one band joins its trunks on a Metal5 spine at
-the right-hand side, so det and rep, and out and mir, take the same path. A p+ guard ring
-on vss surrounds the core, and a substrate tie stripe runs under each nMOS row, which
-keeps every N+ area within 8.4 um of a tie. Each n-well has an n+ tap stripe under each of
-its rows. Dummies have every terminal on one net (vss, or tail in the pair's well), so LVS
-drops them. The ports are labelled on Metal4 pins in the top cell.
+the band. Nets that leave a row meet on Metal5 spines in the channel between the group and
+the preamplifier. The group's spines (xdet.gate, xdet.rail, vss, vdd, vgb, vpr, vbn, from
+the group inward) lie left of det and the preamplifier's mir spine right of it, so trunks
+coming from the two sides never share a stretch of the channel. det enters the lower pair
+row from the channel and reaches the upper one over a short spine beside the pair. The
+preamplifier's tail, vss and vdd spines run over its own rows at x = 2, 0 and -2 um.
+Capacitor plates reach their spines on TopMetal1 stubs a few um long. The bias nets (vbn,
+vpr, vgb, vdd) cross from one group to the other on a Metal4 bus above the rows. Two-pin
+inner nets of the pseudo-resistor chain are joined on Metal3 between neighbouring units.
+Nothing is routed by a general router.
+
+A p+ guard ring on vss surrounds the core, and a substrate tie stripe runs under every row
+that does not continue the well below it, which keeps every N+ area within 20 um of a tie.
+Dummies have every terminal on one net (vss, or tail in the pair's well), so LVS drops
+them. The ports are labelled on Metal4 pins in the top cell.
 
 The input pair is drawn as four fingers of 2 um a side, where `ip/preamp.sp` gives two of
 4 um (w=8u ng=2), because ABBA over BAAB needs four units a device. LVS compares the total
-width and length and accepts it, and the extracted netlist simulates the 2 um fingers.
+width and length and accepts it. det and rep do not share a row, so their devices are
+matched by the mirror placement rather than by interdigitation.
+
+The kit's LVS takes a MIM's top plate as its first terminal, so every capacitor keeps the
+plate order of its netlist line. The hold and pole capacitors have their Metal5 bottom
+plates on vss, as intended, but the DC block (`xcdc rf gate` in `ip/envdet.sp`) has its
+bottom plate on the detector gate and its top plate on rfin (on vss for the replica).
 
 `signoff/core.toml` judges the drawn core: DRC in the kit's KLayout deck, LVS against
 `ip/core.sp` with its children, and the row core_gain on the extracted netlist.
 `layout/rules.py` measures LU.b and the wide-line spacing on the same GDS, and
-`make test` runs it after `make layout`. The estimated wire loads (cwdet, cwrep, cwout,
-cwmir) were taken out of `ip/core.sp` when the core was drawn, because the extraction
-now gives the real ones and LVS refuses ideal elements. Results of `signoff run
-signoff/core.toml` of 2026-12-25 (SIGNOFF PASS), extracted layout:
+`make test` runs it after `make layout`. Results of `signoff run -j 2 signoff/core.toml`
+of 2026-12-25 (SIGNOFF PASS), extracted layout:
 
 | check | result |
 |---|---|
 | drc | no violation |
-| lvs | 35 devices and 11 ports match |
-| core_gain (at least 30 dB) | 35.38 dB at tt, 36.16 dB at slow, 34.26 dB at fast |
-| area | 38122 um^2 (156 um by 244 um) |
-| wiring | 679 fF in all |
+| lvs | match |
+| core_gain (at least 30 dB) | 35.38 dB at tt, 36.17 dB at slow, 34.26 dB at fast |
+| area | 28593 um^2 (about 208 um by 138 um), against 38122 um^2 before |
+| wiring | 432 fF in all |
 | planted fault `tests/faults/missing_tie.patch` | caught by LU.b in drc |
 
-The extracted wiring on the signal nets is far above the old estimates:
+### Wiring capacitance
 
-| net | extracted wiring | old estimate |
+The wiring of a net is the sum of the extracted coupling capacitors (`Cw`) on it in
+`build/extracted/core.spice`, written by `signoff extract signoff/core.toml`. The first
+drawing routed every net to long Metal4 trunks and Metal5 spines on the right-hand side of
+the core. Both columns are from the extracted layout, 2026-12-25.
+
+| net | first drawing | this drawing | device share | target |
+|---|---|---|---|---|
+| xdet.gate | 72.0 fF | 25.9 fF | 20.3 fF | at most 20 fF |
+| xrep.gate | 78.4 fF | 25.9 fF | 20.3 fF | at most 20 fF |
+| det | 82.0 fF | 42.7 fF | 23.9 fF | at most 30 fF |
+| rep | 99.3 fF | 43.4 fF | 23.9 fF | at most 30 fF |
+| out | 51.6 fF | 23.2 fF | 4.9 fF | at most 30 fF |
+| mir | 86.9 fF | 55.7 fF | 35.3 fF | at most 30 fF |
+| rfin | 8.6 fF | 9.1 fF | 7.0 fF | |
+| vgb | 89.7 fF | 82.0 fF | | |
+| vbn | 67.3 fF | 69.5 fF | | |
+| vbp | 16.2 fF | 14.9 fF | | |
+| vpr | 80.8 fF | 80.1 fF | | |
+| vdd | 31.9 fF | 47.6 fF | | |
+| vss | 364.2 fF | 252.7 fF | | |
+
+The pairs now match: det and rep differ by 0.7 fF and the two gates by nothing. The
+device share is what Magic extracts from the devices and capacitor plates alone, with no
+routing: the poly over each gate (2.55 fF for a 2 by 7.5 um pair unit, 7.6 fF for a
+6.5 by 10 um mirror device, 6.2 fF for xmd), the source and drain bars (3.8 fF for the
+source of xmd, 4.6 fF for the drain of xms) and the plates (13.7 fF for the bottom plate
+of xcdc, 5.3 fF for the top plate of xch, 2.9 fF for the top plate of a pole capacitor).
+It was measured by extracting each device drawn alone with the same Magic setup.
+
+Three targets are not met, and the device share sets a floor under each:
+
+- The detector gates carry 20.3 fF before any wire, 13.7 fF of it from the Metal5 bottom
+  plate of xcdc, so 20 fF cannot be reached while `ip/envdet.sp` lists the DC block as
+  `xcdc rf gate`. With the gate on the top plate (`xcdc gate rf`) the floor drops to
+  13 fF. A drawing with the plates swapped, extracted with Magic alone, gave 18.9 fF on
+  each gate, but LVS refuses it against the present netlist.
+- det and rep carry 23.9 fF before any wire, almost half of it the gates of the four pair
+  units. The remaining 19 fF is mostly the Metal4 trunks across the two pair rows and the
+  det spine.
+- mir carries the gates of all four mirror devices (30 fF) and out carries none, so out
+  and mir cannot match within 3 fF. Their routed parts match: 18.3 fF on out and 20.4 fF
+  on mir.
+
+The receiver configuration simulates the extracted core. `signoff sim signoff/instar.toml
+preamp --corner tt` of 2026-12-25 gave these figures on it (the bias block and the other
+blocks from their schematics):
+
+| figure | tt | tt at 70 C |
 |---|---|---|
-| det | 82 fF | 4 fF |
-| rep | 99 fF | 4 fF |
-| out | 52 fF | 3 fF |
-| mir | 87 fF | 3 fF |
-| xdet.gate | 72 fF | none |
-| xrep.gate | 78 fF | none |
+| adm_db | 35.31 dB | 34.66 dB |
+| adm_100k_db | 31.93 dB | 31.56 dB |
+| rep_share_db | -56.10 dB | -56.06 dB |
 
-Most of it is the Metal4 trunks that run to the spines on the right and the spines
-themselves. The load on out lowers the preamp's noise-limiting pole, and the difference
-between det and rep, and between out and mir, is a common-mode to differential
-conversion that the schematic did not have.
+The envdet_rf and match_ac benches instantiate the detector schematic, not the drawn core,
+so the wiring on the drawn gate (25.9 fF) is the figure that stands for the match's view of
+it. `signoff sim signoff/instar.toml envdet_rf --corner tt` of 2026-12-25 gave gate_mv
+11.98 mV and step_mv 0.951 mV on the schematic.
 
 ### Simulating the receiver
 

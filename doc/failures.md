@@ -169,11 +169,29 @@ outside the ring. Neither DRC nor LVS flags this. Fix: the ring height is taken 
 rows are placed, and the picture in `doc/core_layout.png` is checked after each change.
 
 **Wiring capacitance far above the estimates.** The first extraction gave 131 fF on det,
-163 fF on rep, 117 fF on out, 145 fF on mir and 118 fF on the detector gate, with 33 fF
-from det to mir, against the 3 to 4 fF that `ip/core.sp` had assumed. Cause: every
-trunk runs to a Metal5 spine beyond the widest row, at 0.8 um pitch, and the spines were
-1 um apart. Fix so far: trunks at 1.6 um pitch, spines at 2.5 um, and the capacitors in
-two rows of half the width, which gave det 82 fF, rep 99 fF, out 52 fF and mir 87 fF.
-Still open: spines placed over the rows, next to their pins, and the same length of
-wire on det and rep and on out and mir.
+163 fF on rep, 117 fF on out, 145 fF on mir and 118 fF on the detector gate, against the
+3 to 4 fF that `ip/core.sp` had assumed. Cause: every trunk ran to a Metal5 spine beyond
+the widest row. Wider pitches brought it to 82 fF on det, 99 fF on rep, 52 fF on out,
+87 fF on mir and 72 and 78 fF on the gates, still with det and rep 17 fF apart. Fix: the
+detector is drawn as one compact group and the replica as its mirror image, with the
+preamplifier on the axis, and nets meet on short spines in the channel between them. This
+gave 42.7 and 43.4 fF on det and rep, 25.9 fF on each gate, 23.2 fF on out and 55.7 fF on
+mir. What is left is mostly the devices' own share (see Core layout in `README.md`).
 
+**Detector gate on the DC block's bottom plate.** The kit's LVS takes a MIM's top plate as
+the first terminal, and `ip/envdet.sp` lists `xcdc rf gate`, so the gate must be drawn on
+the Metal5 bottom plate, which alone puts 13.7 fF on it. A drawing with the plates
+swapped was refused by LVS. The fix, not made yet, is to list the DC block as
+`xcdc gate rf` in `ip/envdet.sp` (the replica takes the same line with rf on vss) and
+then swap the plates in `layout/core.py`.
+
+**Replica pair gate left floating.** det and rep mirror each other in x but not in the
+band order, where det is the lowest trunk and rep the highest. The jog that brings rep
+from the channel to the pair was drawn at det's height, so it met no rep trunk. LVS
+reported one pMOS gate of rep unmatched. Fix: each side's jog takes its own net's trunk
+height, and both channel spines reach both heights so they stay equal.
+
+**Well tap pin on a device pin.** The well tap pin sat at the first device's edge. In the
+pair rows it landed 0.15 um from a dummy's source pin, and the two Via3 merged into one
+oversized via (V3.a). In the pseudo-resistor rows it came 0.16 um from xpr1's drain riser
+(M3.b). Fix: the tap stripe runs 1 um past the row's end and the pin sits there.
