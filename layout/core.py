@@ -41,9 +41,11 @@ CAP_GAP = 2.0
 
 # Spines in the left channel, from the detector side inward; the right channel mirrors them.
 # The detector's spines stay left of det and mir right of it, so trunks coming from the two
-# columns never share a stretch of the channel. The preamplifier's other spines run over its
-# own rows (INNER_SPINES, x in um).
-GROUP_SPINES = ["xdet.gate", "xdet.rail", "vss", "vdd", "vgb", "vpr", "vbn"]
+# columns never share a stretch of the channel. The detector's bias spines run down its outer
+# side (OUTER_SPINES, from the rows outward) and the preamplifier's other spines over its own
+# rows (INNER_SPINES, x in um).
+GROUP_SPINES = ["xdet.gate", "xdet.rail"]
+OUTER_SPINES = ["vss", "vdd", "vgb", "vpr", "vbn"]
 INNER_SPINES = {"vss": 0.0, "xpre.tail": 2.0, "vdd": -2.0}
 BUS = ["vbn", "vpr", "vgb", "vdd"]
 MIRROR = {"det": "rep"}
@@ -432,7 +434,9 @@ def main():
     hold_y = placed["top"] + 0.6 + CAP_GAP
     top_y = hold_y + 2.0
     hold_bottom_y = hold_y + 6.0
-    outer = min(left_edge, block_x) - 4.0
+    outer_x = {net: snap(left_edge - 1.5 - SPINE_PITCH * k) for k, net in enumerate(OUTER_SPINES)}
+    group_x.update(outer_x)
+    outer = min(outer_x.values()) - 2.0
     cap(shapes, hold, hold_x, hold_y, det_x - hold_x, top_y - hold_y,
         group_x["vss"] - hold_x, hold_bottom_y - hold_y)
     cap(shapes, block, block_x, block_y, outer - block_x, rfin_y - block_y,
@@ -449,7 +453,7 @@ def main():
     group_labels = set()
     route(shapes, placed, spines, local, "right", True, group_labels)
     for y in placed["ties"]:
-        tap(shapes, left_edge - 0.5, y, group_x["vss"] + 0.3, y + 0.6, True)
+        tap(shapes, group_x["vss"] - 0.3, y, group_edge, y + 0.6, True)
         stack(shapes, group_x["vss"], y + 0.3)
         spines["vss"][group_x["vss"]].append(y + 0.3)
     group_top = max(max(band.values()) for band in bands)
@@ -462,7 +466,7 @@ def main():
     pre_placed = place(pre, snap(start), "centre", 0.0, None)
     pole_y = snap(start - pole - 1.6)
     pre_top = max(max(band.values()) for band in pre_placed["bands"])
-    bus_y = snap(max(group_top, pre_top) + 2.0)
+    bus_y = snap(max(group_top, pre_top, hold_y + hold + 0.6) + 2.0)
     bus = {net: snap(bus_y + TRUNK_PITCH * k) for k, net in enumerate(BUS)}
     for net in BUS:
         spines[net][group_x[net]].append(bus[net])
