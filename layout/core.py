@@ -46,7 +46,7 @@ CAP_GAP = 2.0
 # rows (INNER_SPINES, x in um).
 GROUP_SPINES = ["xdet.gate", "xdet.rail"]
 OUTER_SPINES = ["vss", "vdd", "vgb", "vpr", "vbn"]
-INNER_SPINES = {"vss": 0.0, "xpre.tail": 2.0, "vdd": -2.0}
+INNER_SPINES = {"vss": 0.0, "xpre.tail": 2.0, "vdd": -2.0, "xpre.mid3": 4.0, "xpre.mid4": -4.0, "vbp": 6.0}
 BUS = ["vbn", "vpr", "vgb", "vdd"]
 MIRROR = {"det": "rep"}
 
@@ -254,12 +254,14 @@ def detector_rows():
 def preamp_rows():
     rows = []
 
-    # Mirror stacks, ABBA
+    # Mirror stacks in two rows, each stack on a diagonal
     kind, w, l, ng = PREAMP["xm3a"]
     dummy = ("dummy", (kind, w / ng, l, 1), ("vss", "vss", "vss"), "turn")
     rows.append(("n", None, [dummy,
                              ("xpre.xm3a", PREAMP["xm3a"], ("mir", "mir", "xpre.mid3"), "turn"),
                              ("xpre.xm4a", PREAMP["xm4a"], ("out", "mir", "xpre.mid4"), "turn"),
+                             dummy]))
+    rows.append(("n", None, [dummy,
                              ("xpre.xm4b", PREAMP["xm4b"], ("xpre.mid4", "mir", "vss"), "turn"),
                              ("xpre.xm3b", PREAMP["xm3b"], ("xpre.mid3", "mir", "vss"), "turn"),
                              dummy]))
@@ -273,8 +275,11 @@ def preamp_rows():
     rows.append(("p", "xpre.tail", [dummy, a, b, b, a, dummy]))
     rows.append(("p", "xpre.tail", [dummy, b, a, a, b, dummy]))
 
-    # Tail source
-    rows.append(("p", "vdd", [("xpre.xm5", PREAMP["xm5"], ("xpre.tail", "vbp", "vdd"), False)]))
+    # Tail source, its fingers split over two rows
+    kind, w, l, ng = PREAMP["xm5"]
+    for fingers in (ng // 2, ng - ng // 2):
+        half = (kind, w * fingers / ng, l, fingers)
+        rows.append(("p", "vdd", [("xpre.xm5", half, ("xpre.tail", "vbp", "vdd"), False)]))
     return rows
 
 
