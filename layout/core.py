@@ -418,7 +418,8 @@ def main():
     inner = min(min(p[0] for p in polygon.points) for polygon in trial["shapes"])
     mir_x = snap(inner - 1.5)
     det_x = snap(mir_x - ZONE_GAP)
-    group_x = {net: snap(det_x - SPINE_PITCH * (len(GROUP_SPINES) - k))
+    shield_x = snap(det_x - SPINE_PITCH)
+    group_x = {net: snap(shield_x - SPINE_PITCH * (len(GROUP_SPINES) - k))
                for k, net in enumerate(GROUP_SPINES)}
     group_edge = min(group_x.values()) - 1.5
 
@@ -483,6 +484,13 @@ def main():
     pair_x = snap(min(pre_placed["spans"][index][0] for index in pair_rows) - 3.0)
     jog = {1: pre_placed["bands"][pair_rows[0]]["det"], -1: pre_placed["bands"][pair_rows[0]]["rep"]}
     spines["det"][det_x] += list(jog.values())
+    # Shield the gate from the preamplifier's outputs with a vss line down the channel.
+    # Without it the replica gate picked up 0.36 fF from out, which the gain turns into
+    # a replica share of -39 dB.
+    shield_top = max(max(ys) for ys in spines["xdet.gate"].values()) + 2.0
+    rect(shapes, "Metal5", shield_x - 0.2, EDGE - 0.7, shield_x + 0.2, shield_top)
+    stack(shapes, shield_x, EDGE - 0.5)
+
     draw_spines(shapes, spines)
     labels = [shape for shape in shapes if isinstance(shape, gdstk.Label)]
     polygons = [shape for shape in shapes if not isinstance(shape, gdstk.Label)]

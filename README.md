@@ -193,21 +193,21 @@ on the same layers beside the same neighbours. The preamplifier is centred on th
 | group, row 5 | xms | four fingers |
 | group, top | xch | hold capacitor, its inner edge at the channel |
 | preamplifier, foot | xcpolem (left), xcpole (right) | mirror images |
-| preamplifier, row 1 | xm3a, xm4a, xm4b, xm3b | ABBA with end dummies, devices turned on their side |
-| preamplifier, rows 2 and 3 | xm1 (A) and xm2 (B) | ABBA over BAAB in one n-well on tail, with end dummies, turned on their side |
-| preamplifier, row 4 | xm5 | n-well on vdd |
+| preamplifier, rows 1 and 2 | xm3a and xm4a, then xm4b and xm3b | each stack on a diagonal, end dummies, devices turned on their side |
+| preamplifier, rows 3 and 4 | xm1 (A) and xm2 (B) | ABBA over BAAB in one n-well on tail, end dummies, turned on their side |
+| preamplifier, rows 5 and 6 | xm5 | half the fingers a row, one n-well on vdd |
 
 Each row has a routing band above it. A pin rises on Metal3 to its net's Metal4 trunk in
 the band. Nets that leave a row meet on Metal5 spines in the channel between the group and
-the preamplifier. The group's spines (xdet.gate, xdet.rail, vss, vdd, vgb, vpr, vbn, from
-the group inward) lie left of det and the preamplifier's mir spine right of it, so trunks
-coming from the two sides never share a stretch of the channel. det enters the lower pair
-row from the channel and reaches the upper one over a short spine beside the pair. The
-preamplifier's tail, vss and vdd spines run over its own rows at x = 2, 0 and -2 um.
-Capacitor plates reach their spines on TopMetal1 stubs a few um long. The bias nets (vbn,
-vpr, vgb, vdd) cross from one group to the other on a Metal4 bus above the rows. Two-pin
-inner nets of the pseudo-resistor chain are joined on Metal3 between neighbouring units.
-Nothing is routed by a general router.
+the preamplifier. The group's spines (xdet.gate and xdet.rail) lie left of det and the
+preamplifier's mir spine right of it, so trunks coming from the two sides never share a
+stretch of the channel. det enters the lower pair row from the channel and reaches the
+upper one over a short spine beside the pair. The group's bias spines (vss, vdd, vgb, vpr,
+vbn) run down its outer side, and the preamplifier's vss, tail, vdd, mid3, mid4 and vbp
+spines run over its own rows at x = 0, 2, -2, 4, -4 and 6 um. Capacitor plates reach their
+spines on TopMetal1 stubs. The bias nets cross from one side to the other on a Metal4 bus
+above everything. Two-pin inner nets of the pseudo-resistor chain are joined on Metal3
+between neighbouring units. Nothing is routed by a general router.
 
 A p+ guard ring on vss surrounds the core, and a substrate tie stripe runs under every row
 that does not continue the well below it, which keeps every N+ area within 20 um of a tie.
@@ -234,9 +234,9 @@ of 2026-12-25 (SIGNOFF PASS), extracted layout:
 |---|---|
 | drc | no violation |
 | lvs | match |
-| core_gain (at least 30 dB) | 35.38 dB at tt, 36.17 dB at slow, 34.26 dB at fast |
-| area | 28593 um^2 (about 208 um by 138 um), against 38122 um^2 before |
-| wiring | 432 fF in all |
+| core_gain (at least 30 dB) | 35.38 dB at tt, 36.16 dB at slow, 34.26 dB at fast |
+| area | 26386 um^2 (about 184 um by 144 um), against 38122 um^2 before |
+| wiring | 485 fF in all, most of it on vss and the bias nets |
 | planted fault `tests/faults/missing_tie.patch` | caught by LU.b in drc |
 
 ### Wiring capacitance
@@ -248,21 +248,23 @@ the core. Both columns are from the extracted layout, 2026-12-25.
 
 | net | first drawing | this drawing | device share | target |
 |---|---|---|---|---|
-| xdet.gate | 72.0 fF | 25.9 fF | 20.3 fF | at most 20 fF |
-| xrep.gate | 78.4 fF | 25.9 fF | 20.3 fF | at most 20 fF |
-| det | 82.0 fF | 42.7 fF | 23.9 fF | at most 30 fF |
-| rep | 99.3 fF | 43.4 fF | 23.9 fF | at most 30 fF |
-| out | 51.6 fF | 23.2 fF | 4.9 fF | at most 30 fF |
-| mir | 86.9 fF | 55.7 fF | 35.3 fF | at most 30 fF |
-| rfin | 8.6 fF | 9.1 fF | 7.0 fF | |
-| vgb | 89.7 fF | 82.0 fF | | |
-| vbn | 67.3 fF | 69.5 fF | | |
-| vbp | 16.2 fF | 14.9 fF | | |
-| vpr | 80.8 fF | 80.1 fF | | |
-| vdd | 31.9 fF | 47.6 fF | | |
-| vss | 364.2 fF | 252.7 fF | | |
+| xdet.gate | 72.0 fF | 25.7 fF | 20.3 fF | at most 20 fF |
+| xrep.gate | 78.4 fF | 25.7 fF | 20.3 fF | at most 20 fF |
+| det | 82.0 fF | 38.7 fF | 23.9 fF | at most 30 fF |
+| rep | 99.3 fF | 39.4 fF | 23.9 fF | at most 30 fF |
+| out | 51.6 fF | 21.4 fF | 4.9 fF | at most 30 fF |
+| mir | 86.9 fF | 57.3 fF | 35.3 fF | at most 30 fF |
+| rfin | 8.6 fF | 9.7 fF | 7.0 fF | |
+| vgb | 89.7 fF | 108.9 fF | | |
+| vbn | 67.3 fF | 88.4 fF | | |
+| vbp | 16.2 fF | 18.4 fF | | |
+| vpr | 80.8 fF | 102.0 fF | | |
+| vdd | 31.9 fF | 64.7 fF | | |
+| vss | 364.2 fF | 276.0 fF | | |
 
-The pairs now match: det and rep differ by 0.7 fF and the two gates by nothing. The
+det and rep now differ by 0.7 fF and the two gates by nothing. The bias nets carry more
+than before, because they run round the outside of each group to keep det and the gates
+short. The
 device share is what Magic extracts from the devices and capacitor plates alone, with no
 routing: the poly over each gate (2.55 fF for a 2 by 7.5 um pair unit, 7.6 fF for a
 6.5 by 10 um mirror device, 6.2 fF for xmd), the source and drain bars (3.8 fF for the
@@ -275,14 +277,14 @@ Three targets are not met, and the device share sets a floor under each:
 - The detector gates carry 20.3 fF before any wire, 13.7 fF of it from the Metal5 bottom
   plate of xcdc, so 20 fF cannot be reached while `ip/envdet.sp` lists the DC block as
   `xcdc rf gate`. With the gate on the top plate (`xcdc gate rf`) the floor drops to
-  13 fF. A drawing with the plates swapped, extracted with Magic alone, gave 18.9 fF on
+  13 fF. A drawing with the plates swapped, extracted with Magic alone, gave 18.5 fF on
   each gate, but LVS refuses it against the present netlist.
 - det and rep carry 23.9 fF before any wire, almost half of it the gates of the four pair
-  units. The remaining 19 fF is mostly the Metal4 trunks across the two pair rows and the
-  det spine.
+  units. The remaining 15 fF is mostly the Metal4 trunks across the two pair rows, which
+  ABBA over BAAB spreads over the full row, and the det spines.
 - mir carries the gates of all four mirror devices (30 fF) and out carries none, so out
-  and mir cannot match within 3 fF. Their routed parts match: 18.3 fF on out and 20.4 fF
-  on mir.
+  and mir cannot match within 3 fF. Their routed parts are 16.5 fF on out and 22.0 fF on
+  mir, where the gate risers of the two mirror rows make the difference.
 
 The receiver configuration simulates the extracted core. `signoff sim signoff/instar.toml
 preamp --corner tt` of 2026-12-25 gave these figures on it (the bias block and the other

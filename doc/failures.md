@@ -175,7 +175,7 @@ the widest row. Wider pitches brought it to 82 fF on det, 99 fF on rep, 52 fF on
 87 fF on mir and 72 and 78 fF on the gates, still with det and rep 17 fF apart. Fix: the
 detector is drawn as one compact group and the replica as its mirror image, with the
 preamplifier on the axis, and nets meet on short spines in the channel between them. This
-gave 42.7 and 43.4 fF on det and rep, 25.9 fF on each gate, 23.2 fF on out and 55.7 fF on
+gave 38.7 and 39.4 fF on det and rep, 25.7 fF on each gate, 21.4 fF on out and 57.3 fF on
 mir. What is left is mostly the devices' own share (see Core layout in `README.md`).
 
 **Detector gate on the DC block's bottom plate.** The kit's LVS takes a MIM's top plate as
