@@ -202,8 +202,9 @@ the band. Nets that leave a row meet on Metal5 spines in the channel between the
 the preamplifier. The group's spines (xdet.gate and xdet.rail) lie left of det and the
 preamplifier's mir spine right of it, so trunks coming from the two sides never share a
 stretch of the channel. det enters the lower pair row from the channel and reaches the
-upper one over a short spine beside the pair. The group's bias spines (vss, vdd, vgb, vpr,
-vbn) run down its outer side, and the preamplifier's vss, tail, vdd, mid3, mid4 and vbp
+upper one over a short spine beside the pair. A vss line runs down each channel between
+the gate and rail spines and det, so the gates see nothing of out and mir. The group's bias
+spines (vss, vdd, vgb, vpr, vbn) run down its outer side, and the preamplifier's vss, tail, vdd, mid3, mid4 and vbp
 spines run over its own rows at x = 0, 2, -2, 4, -4 and 6 um. Capacitor plates reach their
 spines on TopMetal1 stubs. The bias nets cross from one side to the other on a Metal4 bus
 above everything. Two-pin inner nets of the pseudo-resistor chain are joined on Metal3
@@ -234,9 +235,9 @@ of 2026-12-25 (SIGNOFF PASS), extracted layout:
 |---|---|
 | drc | no violation |
 | lvs | match |
-| core_gain (at least 30 dB) | 35.38 dB at tt, 36.16 dB at slow, 34.26 dB at fast |
-| area | 26386 um^2 (about 184 um by 144 um), against 38122 um^2 before |
-| wiring | 485 fF in all, most of it on vss and the bias nets |
+| core_gain (at least 30 dB) | 35.38 dB at tt, 36.17 dB at slow, 34.26 dB at fast |
+| area | 26844 um^2 (about 187 um by 144 um), against 38122 um^2 before |
+| wiring | 487 fF in all, most of it on vss and the bias nets |
 | planted fault `tests/faults/missing_tie.patch` | caught by LU.b in drc |
 
 ### Wiring capacitance
@@ -250,40 +251,43 @@ the core. Both columns are from the extracted layout, 2026-12-25.
 |---|---|---|---|---|
 | xdet.gate | 72.0 fF | 25.7 fF | 20.3 fF | at most 20 fF |
 | xrep.gate | 78.4 fF | 25.7 fF | 20.3 fF | at most 20 fF |
-| det | 82.0 fF | 38.7 fF | 23.9 fF | at most 30 fF |
-| rep | 99.3 fF | 39.4 fF | 23.9 fF | at most 30 fF |
-| out | 51.6 fF | 21.4 fF | 4.9 fF | at most 30 fF |
-| mir | 86.9 fF | 57.3 fF | 35.3 fF | at most 30 fF |
+| det | 82.0 fF | 39.0 fF | 23.9 fF | at most 30 fF |
+| rep | 99.3 fF | 39.7 fF | 23.9 fF | at most 30 fF |
+| out | 51.6 fF | 21.3 fF | 4.9 fF | at most 30 fF |
+| mir | 86.9 fF | 57.2 fF | 35.3 fF | at most 30 fF |
 | rfin | 8.6 fF | 9.7 fF | 7.0 fF | |
-| vgb | 89.7 fF | 108.9 fF | | |
-| vbn | 67.3 fF | 88.4 fF | | |
+| vgb | 89.7 fF | 109.3 fF | | |
+| vbn | 67.3 fF | 88.6 fF | | |
 | vbp | 16.2 fF | 18.4 fF | | |
-| vpr | 80.8 fF | 102.0 fF | | |
-| vdd | 31.9 fF | 64.7 fF | | |
-| vss | 364.2 fF | 276.0 fF | | |
+| vpr | 80.8 fF | 102.4 fF | | |
+| vdd | 31.9 fF | 65.0 fF | | |
+| vss | 364.2 fF | 278.9 fF | | |
 
 det and rep now differ by 0.7 fF and the two gates by nothing. The bias nets carry more
 than before, because they run round the outside of each group to keep det and the gates
-short. The
-device share is what Magic extracts from the devices and capacitor plates alone, with no
-routing: the poly over each gate (2.55 fF for a 2 by 7.5 um pair unit, 7.6 fF for a
+short.
+
+The device share is what Magic extracts from the devices and capacitor plates alone, with
+no routing: the poly over each gate (2.55 fF for a 2 by 7.5 um pair unit, 7.6 fF for a
 6.5 by 10 um mirror device, 6.2 fF for xmd), the source and drain bars (3.8 fF for the
 source of xmd, 4.6 fF for the drain of xms) and the plates (13.7 fF for the bottom plate
 of xcdc, 5.3 fF for the top plate of xch, 2.9 fF for the top plate of a pole capacitor).
-It was measured by extracting each device drawn alone with the same Magic setup.
+It was measured on 2026-12-25 by extracting each device, drawn alone by `layout/core.py`'s
+own functions, with the Magic script that `signoff extract` writes
+(`build/signoff/core.extract/cells/core/extract.tcl`).
 
 Three targets are not met, and the device share sets a floor under each:
 
 - The detector gates carry 20.3 fF before any wire, 13.7 fF of it from the Metal5 bottom
   plate of xcdc, so 20 fF cannot be reached while `ip/envdet.sp` lists the DC block as
   `xcdc rf gate`. With the gate on the top plate (`xcdc gate rf`) the floor drops to
-  13 fF. A drawing with the plates swapped, extracted with Magic alone, gave 18.5 fF on
-  each gate, but LVS refuses it against the present netlist.
+  13 fF. A drawing with the plates swapped, extracted with the same Magic script
+  (2026-12-25), gave 18.7 fF on each gate, but LVS refuses it against the present netlist.
 - det and rep carry 23.9 fF before any wire, almost half of it the gates of the four pair
-  units. The remaining 15 fF is mostly the Metal4 trunks across the two pair rows, which
-  ABBA over BAAB spreads over the full row, and the det spines.
+  units. The remaining 15 to 16 fF is mostly the Metal4 trunks across the two pair rows,
+  which ABBA over BAAB spreads over the full row, and the det spines.
 - mir carries the gates of all four mirror devices (30 fF) and out carries none, so out
-  and mir cannot match within 3 fF. Their routed parts are 16.5 fF on out and 22.0 fF on
+  and mir cannot match within 3 fF. Their routed parts are 16.4 fF on out and 21.9 fF on
   mir, where the gate risers of the two mirror rows make the difference.
 
 The receiver configuration simulates the extracted core. `signoff sim signoff/instar.toml
@@ -292,12 +296,12 @@ blocks from their schematics):
 
 | figure | tt | tt at 70 C |
 |---|---|---|
-| adm_db | 35.31 dB | 34.66 dB |
-| adm_100k_db | 31.93 dB | 31.56 dB |
-| rep_share_db | -56.10 dB | -56.06 dB |
+| adm_db | 35.30 dB | 34.65 dB |
+| adm_100k_db | 31.97 dB | 31.59 dB |
+| rep_share_db | -56.14 dB | -56.12 dB |
 
 The envdet_rf and match_ac benches instantiate the detector schematic, not the drawn core,
-so the wiring on the drawn gate (25.9 fF) is the figure that stands for the match's view of
+so the wiring on the drawn gate (25.7 fF) is the figure that stands for the match's view of
 it. `signoff sim signoff/instar.toml envdet_rf --corner tt` of 2026-12-25 gave gate_mv
 11.98 mV and step_mv 0.951 mV on the schematic.
 

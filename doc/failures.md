@@ -175,7 +175,7 @@ the widest row. Wider pitches brought it to 82 fF on det, 99 fF on rep, 52 fF on
 87 fF on mir and 72 and 78 fF on the gates, still with det and rep 17 fF apart. Fix: the
 detector is drawn as one compact group and the replica as its mirror image, with the
 preamplifier on the axis, and nets meet on short spines in the channel between them. This
-gave 38.7 and 39.4 fF on det and rep, 25.7 fF on each gate, 21.4 fF on out and 57.3 fF on
+gave 39.0 and 39.7 fF on det and rep, 25.7 fF on each gate, 21.3 fF on out and 57.2 fF on
 mir. What is left is mostly the devices' own share (see Core layout in `README.md`).
 
 **Detector gate on the DC block's bottom plate.** The kit's LVS takes a MIM's top plate as
@@ -190,6 +190,14 @@ band order, where det is the lowest trunk and rep the highest. The jog that brin
 from the channel to the pair was drawn at det's height, so it met no rep trunk. LVS
 reported one pMOS gate of rep unmatched. Fix: each side's jog takes its own net's trunk
 height, and both channel spines reach both heights so they stay equal.
+
+**Replica gate coupled to out.** Moving the bias spines out of the channel brought the gate
+spines within 7 um of the out and mir spines, and the replica gate picked up 0.36 fF from
+out. The gate hangs on 1.5 pF and 28 GOhm, and out carries the preamplifier's gain, so
+rep_share_db in the preamp bench rose from -56.1 dB to -38.8 dB (tt, extracted core) while
+the wiring totals hardly moved. Fix: a vss line down each channel between the gate and rail
+spines and det, which brought it back to -56.1 dB. Coupling from out or mir into either
+gate must be read from the extraction after every change of the channel.
 
 **Well tap pin on a device pin.** The well tap pin sat at the first device's edge. In the
 pair rows it landed 0.15 um from a dummy's source pin, and the two Via3 merged into one
