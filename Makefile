@@ -6,7 +6,7 @@ CONFIG := signoff/instar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RXRUN := build/signoff/instar.sim.rx/spec/rx/tt
 
-.PHONY: all sizing size nodesets rx crossings unit signoff pending test clean
+.PHONY: all sizing size nodesets layout rules layout-plot rx crossings unit signoff pending test clean
 
 all: rx
 
@@ -22,13 +22,25 @@ size: sizing
 nodesets:
 	$(PYTHON) scripts/nodesets.py
 
+# Draw the detector core
+layout:
+	$(PYTHON) layout/core.py
+
+# Measure latch-up and wide-line spacing on the core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/core.gds
+
+# Redraw the committed layout picture
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
+
 # Run the receiver at typical and plot it
-rx: sizing nodesets
+rx: sizing nodesets layout
 	signoff sim $(CONFIG) rx --corner tt
 	$(PYTHON) scripts/plot_rx.py $(RXRUN)/rx_wave.txt doc/rx_tt.png
 
 # Run each block's shortest bench at the crossings, outside CI
-crossings: sizing nodesets
+crossings: sizing nodesets layout
 	JOBS=$(JOBS) $(PYTHON) scripts/crossings.py
 
 unit:
@@ -45,7 +57,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
-test: sizing nodesets unit pending signoff
+test: sizing nodesets layout unit rules pending signoff
 
 clean:
 	rm -rf build

@@ -151,3 +151,55 @@ at fast and 2 to 5 mV above it at tt, so dout cannot fall after a power-up or br
 that leaves it high (hand estimate of the design review, B1). With both switches driven
 by dout the same estimate puts that state 4 to 5 mV below the trip, so it recovers.
 At fast the spaces also moved from 2.4 mV below their return to 4.2 mV above it.
+
+## Core layout
+
+**Metal2 and Metal4 areas below the minimum, and Metal4 notches.** The first drawing had
+drain bars of 0.4 by 0.3 um on single-finger devices, a one-pin trunk of 0.4 um, and
+0.4 um via landings that stood out of the 0.3 um trunks. Fix: bars reach 0.3 um past the
+outer strips, a trunk is at least 1 um long, and the Metal4 landings are as high as the
+trunk.
+
+**LU.a in the long n-wells.** One n+ tap at the end of a row left pMOS more than 20 um
+from it. Fix: an n+ tap stripe runs under every pMOS row.
+
+**Guard ring short of the top row.** The pin loop reused the row loop's y, so the ring's
+top side was drawn at the last pin's height and the top capacitor row and its band stood
+outside the ring. Neither DRC nor LVS flags this. Fix: the ring height is taken when the
+rows are placed, and the picture in `doc/core_layout.png` is checked after each change.
+
+**Wiring capacitance far above the estimates.** The first extraction gave 131 fF on det,
+163 fF on rep, 117 fF on out, 145 fF on mir and 118 fF on the detector gate, against the
+3 to 4 fF that `ip/core.sp` had assumed. Cause: every trunk ran to a Metal5 spine beyond
+the widest row. Wider pitches brought it to 82 fF on det, 99 fF on rep, 52 fF on out,
+87 fF on mir and 72 and 78 fF on the gates, still with det and rep 17 fF apart. Fix: the
+detector is drawn as one compact group and the replica as its mirror image, with the
+preamplifier on the axis, and nets meet on short spines in the channel between them. This
+gave 39.0 and 39.7 fF on det and rep, 25.7 fF on each gate, 21.3 fF on out and 57.2 fF on
+mir. What is left is mostly the devices' own share (see Core layout in `README.md`).
+
+**Detector gate on the DC block's bottom plate.** The kit's LVS takes a MIM's top plate as
+the first terminal, and `ip/envdet.sp` lists `xcdc rf gate`, so the gate must be drawn on
+the Metal5 bottom plate, which alone puts 13.7 fF on it. A drawing with the plates
+swapped was refused by LVS. The fix, not made yet, is to list the DC block as
+`xcdc gate rf` in `ip/envdet.sp` (the replica takes the same line with rf on vss) and
+then swap the plates in `layout/core.py`.
+
+**Replica pair gate left floating.** det and rep mirror each other in x but not in the
+band order, where det is the lowest trunk and rep the highest. The jog that brings rep
+from the channel to the pair was drawn at det's height, so it met no rep trunk. LVS
+reported one pMOS gate of rep unmatched. Fix: each side's jog takes its own net's trunk
+height, and both channel spines reach both heights so they stay equal.
+
+**Replica gate coupled to out.** Moving the bias spines out of the channel brought the gate
+spines within 7 um of the out and mir spines, and the replica gate picked up 0.36 fF from
+out. The gate hangs on 1.5 pF and 28 GOhm, and out carries the preamplifier's gain, so
+rep_share_db in the preamp bench rose from -56.1 dB to -38.8 dB (tt, extracted core) while
+the wiring totals hardly moved. Fix: a vss line down each channel between the gate and rail
+spines and det, which brought it back to -56.1 dB. Coupling from out or mir into either
+gate must be read from the extraction after every change of the channel.
+
+**Well tap pin on a device pin.** The well tap pin sat at the first device's edge. In the
+pair rows it landed 0.15 um from a dummy's source pin, and the two Via3 merged into one
+oversized via (V3.a). In the pseudo-resistor rows it came 0.16 um from xpr1's drain riser
+(M3.b). Fix: the tap stripe runs 1 um past the row's end and the pin sits there.
