@@ -6,7 +6,7 @@ CONFIG := signoff/instar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RXRUN := build/signoff/instar.sim.rx/spec/rx/tt
 
-.PHONY: all sizing size nodesets layout rules layout-plot rx crossings unit signoff pending test clean
+.PHONY: all sizing size nodesets layout extract rules layout-plot rx crossings unit signoff pending test clean
 
 all: rx
 
@@ -18,8 +18,12 @@ sizing:
 size: sizing
 	$(PYTHON) sizing/size.py
 
-# Write the receiver's operating-point guesses
-nodesets:
+# Extract the drawn core
+extract: layout
+	signoff extract signoff/core.toml core
+
+# Write the receiver's operating-point guesses on the drawn core
+nodesets: extract
 	$(PYTHON) scripts/nodesets.py
 
 # Draw the detector core

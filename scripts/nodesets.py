@@ -18,10 +18,14 @@ TARGET = ROOT / "benches" / "nodesets.sp"
 BIAS_CORE_NETS = ["vbn", "vbp", "vgb", "vref", "vthr", "vpr", "det", "rep", "out", "mir"]
 VIEWS = {
     "nodesets_core.sp": [("xdut.xbias.", "xbias."), ("xdut.xcore.", "xcore.")],
-    "nodesets_blocks.sp": [("xdut.xbias.", "xbias."), ("xdut.xcore.xdet.", "xdet."),
-                           ("xdut.xcore.xrep.", "xrep."), ("xdut.xcore.xpre.", "xpre.")],
+    "nodesets_blocks.sp": [("xdut.xbias.", "xbias."), ("xdut.xcore.xdet_", "xdet."),
+                           ("xdut.xcore.xrep_", "xrep."), ("xdut.xcore.xpre_", "xpre.")],
 }
-CELLS = ["bias", "envdet", "preamp", "accouple", "gainstage", "comparator"]
+CELLS = ["bias", "accouple", "gainstage", "comparator"]
+
+# The core is solved as drawn, from the netlist that `signoff extract` writes, so the
+# guesses carry its inner nets under their extracted names (xcore.xdet_gate).
+EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
 
 # Corners whose solutions are kept: tt also serves fast, slow serves every vdd below 1.1 V
 CORNERS = {
@@ -49,12 +53,14 @@ def kit():
     for needed in (models / ".spiceinit", models / "models" / "cornerMOSlv.lib", stdcell):
         if not needed.is_file():
             sys.exit(f"nodesets: kit file {needed} is missing")
+    if not EXTRACTED.is_file():
+        sys.exit(f"nodesets: {EXTRACTED.relative_to(ROOT)} is missing; run make extract")
     if not shutil.which("ngspice"):
         sys.exit("nodesets: ngspice is not on PATH")
     return models, stdcell
 
 
-def deck(corner, options, models, stdcell, guesses=None, step=None):
+def deck(corner, options, models, stdcell, work, guesses=None, step=None):
     folder = models / "models"
     setting = dict(CORNERS[corner], **(step or {}))
     lines = [
@@ -72,7 +78,8 @@ def deck(corner, options, models, stdcell, guesses=None, step=None):
     ]
     lines += [f".include {ROOT / 'ip' / (cell + '.sp')}" for cell in CELLS]
     lines += [
-        f".include {ROOT / 'ip' / 'instar_afe.sp'}",
+        f".include {EXTRACTED}",
+        f".include {work / 'instar_afe.sp'}",
         f".include {ROOT / 'benches' / 'parts' / 'pad.sp'}",
         "vsup vdd 0 {vdd}",
         "vdig vddd 0 {vdd}",
@@ -101,10 +108,14 @@ REFINE = "reltol=1e-6 itl1=5000"
 def solve(corner, models, stdcell, work, guesses=None, step=None, attempts=ATTEMPTS):
     environment = dict(os.environ, PDK="ihp-sg13g2")
     shutil.copy(models / ".spiceinit", work / ".spiceinit")
+    # Take the receiver without its schematic core
+    receiver = (ROOT / "ip" / "instar_afe.sp").read_text()
+    (work / "instar_afe.sp").write_text("".join(line for line in receiver.splitlines(keepends=True)
+                                                if not line.lower().startswith(".include core.sp")))
     where = corner + "".join(f" {key} {value}" for key, value in (step or {}).items())
     for options in attempts:
         path = work / f"op_{corner}.sp"
-        path.write_text(deck(corner, options, models, stdcell, guesses, step))
+        path.write_text(deck(corner, options, models, stdcell, work, guesses, step))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True, env=environment, timeout=600)
         text = done.stdout + done.stderr
         volts = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(xdut\.[\w.]+) = (\S+)$", done.stdout)}
@@ -129,14 +140,12 @@ def rename(node, pairs):
 
 
 def drawn(node):
-    """Name of a node inside the core as the extracted netlist has it (xcore.xdet.gate is
-    xcore.xdet_gate), or None for a node inside a kit device, which the extraction renumbers"""
+    """The node itself, or None for a node inside one of the core's kit devices, which the
+    extraction numbers afresh for every layout"""
     head, found, inner = node.partition("xcore.")
-    if not found:
-        return node
-    if inner.count(".") > 1:
+    if found and "." in inner:
         return None
-    return head + found + inner.replace(".", "_")
+    return node
 
 
 def write(target, title, names, solutions):
