@@ -27,6 +27,10 @@ xload dbuf dout vddd 0 sg13g2_buf_1
 * Both are taken at the gainstage inputs (outp - outn), so the rejection of the
 * coupling and its returns counts too.
 .control
+op
+let out_mir_mv = 1e3 * (v(xdut.out) - v(xdut.mir))
+print out_mir_mv
+
 ac dec 20 10k 200k
 let signal_gain = mag((v(xdut.outp) - v(xdut.outn)) / (v(xdut.det) - v(xdut.rep)))
 alter vsig acmag = 0
