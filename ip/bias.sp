@@ -18,21 +18,21 @@ xms3 vbp start vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ kick device, 0.3 nA leaka
 * Detector sink bias
 xm5a vbnsrc vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ two vbp units in series give 50 nA
 xm5b vbn vbp vbnsrc vdd sg13_lv_pmos w=1u l=4u ng=1 $ lower half of the 50 nA stack
-xm6 vbn vbn vss vss sg13_lv_nmos w=5u l=10u ng=1 $ one 5 um finger of the detector sink (4 fingers), 50 nA for 200 nA there
+xm6 vbn vbn vss vss sg13_lv_nmos w=5u l=10u ng=1 $ one 5 um finger of the detector sink (8 fingers), 50 nA for 400 nA there
 
 * Reference string
 xm7 top vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=2 $ two vbp units, 200 nA into the string
 xrs top vthr vss rppd w=0.5u l=1942u $ level shift for vpr, rppd so the shift stays PTAT like n UT ln(ratio)
 xrt vthr vref vss rhigh w=0.5u l=14.5u $ T = 8 mV at 167 nA; rhigh (-2300 ppm/K) against the PTAT current keeps T flat
-xrb vref vgb vss rppd w=0.5u l=1157u $ vref sits 0.1 V above vgb
-xm10 vgb vgb level vss sg13_lv_nmos w=25u l=1u ng=5 $ five 5 um fingers of the detector (six), 167 nA at its current density
+xrb vref vgb vss rppd w=0.5u l=844u $ vref 72 mV above vgb, 0.417 V at tt
+xm10 vgb vgb level vss sg13_lv_nmos w=10u l=1u ng=2 $ two 5 um fingers of the detector (six) at 167 nA, 1.25 times its density, det 0.19 V at tt
 xra level vss vss rhigh w=0.5u l=340u $ 1.1 MOhm puts level, and so det, at 0.19 V
 
 * Supply bypass of vbp
 * vbp follows vdd to 0.98 at 10 kHz but lags above it, and every pMOS source on vbp then
 * sees the ripple as VSG: 2.6% of it at 200 kHz moves the preamp tail, whose common-mode
 * current the mirror (pole near 1 MHz) passes on to out. Tying vbp to vdd here holds VSG.
-xcvbp vbp vdd cap_cmim w=51.6u l=51.6u $ 4 pF: supply gain to the slicer 11 dB lower at 200 kHz; 2 pF left 0.5 dB of margin at fast
+xcvbp vbp vdd cap_cmim w=63.2u l=63.2u $ 6 pF: the preamp tail carries twice the current it did at 4 pF; 4 pF left 46.4 dB at fast over 20 samples
 
 * Pseudo-resistor gate bias
 xm8 top vpr vpr vdd sg13_lv_pmos w=20u l=10u ng=20 $ twenty pseudo-resistor units at 31 nA, n-well at vdd like the users

@@ -3,12 +3,12 @@
 
 * DC block and follower
 xcdc rf gate cap_cmim w=31.6u l=31.6u $ 1.5 pF, 24 times the gate load, so 96% of rf reaches the gate and the gate noise stays low
-xmd rail gate out vss sg13_lv_nmos w=30u l=1u ng=6 $ IC 0.008, gm/ID 31, WL 30 um^2 for 0.8 mV sigma at det, gate load 62 fF at 868 MHz
+xmd rail gate out vss sg13_lv_nmos w=30u l=1u ng=6 $ IC 0.017 at 400 nA, gm/ID 31, WL 30 um^2 for 0.7 mV sigma at det, gate load 65 fF at 868 MHz
 
 * Drain rail
 * Keep the follower drain near 0.5 V. With the drain at vdd, gate-drain tunnelling puts 20 pA
 * (tt) to 250 pA (fast) into the gate, which lifts it by up to 0.2 V through the pseudo-resistor.
-xrail rail rail vdd vdd sg13_lv_pmos w=0.4u l=10u ng=1 $ diode at 200 nA, VSG 0.65 V at tt
+xrail rail rail vdd vdd sg13_lv_pmos w=0.8u l=10u ng=1 $ diode at 400 nA, twice the old width so VSG stays 0.67 V at tt
 
 * Gate bias
 * The stack n-wells sit at vgb, not vdd, because a well at vdd leaks about 14 pA into the gate
@@ -23,6 +23,6 @@ xpr7 prs6 vpr prs7 vgb sg13_lv_pmos w=1u l=10u ng=1 $ seventh of eight
 xpr8 prs7 vpr vgb vgb sg13_lv_pmos w=1u l=10u ng=1 $ last of eight
 
 * Sink and hold capacitor
-xms out vbn vss vss sg13_lv_nmos w=20u l=10u ng=4 $ IC 0.12 at 200 nA, WL 200 um^2 for 0.3 mV offset at det
-xch out vss cap_cmim w=25.8u l=25.8u $ 1 pF, pole at 1 MHz with gm 6.3 uS, carrier ripple about 15 uV
+xms out vbn vss vss sg13_lv_nmos w=40u l=10u ng=8 $ 400 nA at IC 0.12 as eight vbn fingers; twice the old current halves the detector noise at det, WL 400 um^2
+xch out vss cap_cmim w=25.8u l=25.8u $ 1 pF, pole at 2 MHz with gm 12.6 uS, carrier ripple about 8 uV
 .ends envdet
