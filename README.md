@@ -27,8 +27,8 @@ yet, and stand in the open-items list `signoff/pending`.
 
 | cell | file | ports | current at tt |
 |---|---|---|---|
-| envdet | ip/envdet.sp | rf out vgb vbn vpr vdd vss | 0.2 uA each |
-| preamp | ip/preamp.sp | inp inn out mir vbp vdd vss | 1.0 uA |
+| envdet | ip/envdet.sp | rf out vgb vbn vpr vdd vss | 0.4 uA each |
+| preamp | ip/preamp.sp | inp inn out mir vbp vdd vss | 2.0 uA |
 | accouple | ip/accouple.sp | in inref outp outn vref vthr vpr dout vdd vss | ~0 |
 | gainstage | ip/gainstage.sp | inp inn out mir vbp vdd vss | 0.5 uA |
 | comparator | ip/comparator.sp | inp inn out vbp vdd vss | 0.4 uA at rest |
@@ -38,8 +38,8 @@ yet, and stand in the open-items list `signoff/pending`.
 
 ## Results
 
-Figures come from `signoff run signoff/instar.toml` of 2026-12-25 (verdict SIGNOFF OPEN,
-760 s of bench runs on 8 cores), on the schematic with estimated wire loads; nothing is
+Figures come from `signoff run signoff/instar.toml -j 2` of 2026-12-25 (verdict SIGNOFF
+OPEN, 883 s of bench runs, 14 min 44 s on two ngspice processes), on the schematic with estimated wire loads; nothing is
 from an extracted layout yet. Each bench runs at tt (1.2 V, 27 C), slow (ss, 1.08 V,
 0 C, high resistance and capacitance) and fast (ff, 1.32 V, 70 C), with 20 fixed-seed
 mismatch samples where the row asks for them. Unmet rows stand in `signoff/pending` with
@@ -51,14 +51,14 @@ Rows of the specification:
 |---|---|---|---|---|---|
 | wake_tt | at most 0 bits | 0 bits | tt | rx | met |
 | mark_space | at most 0 bits | 0 bits at every corner | tt | rx | met |
-| noise | at most 50 uV rms | 40.4 to 41.1 uV rms | slow | noise | met |
-| psrr | at least 45 dB | 49.4 to 54.2 dB (60 runs) | fast sample 15 | psrr | met |
-| preamp_gain | at least 30 dB | 34.1 to 35.9 dB | fast | preamp | met |
-| offset | at most 5 mV | 0.0173 to 2.34 mV (60 runs) | fast sample 9 | offset | met |
-| power | at most 6 uW | 3.28 uW | tt | power | met |
+| noise | at most 50 uV rms | 32.0 to 33.1 uV rms | fast | noise | met |
+| psrr | at least 45 dB | 47.6 to 55.1 dB (60 runs) | fast sample 10 | psrr | met |
+| preamp_gain | at least 30 dB | 34.0 to 35.1 dB | fast | preamp | met |
+| offset | at most 5 mV | 0.0042 to 2.33 mV (60 runs) | fast sample 8 | offset | met |
+| power | at most 6 uW | 4.95 uW | tt | power | met |
 | ber | at most 0.001 | not measured |  | ber | not built, pending |
 | ber_bits | at least 20000 | not measured |  | ber | not built, pending |
-| startup | at most 100 us | 11.0 to 18.6 us | slow | startup | met |
+| startup | at most 100 us | 15.8 to 26.8 us | slow | startup | met |
 | model_gain | at most 1.5 dB | not measured |  | model | not built, pending |
 | wake_logic | at most 0 | not measured |  | wake | not built, pending |
 | reset_x | at most 0 | not measured |  | reset | not built, pending |
@@ -73,26 +73,29 @@ Rows of the project's own configuration, from the design review (`doc/design_rev
 
 | row | limit | figure over corners and samples | worst at | bench | status |
 |---|---|---|---|---|---|
-| det_rest | at least 0.15 and at most 0.25 V | 0.184 to 0.229 V | fast | preamp | met |
-| rx_det_rest | at least 0.15 and at most 0.25 V | 0.184 to 0.229 V | fast | rx | met |
-| offset_det_rest | at least 0.1 and at most 0.35 V | 0.175 to 0.25 V (60 runs) | slow sample 16 | offset | met |
-| headroom_det_rest | at least 0.1 and at most 0.35 V | 0.175 to 0.196 V (20 runs) | slow sample 16 | headroom | met |
-| envdet_det_rest | at least 0.15 and at most 0.25 V | 0.184 to 0.229 V | fast | envdet_rf | met |
-| preamp_gain_slow_hot | at least 30 dB | 34.8 dB | slow temp=70 | preamp | met |
+| det_rest | at least 0.15 and at most 0.25 V | 0.190 to 0.212 V | fast | preamp | met |
+| rx_det_rest | at least 0.15 and at most 0.25 V | 0.190 to 0.212 V | fast | rx | met |
+| offset_det_rest | at least 0.1 and at most 0.35 V | 0.182 to 0.232 V (60 runs) | slow sample 2 | offset | met |
+| headroom_det_rest | at least 0.1 and at most 0.35 V | 0.182 to 0.232 V (60 runs) | slow sample 2 | headroom | met |
+| envdet_det_rest | at least 0.15 and at most 0.25 V | 0.190 to 0.212 V | fast | envdet_rf | met |
+| preamp_gain_slow_hot | at least 30 dB | 34.6 dB | slow temp=70 | preamp | met |
 | mark_space_slow_hot | at most 0 bits | 0 bits | slow temp=70 | rx | met |
 | coupling_ratio | at least 0.8 | 0.941 to 0.963 | fast | preamp | met |
-| envdet_step | at least 0.5 mV | 0.788 to 0.951 mV | fast | envdet_rf | met |
-| envdet_gate | at least 9 mV | 10.5 to 12.0 mV | slow | envdet_rf | met |
-| match_resonance | at least 825 and at most 911 MHz | 837 to 896 MHz | slow | match_ac | met |
+| envdet_step | at least 0.5 mV | 0.754 to 0.904 mV | slow | envdet_rf | met |
+| envdet_gate | at least 9 mV | 10.3 to 11.8 mV | slow | envdet_rf | met |
+| match_resonance | at least 825 and at most 911 MHz | 835 to 891 MHz | slow | match_ac | met |
 | coupling_corner | at most 200 Hz | 117 to 196 Hz | fast | accouple_ac | met |
-| burst_droop | at most 2 % | 0.84 to 5.54 % | fast | burst | unmet, pending |
-| clamp_space | at most 1 mV | 2.44 to 8.29 mV | slow | clamp | unmet, pending |
+| burst_droop | at most 2 % | 1.45 to 5.52 % | fast | burst | unmet, pending |
+| clamp_space | at most 1 mV | 2.42 to 7.72 mV | slow | clamp | unmet, pending |
 | clamp_errors | at most 0 bits | 0 bits at every corner | tt | clamp | met |
-| preamp_headroom | at least 0 mV | 44.1 to 195 mV (20 runs) | slow sample 2 | headroom | met |
-| slicer_noise | at most 1.4 mV rms | 2.76 to 2.89 mV rms | fast | noise | unmet, pending |
+| preamp_headroom | at least 0 mV | 17.4 to 221 mV (60 runs) | fast sample 9 | headroom | met |
+| slicer_noise | at most 1.4 mV rms | 2.08 to 2.38 mV rms | fast | noise | unmet, pending |
+| ro_ratio | at least 0.8 and at most 1.25 | 5.81 | tt | preamp_ro | unmet, pending |
+| sample_gain | at least 32.2 dB | 24.8 to 35.1 dB (60 runs) | fast sample 13 | psrr | unmet, pending |
 
 The rx bench took 4 min 53 s at tt on one core (one ngspice thread; `signoff sim
-signoff/instar.toml rx --corner tt` of 2026-12-25). Its waveforms at tt, from that run:
+signoff/instar.toml rx --corner tt` of 2026-12-25, first cut). Its waveforms at tt, from
+`signoff sim signoff/instar.toml rx --corner tt` of 2026-12-25 on the present circuit:
 
 ![det - rep, out - mir, outp - outn, the comparator inputs gout and gmir, and dout at tt](doc/rx_tt.png)
 
@@ -127,15 +130,46 @@ ID/(W/L), gm/gds, the Early voltage and Cgg against inversion coefficient and L.
 slope factor n and the specific current per square are taken from the same data, so
 IC = ID / (Ispec W/L) and gm/ID = 2/(n UT (1 + sqrt(1 + 4 IC))) describe the kit as it
 is. Each block lists its key devices in `sizing/devices/BLOCK.toml`, and the reason for
-each size stands beside the device in its netlist. The preamplifier pair runs at IC 2.3
-(gm/ID 15) with WL 60 um^2 for its offset; its mirror is two stacked L 10 um devices a
-side at IC 0.9 to 1.9.
+each size stands beside the device in its netlist.
+
+The detector and preamplifier devices, as `make size` of 2026-12-25 prints them at tt
+(tables at VSB = 0 and the |VDS| of each device file):
+
+| block | device | W/L (um), ng | ID | IC | gm/ID (1/V) | VA (V) | why |
+|---|---|---|---|---|---|---|---|
+| envdet | xmd | 30/1, 6 | 400 nA | 0.017 | 31.1 | 0.90 | deep weak inversion for the Vp^2/(4 n^2 UT) step; WL 30 um^2 is the most the tank allows |
+| envdet | xms | 40/10, 8 | 400 nA | 0.12 | 28.7 | 1.8 | eight fingers of the vbn unit; twice the first cut's current halves the detectors' noise at det, and WL 400 um^2 keeps its offset at det near 0.2 mV |
+| envdet | xrail | 0.8/10, 1 | 400 nA | 25 | 5.2 | 2.5 | strong inversion on purpose: VSG 0.67 V holds the follower drain near 0.5 V against gate tunnelling |
+| envdet | xpr1 to xpr8 | 1/10, 1 | 5 pA | 0.0002 | 31.8 | 16 | pseudo-resistor units biased from vpr |
+| preamp | xm5 | 20/4, 20 | 2.0 uA | 1.95 | 16.0 | 25 | twenty vbp units; the second microampere raises gm1 from 7.5 to 12.3 uS |
+| preamp | xm1, xm2 | 10/7.5, 2 | 1.0 uA | 3.7 | 12.7 | 30 | gm/ID near 12 sets A_dm near 34.5 dB against ro4; WL 75 um^2 for 0.36 mV pair sigma |
+| preamp | xm3a, xm4a | 3.5/10, 1 | 1.0 uA | 3.5 | 13.0 | 3.6 | VGS 0.31 V puts mir at 0.33 to 0.36 V, so xm4a rests above the nMOS knee near VDS 0.2 V |
+| preamp | xm3b, xm4b | 8/10, 2 | 1.0 uA | 1.5 | 16.1 | 0.37 | triode at VDS 26 mV; 2.3 times the upper width, since a wider one costs supply rejection |
+
+The pair's n-wells are tied to vdd, not to the tail. The body effect lifts VSG to 0.54 V
+and the tail to 0.73 V, about 0.09 V more room above mir for a sample whose offset drives
+out up; the tables do not include it, and the operating point gives gm1 = 12.3 uS
+(gm/ID 12.3). The output pole stays near 110 kHz with 0.27 pF on out and on mir.
 
 The current-mirror-loaded differential amplifier notes (section on differential gain)
-give the most gain for a given length when nMOS and pMOS output resistances are equal.
-On this kit the nMOS Early voltage at the mirror's low VDS is only 2 to 4 V, so ro4
-(8.8 MOhm) stays well below ro2 (57 MOhm); equal resistances would cost about 5 dB and
-fail the 30 dB row, and that trade is kept open in the design review.
+give the most gain for a given length when nMOS and pMOS output resistances are equal,
+and then A_dm = (gm/ID)1 VA / 2. On this kit the two do not meet at a usable point.
+`benches/preamp_ro.sp` reads ro2 = 30 MOhm and ro4 = 5.1 MOhm at tt (ratio 5.8, in the
+sign-off run under Results). The nMOS Early voltage is 3.6 to 5 V at the mirror's VDS, so
+ro2 = ro4 needs a pMOS Early voltage of that order, which the tables give only near
+L 1 um and below. There the pair's area is small or its IC low, and at low IC the pMOS
+Early voltage rises again: a pair of W 10 um, L 1 um still reads ro2 = 7.7 MOhm. Only
+L 0.5 um (WL 5 um^2) meets ro2 = ro4, and it lifts the gain to 36.7 dB and moves one
+offset sample beyond the offset bench's ramp. The ratio is therefore held open as the row
+ro_ratio in `signoff/pending`, with its attempts in `doc/failures.md`.
+
+The preamp's operating window decides how much of its gain survives mismatch. Offset
+times gain moves out - mir by up to about 190 mV in the worst of 20 samples, and the
+psrr bench prints each sample's out - mir beside its gain from det - rep to the slicer
+(row sample_gain). The mirror in moderate inversion and the lifted tail keep that gain
+within 1.5 dB of nominal at slow, but not in the worst samples at tt and fast, where the
+least figures in the sign-off run under Results are 28.5 and 24.8 dB (3 and 6 of 20 samples
+under the row's 32.2 dB).
 
 ### Slicing and the decision-directed coupling
 
@@ -164,11 +198,13 @@ headroom_det_rest and envdet_det_rest fail on a false point.
 ### Supply rejection
 
 Detector and replica see the same ripple, and the preamplifier rejects it as common mode
-only as far as its mirror copies the tail current. The mirror's pole lies near 1 MHz, so
-the share of common-mode current that reaches out grows from 1% at 10 kHz to 20% at
-200 kHz. The tail is fed from vbp, which lagged vdd above 10 kHz; a 4 pF cap_cmim from
-vbp to vdd in the bias block holds the tail's VSG, and with it the rejection at the top
-of the ripple band (see `doc/failures.md`).
+only as far as its mirror copies the tail current. The share of common-mode current that
+reaches out grows toward the mirror's pole, so the rejection is least at 200 kHz. The
+tail is fed from vbp, which lagged vdd above 10 kHz; a 6 pF cap_cmim from vbp to vdd in
+the bias block holds the tail's VSG, and with it the rejection at the top of the ripple
+band. The rejection also falls with the mirror's output resistance and with any
+systematic out - mir that unequal stack halves leave, which limits how far the lower
+mirror devices can be widened (see `doc/failures.md`).
 
 ### Simulating the receiver
 

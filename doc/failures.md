@@ -28,6 +28,38 @@ at tt but 32.8 dB at fast, with the output resting at 0.17 V and the top of the 
 stack near triode. Fix: mirror IC raised to 1.9 (W 6.5 um), which lifts the output, and
 pair IC to 2.3 (8/7.5) to trim the gain.
 
+**Gain lost in mismatch samples.** Over the psrr bench's 20 samples the gain from
+det - rep to the slicer fell to 22.5 dB (tt), 24.9 dB (slow) and 21.0 dB (fast) against
+34 to 35 dB nominal. Cause: offset times gain put out - mir anywhere from -101 to +121 mV,
+while the mirror rested at 0.26 V (0.23 V at fast), so a sample whose out fell pushed the
+upper mirror device below the nMOS knee near VDS 0.2 V, where its Early voltage collapses.
+Fix, in part: the upper mirror devices run at IC 3.5 (mir 0.33 to 0.36 V), the pair's
+n-wells go to vdd, which lifts the tail by about 0.09 V for the upward side, and the pair
+carries twice the current. The least sample gain is now 28.5 dB (tt), 32.8 dB (slow) and
+24.8 dB (fast). The fast corner stays short because its knee sits highest and its mirror
+lowest, and the detector followers alone give about 1 mV of offset sigma at det.
+
+**Equal output resistances and the offset row pull apart.** With ro2 = ro4 the gain is
+(gm/ID)1 VA/2, so 33 dB needs (gm/ID)1 VA near 90, and the mirror's Early voltage is
+only 3.6 to 5 V. A pMOS pair reaches that only near L 1 um and below, where a usable area
+puts it at low IC and its Early voltage rises again: W 10 um, L 1 um read ro2 = 7.7 MOhm
+against ro4 = 5.1 MOhm at a gain of 37 dB. A pair at L 0.5 um (WL 5 um^2) reached
+ro2/ro4 = 1.04 at tt, but one offset sample lost its balance point and the least sample
+gain fell to 22.5 dB. A pair at L 1 um with its wells on tail reached 1.06 with its VSD
+at 0.21 V, and the least sample gain fell to 20.3 dB at fast. Fix: none yet. The pair
+keeps L 7.5 um and ro2/ro4 is 5.8 at tt (row ro_ratio, pending).
+
+**Supply rejection fell with a wide lower mirror device.** A lower stack device four
+times the width of the upper one (12 um against 3 um) left 44.3 dB at fast in one
+sample. Cause: supply rejection fell with ro4 and with the systematic out - mir that the
+unequal stack leaves (2 to 4 mV against 0.3 to 1.6 mV for equal stacks). Fix: the lower
+device is 8 um (2.3 times), and the vbp bypass to vdd is 6 pF instead of 4 pF for the
+doubled tail. The least figure over 20 samples is 47.6 dB at fast.
+
+**Centring the window with an unequal stack.** Making xm4b 8% narrower than xm3b, so
+that out rests above mir, moved out - mir to -80 to +229 mV and dropped supply rejection
+to 41.1 dB at tt. Fix: taken out. The stacks stay equal.
+
 ## Envelope detector and bias
 
 **Weak-inversion current does not scale with finger width.** At equal VGS an nMOS of
@@ -54,6 +86,12 @@ vref held 0.1 V above vgb by the resistor string.
 
 **Tank read low with gear at 40 ps.** Gear damped the 868 MHz tank and read the gate 4%
 low and the step 8% low at tt. Fix: envdet_rf steps at 20 ps.
+
+**Doubling the detector current moved vref.** With the sinks at 400 nA and the vgb
+replica xm10 left at five fingers, det fell and vref and vthr rose by 24 to 28 mV. Fix:
+xm10 is two fingers (1.25 times the follower's current density), which puts det at
+0.19 V again, and xrb is 844 um instead of 1157 um, which brings vref and vthr back within
+5 mV of their old levels at tt, slow and fast.
 
 ## AC coupling, gainstage and comparator
 
@@ -106,6 +144,15 @@ the coupling is only about 60 fF, so the preamp pole sat far above the planned 1
 and the noise at the gainstage inputs was 4.3 mV rms from 100 Hz to 10 MHz. Fix: a
 0.12 pF cap_cmim on out and on mir puts the pole near 110 kHz; the noise is 2.9 mV rms,
 still above the 1.4 mV of the slicing budget.
+
+**Slicer noise still above the slicing budget.** Doubling the preamp tail (gm1 from
+7.5 to 12.3 uS with the pole held near 110 kHz by 0.27 pF) and the detector current
+brought the noise at the gainstage inputs from 2.79 to 2.18 mV rms at tt (2.38 mV at
+fast). The pair is 39% of what remains, the detector sinks and followers 26%, the mirror
+19%. The detectors and the rest alone come to 1.41 mV, so 1.4 mV needs both more
+detector current and several times the pair current (whose share goes as
+(1 + gm3/gm1)/gm1 at a fixed gain and pole), past the 6 uW row, or a narrower band.
+Fix: none within the power; the row stays pending.
 
 **Timestep too small at baseband.** Millisecond runs stopped at dout edges on the source
 and coil nodes. Fix: baseband benches replace the coil by its 22.9 ohm series
