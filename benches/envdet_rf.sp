@@ -1,6 +1,5 @@
 * Envelope detector on an OOK carrier at -50 dBm
-.include ../ip/envdet.sp
-.include ../ip/preamp.sp
+.include ../ip/core.sp
 
 * Source, coil, pad and match capacitor
 xsource source 0 rfsource prf_dbm=-50 tsettle=0.5u tspace=1.5u tmark=2.5u
@@ -9,18 +8,18 @@ xpad rfin 0 pad
 xcm rfin 0 cap_cmim w=13.7u l=13.7u
 cwrf rfin 0 15f
 
-* Detector, replica, bias and preamp load
+* Drawn core and bias
+* The gate is probed under its extracted name (xcore.xdet_gate), since it is the
+* tank's own node and no port of the core.
 vsense rfin rfdet 0
-xdet rfdet det vgb vbn vpr vdd 0 envdet
-xrep 0 rep vgb vbn vpr vdd 0 envdet
+xcore rfdet det rep out mir vgb vbn vbp vpr vdd 0 core
 xbias vbn vbp vgb vref vthr vpr vdd 0 bias
-xpre det rep out mir vbp vdd 0 preamp
 
 * Guide the operating point
 * The picoampere nodes of the pseudo-resistors let Newton stop on false points, or fall
 * back to a transient operating point that leaves the detector gates unsettled. Start
 * from the receiver's own solution.
-.include nodesets_blocks.sp
+.include nodesets_core.sp
 * With mismatch at slow, Newton from these guesses can need several hundred iterations;
 * short of them ngspice falls to gmin stepping and the false point.
 .options itl1=5000
@@ -38,22 +37,22 @@ op
 let det_v = v(det)
 let rep_v = v(rep)
 let vgb_v = v(vgb)
-let gate_shift_mv = 1000*(v(xdet.gate) - v(vgb))
+let gate_shift_mv = 1000*(v(xcore.xdet_gate) - v(vgb))
 print det_v rep_v vgb_v gate_shift_mv
 
 * Take the gate load from the current through the DC block
 ac lin 1 868meg 868meg
-let cgg_ff = 1e15*abs(i(vsense))/(2*pi*868e6*abs(v(xdet.gate)))
+let cgg_ff = 1e15*abs(i(vsense))/(2*pi*868e6*abs(v(xcore.xdet_gate)))
 print cgg_ff
 
 * Run a space and a mark
-save v(det) v(rep) v(xdet.gate)
+save v(det) v(rep) v(xcore.xdet_gate)
 tran 20p 4.5u 0 20p
 let diff = v(det) - v(rep)
 meas tran space_v avg diff from=1.5u to=2u
 meas tran mark_v avg diff from=4u to=4.5u
-meas tran gate_hi max v(xdet.gate) from=4.3u to=4.5u
-meas tran gate_lo min v(xdet.gate) from=4.3u to=4.5u
+meas tran gate_hi max v(xcore.xdet_gate) from=4.3u to=4.5u
+meas tran gate_lo min v(xcore.xdet_gate) from=4.3u to=4.5u
 let step_mv = 1000*(mark_v - space_v)
 let gate_mv = 500*(gate_hi - gate_lo)
 print gate_mv step_mv

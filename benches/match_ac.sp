@@ -1,6 +1,5 @@
 * L-match from the 50 ohm source to the detector gate
-.include ../ip/envdet.sp
-.include ../ip/preamp.sp
+.include ../ip/core.sp
 
 * Source, coil, pad and match capacitor
 xsource source 0 rfsource
@@ -9,17 +8,17 @@ xpad rfin 0 pad
 xcm rfin 0 cap_cmim w=13.7u l=13.7u
 cwrf rfin 0 15f
 
-* Detector, replica and bias
+* Drawn core and bias
+* The gate is probed under its extracted name (xcore.xdet_gate), since it is the
+* tank's own node and no port of the core.
 xbias vbn vbp vgb vref vthr vpr vdd 0 bias
-xdet rfin det vgb vbn vpr vdd 0 envdet
-xrep 0 rep vgb vbn vpr vdd 0 envdet
-xpre det rep out mir vbp vdd 0 preamp
+xcore rfin det rep out mir vgb vbn vbp vpr vdd 0 core
 
 * Guide the operating point
 * The picoampere nodes of the pseudo-resistors let Newton stop on false points, or fall
 * back to a transient operating point that leaves the detector gates unsettled. Start
 * from the receiver's own solution.
-.include nodesets_blocks.sp
+.include nodesets_core.sp
 * With mismatch at slow, Newton from these guesses can need several hundred iterations;
 * short of them ngspice falls to gmin stepping and the false point.
 .options itl1=5000
@@ -31,11 +30,11 @@ vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
-save v(xdet.gate) v(rfin)
+save v(xcore.xdet_gate) v(rfin)
 ac lin 401 700meg 1000meg
 
 * Find the peak of the gate response
-let gain = abs(v(xdet.gate))
+let gain = abs(v(xcore.xdet_gate))
 let slope = deriv(gain)
 meas ac f_peak when slope=0 fall=1
 let f_res_mhz = f_peak/1e6
