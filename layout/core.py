@@ -13,21 +13,21 @@ from layers import kit_layers
 ENVDET = {
     "xcdc": ("cmim", 31.6, 31.6, 1),
     "xmd": ("nmos", 30, 1, 6),
-    "xrail": ("pmos", 0.4, 10, 1),
+    "xrail": ("pmos", 0.8, 10, 1),
     "xpr": ("pmos", 1, 10, 1),
-    "xms": ("nmos", 20, 10, 4),
+    "xms": ("nmos", 40, 10, 8),
     "xch": ("cmim", 25.8, 25.8, 1),
 }
 PREAMP = {
-    "xm5": ("pmos", 10, 4, 10),
-    "xm1": ("pmos", 8, 7.5, 2),
-    "xm2": ("pmos", 8, 7.5, 2),
-    "xm3a": ("nmos", 6.5, 10, 1),
-    "xm3b": ("nmos", 6.5, 10, 1),
-    "xm4a": ("nmos", 6.5, 10, 1),
-    "xm4b": ("nmos", 6.5, 10, 1),
-    "xcpole": ("cmim", 9, 9, 1),
-    "xcpolem": ("cmim", 9, 9, 1),
+    "xm5": ("pmos", 20, 4, 20),
+    "xm1": ("pmos", 10, 7.5, 2),
+    "xm2": ("pmos", 10, 7.5, 2),
+    "xm3a": ("nmos", 3.5, 10, 1),
+    "xm3b": ("nmos", 8, 10, 2),
+    "xm4a": ("nmos", 3.5, 10, 1),
+    "xm4b": ("nmos", 8, 10, 2),
+    "xcpole": ("cmim", 13.4, 13.4, 1),
+    "xcpolem": ("cmim", 13.4, 13.4, 1),
 }
 PSEUDO_UNITS = 8
 
@@ -255,25 +255,29 @@ def preamp_rows():
     rows = []
 
     # Mirror stacks in two rows, each stack on a diagonal
-    kind, w, l, ng = PREAMP["xm3a"]
-    dummy = ("dummy", (kind, w / ng, l, 1), ("vss", "vss", "vss"), "turn")
+    def end_dummy(device):
+        kind, w, l, ng = PREAMP[device]
+        return ("dummy", (kind, w / ng, l, 1), ("vss", "vss", "vss"), "turn")
+
+    dummy = end_dummy("xm3a")
     rows.append(("n", None, [dummy,
                              ("xpre.xm3a", PREAMP["xm3a"], ("mir", "mir", "xpre.mid3"), "turn"),
                              ("xpre.xm4a", PREAMP["xm4a"], ("out", "mir", "xpre.mid4"), "turn"),
                              dummy]))
+    dummy = end_dummy("xm3b")
     rows.append(("n", None, [dummy,
                              ("xpre.xm4b", PREAMP["xm4b"], ("xpre.mid4", "mir", "vss"), "turn"),
                              ("xpre.xm3b", PREAMP["xm3b"], ("xpre.mid3", "mir", "vss"), "turn"),
                              dummy]))
 
-    # Input pair, ABBA over BAAB, in the tail well
+    # Input pair, ABBA over BAAB, sharing the tail source's vdd well
     kind, w, l, ng = PREAMP["xm1"]
     unit = (kind, w / 4, l, 1) if ng < 4 else (kind, w / 4, l, ng // 4)
     a = ("xpre.xm1", unit, ("mir", "det", "xpre.tail"), "turn")
     b = ("xpre.xm2", unit, ("out", "rep", "xpre.tail"), "turn")
-    dummy = ("dummy", (kind, unit[1] / unit[3], l, 1), ("xpre.tail",) * 3, "turn")
-    rows.append(("p", "xpre.tail", [dummy, a, b, b, a, dummy]))
-    rows.append(("p", "xpre.tail", [dummy, b, a, a, b, dummy]))
+    dummy = ("dummy", (kind, unit[1] / unit[3], l, 1), ("vdd",) * 3, "turn")
+    rows.append(("p", "vdd", [dummy, a, b, b, a, dummy]))
+    rows.append(("p", "vdd", [dummy, b, a, a, b, dummy]))
 
     # Tail source, its fingers split over two rows
     kind, w, l, ng = PREAMP["xm5"]
@@ -423,7 +427,7 @@ def main():
                for k, net in enumerate(GROUP_SPINES)}
     group_edge = min(group_x.values()) - 1.5
 
-    # DC block at the foot of the group, its gate plate reaching the channel
+    # DC block at the foot of the group, its top plate on the gate spine
     floor = EDGE + 1.0
     hold = ENVDET["xch"][1]
     block = ENVDET["xcdc"][1]
@@ -445,8 +449,8 @@ def main():
     outer = min(outer_x.values()) - 2.0
     cap(shapes, hold, hold_x, hold_y, det_x - hold_x, top_y - hold_y,
         group_x["vss"] - hold_x, hold_bottom_y - hold_y)
-    cap(shapes, block, block_x, block_y, outer - block_x, rfin_y - block_y,
-        group_x["xdet.gate"] - block_x, gate_y - block_y)
+    cap(shapes, block, block_x, block_y, group_x["xdet.gate"] - block_x, gate_y - block_y,
+        outer - block_x, rfin_y - block_y)
     bands = placed["bands"]
 
     spines = {net: {x: []} for net, x in group_x.items()}
@@ -569,7 +573,7 @@ def main():
     ring = snap(max(-x_low, x_high) + 1.5)
     height = snap(y_high + 1.5)
 
-    # Take the replica's DC block top plate over to the ring
+    # Take the replica's DC block bottom plate over to the ring
     square(shapes, "Via4", -rfin_x, rfin_y, 0.19)
     rect(shapes, "Metal4", -rfin_x - 0.2, rfin_y - 0.2, ring + 0.7, rfin_y + 0.2)
     for via, metal in (("Via3", "Metal3"), ("Via2", "Metal2"), ("Via1", None)):
