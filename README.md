@@ -222,16 +222,20 @@ on the same layers beside the same neighbours. The preamplifier is centred on th
 
 | place | devices | arrangement |
 |---|---|---|
-| group, foot | xcdc | DC block, its inner edge at the channel |
+| group, foot | xcdc | DC block, top plate on the gate spine, bottom plate on rfin (vss for the replica) |
 | group, rows 1 and 2 | the eight xpr units | two rows of four in one n-well on vgb, folded at the outer end, xpr1 at the channel end |
 | group, row 3 | xmd | six fingers |
 | group, row 4 | xrail | n-well on vdd |
-| group, row 5 | xms | four fingers |
+| group, row 5 | xms | eight fingers |
 | group, top | xch | hold capacitor, its inner edge at the channel |
-| preamplifier, foot | xcpolem (left), xcpole (right) | mirror images |
-| preamplifier, rows 1 and 2 | xm3a and xm4a, then xm4b and xm3b | each stack on a diagonal, end dummies, devices turned on their side |
-| preamplifier, rows 3 and 4 | xm1 (A) and xm2 (B) | ABBA over BAAB in one n-well on tail, end dummies, turned on their side |
-| preamplifier, rows 5 and 6 | xm5 | half the fingers a row, one n-well on vdd |
+| preamplifier, foot | xcpolem (left), xcpole (right) | mirror images, 13.4 um square |
+| preamplifier, row 1 | xm3a and xm4a | one finger each, end dummies, turned on their side |
+| preamplifier, row 2 | xm4b and xm3b | two fingers each, end dummies, turned on their side |
+| preamplifier, rows 3 and 4 | xm1 (A) and xm2 (B) | ABBA over BAAB, end dummies, turned on their side |
+| preamplifier, rows 5 and 6 | xm5 | ten fingers a row |
+
+Rows 3 to 6 of the preamplifier share one n-well on vdd, because the pair's bulk is on
+vdd. Each mirror stack sits on a diagonal of rows 1 and 2.
 
 Each row has a routing band above it. A pin rises on Metal3 to its net's Metal4 trunk in
 the band. Nets that leave a row meet on Metal5 spines in the channel between the group and
@@ -240,26 +244,27 @@ preamplifier's mir spine right of it, so trunks coming from the two sides never 
 stretch of the channel. det enters the lower pair row from the channel and reaches the
 upper one over a short spine beside the pair. A vss line runs down each channel between
 the gate and rail spines and det, so the gates see nothing of out and mir. The group's bias
-spines (vss, vdd, vgb, vpr, vbn) run down its outer side, and the preamplifier's vss, tail, vdd, mid3, mid4 and vbp
-spines run over its own rows at x = 0, 2, -2, 4, -4 and 6 um. Capacitor plates reach their
-spines on TopMetal1 stubs. The bias nets cross from one side to the other on a Metal4 bus
-above everything. Two-pin inner nets of the pseudo-resistor chain are joined on Metal3
-between neighbouring units. Nothing is routed by a general router.
+spines (vss, vdd, vgb, vpr, vbn) run down its outer side, and the preamplifier's vss, tail,
+vdd, mid3, mid4 and vbp spines run over its own rows at x = 0, 2, -2, 4, -4 and 6 um.
+Capacitor plates reach their spines on TopMetal1 stubs. The bias nets cross from one side
+to the other on a Metal4 bus above everything. Two-pin inner nets of the pseudo-resistor
+chain are joined on Metal3 between neighbouring units. Nothing is routed by a general
+router.
 
 A p+ guard ring on vss surrounds the core, and a substrate tie stripe runs under every row
 that does not continue the well below it, which keeps every N+ area within 20 um of a tie.
-Dummies have every terminal on one net (vss, or tail in the pair's well), so LVS drops
-them. The ports are labelled on Metal4 pins in the top cell.
+Dummies have every terminal on one net (vss in the mirror rows, vdd in the pair rows), so
+LVS drops them. The ports are labelled on Metal4 pins in the top cell.
 
-The input pair is drawn as four fingers of 2 um a side, where `ip/preamp.sp` gives two of
-4 um (w=8u ng=2), because ABBA over BAAB needs four units a device. LVS compares the total
-width and length and accepts it. det and rep do not share a row, so their devices are
-matched by the mirror placement rather than by interdigitation.
+The input pair is drawn as four fingers of 2.5 um a side, where `ip/preamp.sp` gives two
+of 5 um (w=10u ng=2), because ABBA over BAAB needs four units a device. LVS compares the
+total width and length and accepts it. det and rep do not share a row, so their devices
+are matched by the mirror placement rather than by interdigitation.
 
 The kit's LVS takes a MIM's top plate as its first terminal, so every capacitor keeps the
 plate order of its netlist line. The hold and pole capacitors have their Metal5 bottom
-plates on vss, as intended, but the DC block (`xcdc rf gate` in `ip/envdet.sp`) has its
-bottom plate on the detector gate and its top plate on rfin (on vss for the replica).
+plates on vss. The DC block (`xcdc gate rf`) has its top plate on the gate and its bottom
+plate on rfin, or on vss for the replica.
 
 `signoff/core.toml` judges the drawn core: DRC in the kit's KLayout deck, LVS against
 `ip/core.sp` with its children, and the row core_gain on the extracted netlist.
@@ -271,75 +276,52 @@ of 2026-12-25 (SIGNOFF PASS), extracted layout:
 |---|---|
 | drc | no violation |
 | lvs | match |
-| core_gain (at least 30 dB) | 35.38 dB at tt, 36.17 dB at slow, 34.26 dB at fast |
-| area | 26844 um^2 (about 187 um by 144 um), against 38122 um^2 before |
-| wiring | 487 fF in all, most of it on vss and the bias nets |
+| core_gain (at least 30 dB) | 34.72 dB at tt, 35.26 dB at slow, 34.11 dB at fast |
+| area | 38193 um^2 (about 265 um by 144 um), against 26844 um^2 before the resize |
+| wiring | 642 fF in all, most of it on vss and the bias nets |
 | planted fault `tests/faults/missing_tie.patch` | caught by LU.b in drc |
+| `python3 layout/rules.py build/gds/core.gds` | pass, farthest N+ 14.35 um from a tie |
+
+The core grew in width mostly with the sink, whose eight 10 um long fingers make xms the
+widest row of the group, and with the 20-finger tail source.
 
 ### Wiring capacitance
 
 The wiring of a net is the sum of the extracted coupling capacitors (`Cw`) on it in
-`build/extracted/core.spice`, written by `signoff extract signoff/core.toml`. The first
-drawing routed every net to long Metal4 trunks and Metal5 spines on the right-hand side of
-the core. Both columns are from the extracted layout, 2026-12-25.
+`build/extracted/core.spice`, written by `signoff extract signoff/core.toml`. Both
+columns are from the extracted layout of 2026-12-25, the first before the resize and the
+second from this drawing.
 
-| net | first drawing | this drawing | device share | target |
-|---|---|---|---|---|
-| xdet.gate | 72.0 fF | 25.7 fF | 20.3 fF | at most 20 fF |
-| xrep.gate | 78.4 fF | 25.7 fF | 20.3 fF | at most 20 fF |
-| det | 82.0 fF | 39.0 fF | 23.9 fF | at most 30 fF |
-| rep | 99.3 fF | 39.7 fF | 23.9 fF | at most 30 fF |
-| out | 51.6 fF | 21.3 fF | 4.9 fF | at most 30 fF |
-| mir | 86.9 fF | 57.2 fF | 35.3 fF | at most 30 fF |
-| rfin | 8.6 fF | 9.7 fF | 7.0 fF | |
-| vgb | 89.7 fF | 109.3 fF | | |
-| vbn | 67.3 fF | 88.6 fF | | |
-| vbp | 16.2 fF | 18.4 fF | | |
-| vpr | 80.8 fF | 102.4 fF | | |
-| vdd | 31.9 fF | 65.0 fF | | |
-| vss | 364.2 fF | 278.9 fF | | |
+| net | before the resize | this drawing | target |
+|---|---|---|---|
+| xdet.gate | 25.7 fF | 18.7 fF | at most 20 fF |
+| xrep.gate | 25.7 fF | 18.7 fF | at most 20 fF |
+| det | 39.0 fF | 48.8 fF | at most 30 fF |
+| rep | 39.7 fF | 49.7 fF | at most 30 fF |
+| out | 21.3 fF | 24.0 fF | at most 30 fF |
+| mir | 57.2 fF | 62.1 fF | at most 30 fF |
+| rfin | 9.7 fF | 19.7 fF | |
+| vgb | 109.3 fF | 130.6 fF | |
+| vbn | 88.6 fF | 158.5 fF | |
+| vbp | 18.4 fF | 35.0 fF | |
+| vpr | 102.4 fF | 124.0 fF | |
+| vdd | 65.0 fF | 146.8 fF | |
+| vss | 278.9 fF | 365.0 fF | |
 
-det and rep now differ by 0.7 fF and the two gates by nothing. The bias nets carry more
-than before, because they run round the outside of each group to keep det and the gates
-short.
+With the gate on the DC block's top plate, the plate's 14 fF to substrate moved from the
+gate to rfin, and the gates now meet their target. Each gate couples 11.6 fF to vss, 2.8 fF
+to its rf plate (rfin, or vss for the replica), 1.7 fF to its rail, 1.4 fF to det or rep
+and 1.0 fF to vgb, and nothing to out or mir. det and rep differ by 0.9 fF.
 
-The device share is what Magic extracts from the devices and capacitor plates alone, with
-no routing: the poly over each gate (2.55 fF for a 2 by 7.5 um pair unit, 7.6 fF for a
-6.5 by 10 um mirror device, 6.2 fF for xmd), the source and drain bars (3.8 fF for the
-source of xmd, 4.6 fF for the drain of xms) and the plates (13.7 fF for the bottom plate
-of xcdc, 5.3 fF for the top plate of xch, 2.9 fF for the top plate of a pole capacitor).
-It was measured on 2026-12-25 by extracting each device, drawn alone by `layout/core.py`'s
-own functions, with the Magic script that `signoff extract` writes
-(`build/signoff/core.extract/cells/core/extract.tcl`).
+Two targets are still not met:
 
-Three targets are not met, and the device share sets a floor under each:
+- det and rep grew with the wider pair units (2.5 by 7.5 um) and with the longer trunks
+  across the pair rows, which ABBA over BAAB spreads over the full row.
+- mir carries the gates of all four mirror devices and out carries none, so out and mir
+  cannot match within 3 fF.
 
-- The detector gates carry 20.3 fF before any wire, 13.7 fF of it from the Metal5 bottom
-  plate of xcdc, so 20 fF cannot be reached while `ip/envdet.sp` lists the DC block as
-  `xcdc rf gate`. With the gate on the top plate (`xcdc gate rf`) the floor drops to
-  13 fF. A drawing with the plates swapped, extracted with the same Magic script
-  (2026-12-25), gave 18.7 fF on each gate, but LVS refuses it against the present netlist.
-- det and rep carry 23.9 fF before any wire, almost half of it the gates of the four pair
-  units. The remaining 15 to 16 fF is mostly the Metal4 trunks across the two pair rows,
-  which ABBA over BAAB spreads over the full row, and the det spines.
-- mir carries the gates of all four mirror devices (30 fF) and out carries none, so out
-  and mir cannot match within 3 fF. Their routed parts are 16.4 fF on out and 21.9 fF on
-  mir, where the gate risers of the two mirror rows make the difference.
-
-The receiver configuration simulates the extracted core. `signoff sim signoff/instar.toml
-preamp --corner tt` of 2026-12-25 gave these figures on it (the bias block and the other
-blocks from their schematics):
-
-| figure | tt | tt at 70 C |
-|---|---|---|
-| adm_db | 35.30 dB | 34.65 dB |
-| adm_100k_db | 31.97 dB | 31.59 dB |
-| rep_share_db | -56.14 dB | -56.12 dB |
-
-The envdet_rf and match_ac benches instantiate the detector schematic, not the drawn core,
-so the wiring on the drawn gate (25.7 fF) is the figure that stands for the match's view of
-it. `signoff sim signoff/instar.toml envdet_rf --corner tt` of 2026-12-25 gave gate_mv
-11.98 mV and step_mv 0.951 mV on the schematic.
+The bias nets and vdd carry more than before because the xms and xm5 rows are twice as
+wide.
 
 ### Simulating the receiver
 

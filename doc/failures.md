@@ -226,11 +226,11 @@ gave 39.0 and 39.7 fF on det and rep, 25.7 fF on each gate, 21.3 fF on out and 5
 mir. What is left is mostly the devices' own share (see Core layout in `README.md`).
 
 **Detector gate on the DC block's bottom plate.** The kit's LVS takes a MIM's top plate as
-the first terminal, and `ip/envdet.sp` lists `xcdc rf gate`, so the gate must be drawn on
-the Metal5 bottom plate, which alone puts 13.7 fF on it. A drawing with the plates
-swapped was refused by LVS. The fix, not made yet, is to list the DC block as
-`xcdc gate rf` in `ip/envdet.sp` (the replica takes the same line with rf on vss) and
-then swap the plates in `layout/core.py`.
+the first terminal, and `ip/envdet.sp` listed `xcdc rf gate`, so the gate had to be drawn
+on the Metal5 bottom plate, which alone put 13.7 fF on it (25.7 fF in all). A drawing with
+the plates swapped was refused by LVS. Fix: the netlist now lists `xcdc gate rf`, and the
+DC block's top plate goes to the gate spine and its bottom plate to rfin (vss for the
+replica). The gates came to 18.7 fF each.
 
 **Replica pair gate left floating.** det and rep mirror each other in x but not in the
 band order, where det is the lowest trunk and rep the highest. The jog that brings rep
@@ -250,3 +250,11 @@ gate must be read from the extraction after every change of the channel.
 pair rows it landed 0.15 um from a dummy's source pin, and the two Via3 merged into one
 oversized via (V3.a). In the pseudo-resistor rows it came 0.16 um from xpr1's drain riser
 (M3.b). Fix: the tap stripe runs 1 um past the row's end and the pin sits there.
+
+**Planted tie fault no longer caught.** Once the pair's wells moved from tail to vdd, the
+pair rows and the tail source share one well, so the preamplifier has one tie stripe fewer.
+The fault that kept only the top stripe left the mirror rows 29 um from a tie by
+`layout/rules.py`, but the kit's DRC deck passed it, so the fault check failed. Fix: the
+fault keeps only the bottom stripe, which leaves the pair rows over 20 um from any tie,
+and the kit's LU.b catches it. The two measurements of LU.b disagree on that mirror row,
+so a fault must be checked against the kit's deck and not only against `layout/rules.py`.
