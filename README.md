@@ -323,6 +323,12 @@ Two targets are still not met:
 The bias nets and vdd carry more than before because the xms and xm5 rows are twice as
 wide.
 
+The receiver benches have not been run on this drawing. `signoff sim signoff/instar.toml
+preamp --corner tt` of 2026-12-25 stops on the first `.nodeset` of `benches/nodesets.sp`,
+which names the gate `xdet.gate` where the extraction writes `xdet_gate`, and
+`make nodesets` finds no operating point at slow that it accepts, so the guesses cannot
+be written again yet.
+
 ### Simulating the receiver
 
 The detector gates hang on 28 GOhm and carry about 4 uA of carrier current through their
