@@ -102,7 +102,7 @@ def deck(corner, options, models, stdcell, work, guesses=None, step=None):
 
 # Newton to the rx bench's own tolerance, from a solution already found. Near the
 # solution Newton converges slowly on the picoampere nodes, so it gets many iterations.
-REFINE = "reltol=1e-6 itl1=5000"
+REFINE = ["reltol=1e-6 itl1=5000", "reltol=1e-6 itl1=5000 klu", "reltol=1e-5 itl1=5000"]
 
 
 def solve(corner, models, stdcell, work, guesses=None, step=None, attempts=ATTEMPTS):
@@ -127,6 +127,18 @@ def solve(corner, models, stdcell, work, guesses=None, step=None, attempts=ATTEM
         if sane and not fallback:
             return volts
     sys.exit(f"nodesets: no sane operating point at {where}")
+
+
+def refine(corner, models, stdcell, work, guesses):
+    """Solution at the rx bench's tolerance, or the guesses themselves where Newton cannot
+    tighten them; the benches print det, so a false point they then reach still shows"""
+    for options in REFINE:
+        try:
+            return solve(corner, models, stdcell, work, guesses, attempts=[options])
+        except SystemExit:
+            continue
+    print(f"nodesets: {corner} kept at reltol 1e-4, since no tighter Newton solution was found")
+    return guesses
 
 
 def rename(node, pairs):
@@ -171,7 +183,7 @@ def main():
         for step in SLOW_PATH:
             guesses = solve("slow", models, stdcell, Path(folder), guesses, step)
         solutions["slow"] = guesses
-        solutions = {corner: solve(corner, models, stdcell, Path(folder), solutions[corner], attempts=[REFINE])
+        solutions = {corner: refine(corner, models, stdcell, Path(folder), solutions[corner])
                      for corner in solutions}
     nodes = sorted(set(solutions["tt"]) & set(solutions["slow"]))
     write(TARGET, "Receiver operating-point guesses",
