@@ -5,7 +5,7 @@
 xsource source 0 rfsource prf_dbm=-50 tsettle=0.5u tspace=1.5u tmark=2.5u
 xcoil source rfin coil
 xpad rfin 0 pad
-xcm rfin 0 cap_cmim w=13.7u l=13.7u
+xcm rfin 0 cap_cmim w=12.7u l=12.7u
 cwrf rfin 0 15f
 
 * Drawn core and bias

@@ -8,7 +8,7 @@ vsup vdd 0 {vdd}
 rsig src 0 50
 xcoil src rfin coil
 xpad rfin 0 pad
-xcm rfin 0 cap_cmim w=13.7u l=13.7u
+xcm rfin 0 cap_cmim w=12.7u l=12.7u
 
 * Bias, detectors and preamp
 * The coupling capacitors that follow out and mir draw no DC current, so the

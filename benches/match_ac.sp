@@ -5,7 +5,7 @@
 xsource source 0 rfsource
 xcoil source rfin coil
 xpad rfin 0 pad
-xcm rfin 0 cap_cmim w=13.7u l=13.7u
+xcm rfin 0 cap_cmim w=12.7u l=12.7u
 cwrf rfin 0 15f
 
 * Drawn core and bias

@@ -13,7 +13,7 @@ vsig open 0 pwl(0 0 50u 0 550u -25m 1550u 25m)
 rsig open src 50
 xcoil src rfin coil
 xpad rfin 0 pad
-xcm rfin 0 cap_cmim w=13.7u l=13.7u
+xcm rfin 0 cap_cmim w=12.7u l=12.7u
 
 * Bias and detector core
 * The coupling capacitors that follow out and mir draw no DC current, and the
