@@ -6,7 +6,7 @@ CONFIG := signoff/instar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RXRUN := build/signoff/instar.sim.rx/spec/rx/tt
 
-.PHONY: all sizing size nodesets rx unit signoff pending test clean
+.PHONY: all sizing size nodesets rx eye-sample powerup unit signoff pending test clean
 
 all: rx
 
@@ -26,6 +26,10 @@ nodesets:
 rx: sizing nodesets
 	signoff sim $(CONFIG) rx --corner tt
 	$(PYTHON) scripts/plot_rx.py $(RXRUN)/rx_wave.txt doc/rx_tt.png
+
+# Run the eye on the lowest-gain mismatch sample of the psrr bench
+eye-sample: nodesets
+	$(PYTHON) scripts/eye_sample.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

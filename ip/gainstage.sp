@@ -7,7 +7,7 @@ xtail tail vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=5 $ five vbp units as 1 um fing
 * Input pair, n-well on tail
 * The well on tail lowers the gate-to-channel voltage, which cuts the gate leakage into the
 * coupling nodes from 2.4 to 1.8 pA (tt) and from 8.1 to 5.2 pA (fast) at rest.
-xinp casmir inp tail tail sg13_lv_pmos w=10u l=1u ng=9 $ IC 0.013, gm/ID 31, WL 90 um^2 for 1.0 mV 3 sigma; L 0.5 um would save 20% of leakage for 24% more Cgg
+xinp casmir inp tail tail sg13_lv_pmos w=10u l=1u ng=9 $ IC 0.12, gm/ID 29, WL 10 um^2: 1.0 mV sigma, 3 mV at 3 sigma; 90 um^2 would cut the coupling ratio to 0.72 to 0.79 and raise leakage to 16 to 47 pA
 xinn casout inn tail tail sg13_lv_pmos w=10u l=1u ng=9 $ matched to xinp
 
 * Cascodes with grounded gates

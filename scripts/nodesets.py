@@ -21,6 +21,11 @@ VIEWS = {
     "nodesets_blocks.sp": [("xdut.xbias.", "xbias."), ("xdut.xcore.xdet.", "xdet."),
                            ("xdut.xcore.xrep.", "xrep."), ("xdut.xcore.xpre.", "xpre.")],
 }
+
+# Benches of the bias and slicer blocks without the detectors
+SLICER_NETS = ["vbn", "vbp", "vgb", "vref", "vthr", "vpr", "out", "mir", "outp", "outn", "gout", "gmir", "dout"]
+SLICER_VIEW = ("nodesets_slicer.sp", SLICER_NETS,
+               [("xdut.xbias.", "xbias."), ("xdut.xacc.", "xacc."), ("xdut.xgain.", "xgain."), ("xdut.xcmp.", "xcmp.")])
 CELLS = ["bias", "envdet", "preamp", "accouple", "gainstage", "comparator"]
 
 # Corners whose solutions are kept: tt also serves fast, slow serves every vdd below 1.1 V
@@ -118,9 +123,9 @@ def solve(corner, models, stdcell, work, guesses=None, step=None, attempts=ATTEM
     sys.exit(f"nodesets: no sane operating point at {where}")
 
 
-def rename(node, pairs):
+def rename(node, pairs, nets=BIAS_CORE_NETS):
     """Name of a receiver node in a bench of bias and core blocks, or None"""
-    if node.startswith("xdut.") and node[len("xdut."):] in BIAS_CORE_NETS:
+    if node.startswith("xdut.") and node[len("xdut."):] in nets:
         return node[len("xdut."):]
     for old, new in pairs:
         if node.startswith(old):
@@ -158,6 +163,9 @@ def main():
     for file, pairs in VIEWS.items():
         names = {node: rename(node, pairs) for node in nodes if rename(node, pairs)}
         write(TARGET.parent / file, "Operating-point guesses for benches of the bias and core blocks", names, solutions)
+    file, nets, pairs = SLICER_VIEW
+    names = {node: rename(node, pairs, nets) for node in nodes if rename(node, pairs, nets)}
+    write(TARGET.parent / file, "Operating-point guesses for benches of the bias and slicer blocks", names, solutions)
 
 
 if __name__ == "__main__":
