@@ -31,6 +31,10 @@ rx: sizing nodesets
 eye-sample: nodesets
 	$(PYTHON) scripts/eye_sample.py
 
+# Run power-up and brown-out with dout held high; too long for CI
+powerup: nodesets
+	signoff sim signoff/long/powerup.toml powerup brownout --corner tt,slow,fast -j 2 --out build/powerup
+
 unit:
 	$(PYTHON) -m pytest -q tests
 

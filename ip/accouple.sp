@@ -17,8 +17,11 @@ xswitchp outp spaceon strongp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ smallest d
 xstrongp strongp vpr vref vdd sg13_lv_pmos w=12u l=10u ng=12 $ twelve vpr units; coupling corner 117 Hz tt, 123 Hz slow, 196 Hz fast against 1.8 pA (tt) to 5.2 pA (fast) of gainstage leakage
 
 * Strong path, outn
+* Give this side a little more saturated current than outp. Far below their returns, after
+* power-up or a brown-out, both strong paths saturate; were outp to charge faster, the slicer
+* would rise each time dout fell, and dout stayed high for tens of ms that way.
 xswitchn outn spaceon strongn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ matched to xswitchp, so injection is common mode
-xstrongn strongn vpr vthr vdd sg13_lv_pmos w=9u l=10u ng=9 $ nine units; the source at vthr adds exp(T/UT) = 1.36, so 9 x 1.36 matches the 12 on outp
+xstrongn strongn vpr vthr vdd sg13_lv_pmos w=10u l=10u ng=10 $ ten units; the source at vthr adds exp(T/(n UT)), 1.32 at 70 C to 1.41 at 0 C, so outn outruns outp by 10 to 18% after power-up
 
 * Weak paths
 * One vpr unit a side stays on through marks, 1/12 of the strong path. It carries

@@ -23,7 +23,7 @@ xm6 vbn vbn vss vss sg13_lv_nmos w=5u l=10u ng=1 $ one 5 um finger of the detect
 * Reference string
 xm7 top vbp vdd vdd sg13_lv_pmos w=2u l=4u ng=2 $ two vbp units, 200 nA into the string
 xrs top vthr vss rppd w=0.5u l=1942u $ level shift for vpr, rppd so the shift stays PTAT like n UT ln(ratio)
-xrt vthr vref vss rhigh w=0.5u l=14.5u $ T = 8 mV at 167 nA; rhigh (-2300 ppm/K) against the PTAT current keeps T flat
+xrt vthr vref vss rhigh w=0.5u l=19.5u $ T = 10.5 mV at 167 nA, centred in the weakest data eye; rhigh (-2300 ppm/K) against the PTAT current keeps T flat
 xrb vref vgb vss rppd w=0.5u l=1157u $ vref sits 0.1 V above vgb
 xm10 vgb vgb level vss sg13_lv_nmos w=25u l=1u ng=5 $ five 5 um fingers of the detector (six), 167 nA at its current density
 xra level vss vss rhigh w=0.5u l=340u $ 1.1 MOhm puts level, and so det, at 0.19 V

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from eyemeasure import (BIT_TIME, PHASE_OFFSETS, MeasureError, decision_errors, edge_delay, eye,
+from eyemeasure import (BIT_TIME, PHASE_OFFSETS, MeasureError, decision_errors, edge_delay, eye_classes,
                         levels, prbs9, ramp_trips, read_columns, worst_phase)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -202,7 +202,8 @@ def main():
     delay_rise, delay_fall = edge_delay(time, dout, bits, start, half, first, last)
     delay = (delay_rise + delay_fall) / 2
     trip_rise, trip_fall = ramp_trips(time, slicer, dout, half, ramp_start, ramp_peak, ramp_end)
-    eyes = eye(time, slicer, bits, start, delay, trip_rise, trip_fall, first, last)
+    classes = eye_classes(time, slicer, bits, start, delay, trip_rise, trip_fall, first, last)
+    eyes = [min(pair) for pair in classes]
     phase, eye_mv = worst_phase(eyes)
     space_mv, mark_mv = levels(time, slicer, bits, start, delay, first, last)
     early_space, _ = levels(time, slicer, bits, start, delay, first, first + READ_BITS // 2)
@@ -224,6 +225,8 @@ def main():
         "space_drift_mv": late_space - early_space,
         "phase": phase,
         "eye_mv": eye_mv,
+        "eye_space_mv": classes[phase][0],
+        "eye_mark_mv": classes[phase][1],
         "eye_sigma": eye_mv / noise_mv,
         "errors": errors,
         "bits_read": last - first,

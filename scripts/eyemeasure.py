@@ -94,8 +94,9 @@ def ramp_trips(time, slicer, dout, half, ramp_start, ramp_peak, ramp_end):
     return float(np.interp(rises[0], time, slicer)), float(np.interp(falls[0], time, slicer))
 
 
-def eye(time, slicer, bits, start, delay, trip_rise, trip_fall, first_bit, last_bit):
-    """Eye at each clock phase: the least, over bits, of the second-best of the middle three samples.
+def eye_classes(time, slicer, bits, start, delay, trip_rise, trip_fall, first_bit, last_bit):
+    """Spaces and marks apart at each clock phase: the least, over bits, of the second-best
+    of the middle three samples.
 
     A space is measured below the rising trip, a mark above the falling trip, so a
     sample on the wrong side counts negative.
@@ -108,14 +109,20 @@ def eye(time, slicer, bits, start, delay, trip_rise, trip_fall, first_bit, last_
         raise MeasureError("the waveform does not cover the bits to be read")
     result = []
     for offset in PHASE_OFFSETS:
-        worst = np.inf
+        worst = {0: np.inf, 1: np.inf}
         for index in range(first_bit, last_bit):
             moments = start + index * BIT_TIME + delay + offset + CLOCK_PERIOD * np.arange(3)
             levels = np.interp(moments, time, slicer)
             distance = levels - trip_fall if bits[index] else trip_rise - levels
-            worst = min(worst, float(np.sort(distance)[1]))
-        result.append(worst)
+            worst[bits[index]] = min(worst[bits[index]], float(np.sort(distance)[1]))
+        result.append((worst[0], worst[1]))
     return result
+
+
+def eye(time, slicer, bits, start, delay, trip_rise, trip_fall, first_bit, last_bit):
+    """Eye at each clock phase, the smaller of the space and mark eyes"""
+    return [min(pair) for pair in eye_classes(time, slicer, bits, start, delay, trip_rise, trip_fall,
+                                              first_bit, last_bit)]
 
 
 def worst_phase(eyes):

@@ -52,6 +52,14 @@ def test_eye_uses_the_rising_trip_for_spaces_and_the_falling_trip_for_marks():
     assert eyes == pytest.approx([3.0] * 4, abs=1e-9)
 
 
+@pytest.mark.parametrize("space, mark, expected", [(-10.0, 30.0, (11.0, 31.0)), (-30.0, 10.0, (31.0, 11.0))])
+def test_eye_classes_keep_spaces_and_marks_apart(space, mark, expected):
+    print(f"eye classes: spaces at {space} mV, marks at {mark} mV")
+    time, slicer = square(BITS, space, mark)
+    classes = em.eye_classes(time, slicer, BITS, START, DELAY, 1.0, -1.0, 1, len(BITS))
+    assert classes == [pytest.approx(expected)] * 4
+
+
 def test_eye_scales_with_the_swing():
     time, slicer = square(BITS, -10.0, 30.0)
     small = em.eye(time, slicer / 2, BITS, START, DELAY, 0.0, 0.0, 1, len(BITS))
