@@ -277,3 +277,129 @@ gated by dout like outp (see ``doc/failures.md``).
      - minor
      - Fixed: it now gives the corners of bench accouple_ac and the gainstage leakage.
      - Netlist ``ip/accouple.sp``.
+
+Review of the first circuit
+---------------------------
+
+The first receiver on transistors was reviewed from its netlists and waveforms, and the
+targets for the next step were read again by hand. The rows below are those of the
+slicer: the coupling, the gainstage, the comparator and the threshold resistor. Figures
+are from the schematic, from ``signoff sim`` runs of 2026-12-25 named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - run
+   * - D1
+     - The threshold sat at 15% of the isolated-mark swing. On random data at -50 dBm
+       (eye bench, T 8 mV) the spaces settle 18 to 26 mV below the trip and the marks
+       22 to 32 mV above it, so the eye was lopsided the other way: at the ss, 1.08 V,
+       70 C crossing the space eye was 14.1 mV and the mark eye 18.6 mV.
+     - serious
+     - xrt is 19.5 um of rhigh, so T is 10.6 mV at tt (10.0 to 11.5 mV over the
+       corners). At the crossing the space and mark eyes are now 16.6 and 16.0 mV, and
+       the worst eye over the corners is 5.65 sigma. The cost is sensitivity below
+       -50 dBm: on 50% data with half the -50 dBm step (clamp bench) the marks now fall
+       under the trip at tt and slow (``clamp_errors``, pending).
+     - Rows ``eye`` (tt, slow, fast) and ``eye_slow_hot``; bench clamp.
+   * - D5
+     - The gainstage pair is 10 um^2 in the netlist, 90 um^2 in its sizing file.
+     - serious
+     - 10 um^2 is kept (E3). Netlist, sizing file and comment agree. The threshold
+       bench holds the trip centre within 2.45 mV of its nominal place over 20 samples at
+       every corner.
+     - Rows ``threshold_error`` and ``threshold_t``.
+   * - D7
+     - The coupling's power-up and lock-up case was never run (A1, B1).
+     - serious
+     - Run with dout held high by a bench pMOS through the supply ramp, T 8 mV and
+       nine outn units: dout stayed high to the end of the run (7.3 ms at tt), the
+       slicer pinned at -0.2 mV inside the hysteresis while both nodes climbed from
+       150 mV below their returns. The outn strong path now has ten units and
+       outcharges outp when both saturate; results after the fix are in the table below.
+     - ``make powerup`` (about 7 minutes a corner, outside CI).
+   * - E1
+     - The eye row needs an exact definition.
+     - serious
+     - Defined as asked: the second-best of the middle three samples at the worst of four
+       clock phases, after the delay from the source edge to dout, spaces against the
+       rising trip and marks against the falling trip, over the last 500 of 900 bits of
+       PRBS-9 at baseband with the -50 dBm step from an RF run in the same bench and
+       10 mV of ripple at 190 kHz, divided by the .noise rms at the slicer.
+     - Bench eye (``scripts/eye.py``, tests in ``tests/test_eyemeasure.py``).
+   * - E2
+     - A 30 dB gain floor per sample does not keep the eye with a fixed threshold.
+     - serious
+     - Open. The gain from det - rep to the slicer spreads from 22.5 to 35.1 dB over the
+       psrr bench's 20 samples at tt, far past 1.5 dB, and the threshold does not follow
+       it. The spread comes from the preamp's output window (D2); a threshold that
+       followed the gain would need the mark level at the slicer.
+     - ``make eye-sample`` (``doc/eye_sample.txt``).
+   * - E3
+     - The gainstage pair's area is set by leakage and Cgg, not by offset.
+     - serious
+     - Kept at 10 um^2 with 3 mV at 3 sigma in the budget.
+     - Row ``threshold_error``.
+
+Power-up and brown-out after the fix (``make powerup``, that is ``signoff sim
+signoff/long/powerup.toml powerup brownout``, schematic, no mismatch). Times count from
+the start of the supply ramp (power-up) or from the supply's return after 200 us at
+0.5 V (brown-out). dout is held high until 100 us (power-up) or until 50 us after the
+supply is back (brown-out), and a 10 us mark follows every 100 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 18 18 14
+
+   * - case
+     - corner
+     - dout falls
+     - first correct mark
+     - marks read
+   * - power-up
+     - tt
+     - 2.65 ms
+     - 22.6 ms
+     - 382 of 600
+   * - power-up
+     - slow
+     - no: dout still high at 1.16 ms, where ngspice stopped (timestep too small at
+       dout)
+     - none
+     - none
+   * - power-up
+     - fast
+     - 1.16 ms
+     - 1.2 ms
+     - 590 of 600
+   * - brown-out
+     - tt
+     - 1.22 ms
+     - 1.3 ms
+     - 588 of 600
+   * - brown-out
+     - slow
+     - 1.13 ms
+     - 1.2 ms
+     - 189 of 200
+   * - brown-out
+     - fast
+     - 1.92 ms
+     - 2.0 ms
+     - 181 of 200
+
+The brown-out at tt ran 60 ms of marks, the other brown-outs 20 ms. After power-up at tt
+the coupling nodes are back within 1 mV of their returns by 16 ms, and the first correct
+mark then waits for the detector's 47 ms gate networks, whose step at the slicer is still
+growing at the end of the run. At slow the power-up still locks: the slicer is pinned at
+-0.2 mV, inside the comparator's hysteresis, while both nodes climb from 180 mV below
+their returns, and dout dips low only for a few hundred ns before each mark. The ten-unit
+outn path does not pull the slicer down within such a dip. One further attempt was
+simulated but not taken in: two always-on units on outn (w=2u ng=2) made dout fall at
+0.17 ms in the same power-up run at slow (10 ms of marks). It changes the space level on
+data, so the eye, threshold, clamp and receiver rows would have to be run again with it.

@@ -19,7 +19,7 @@ def lowest_gain_sample():
     """Folder and gain of the psrr sample with the least gain from det - rep to the slicer"""
     folder = WORK / "psrr"
     command = ["signoff", "sim", "signoff/instar.toml", "psrr", "--corner", "tt", "--samples", str(SAMPLES),
-               "-j", "2", "--out", str(folder)]
+               "-j", "1", "--out", str(folder)]
     print("eye-sample: " + " ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT, check=True)
     gains = {}

@@ -69,7 +69,7 @@ Rows of the specification:
 | flow_setup_fast | at least 0 ns | not measured |  | flow | not built, pending |
 | flow_hold_fast | at least 0 ns | not measured |  | flow | not built, pending |
 
-Rows of the project's own configuration, from the design review (`doc/design_review.rst`) and the operating-point guards:
+Rows of the project's own configuration, from the design review (`doc/design_review.rst`) and the operating-point guards. The slicer's rows (coupling_corner, coupling_ratio, burst_droop, clamp_space, clamp_errors, eye, eye_slow_hot, threshold_error, threshold_t) come from `signoff sim` runs of their benches at tt, slow and fast of 2026-12-25 after the threshold change, and the rest from the whole run:
 
 | row | limit | figure over corners and samples | worst at | bench | status |
 |---|---|---|---|---|---|
@@ -80,16 +80,20 @@ Rows of the project's own configuration, from the design review (`doc/design_rev
 | envdet_det_rest | at least 0.15 and at most 0.25 V | 0.184 to 0.229 V | fast | envdet_rf | met |
 | preamp_gain_slow_hot | at least 30 dB | 34.8 dB | slow temp=70 | preamp | met |
 | mark_space_slow_hot | at most 0 bits | 0 bits | slow temp=70 | rx | met |
-| coupling_ratio | at least 0.8 | 0.941 to 0.963 | fast | preamp | met |
+| coupling_ratio | at least 0.8 | 0.943 to 0.965 | fast | preamp | met |
 | envdet_step | at least 0.5 mV | 0.788 to 0.951 mV | fast | envdet_rf | met |
 | envdet_gate | at least 9 mV | 10.5 to 12.0 mV | slow | envdet_rf | met |
 | match_resonance | at least 825 and at most 911 MHz | 837 to 896 MHz | slow | match_ac | met |
-| coupling_corner | at most 200 Hz | 117 to 196 Hz | fast | accouple_ac | met |
-| burst_droop | at most 2 % | 0.84 to 5.54 % | fast | burst | unmet, pending |
-| clamp_space | at most 1 mV | 2.44 to 8.29 mV | slow | clamp | unmet, pending |
-| clamp_errors | at most 0 bits | 0 bits at every corner | tt | clamp | met |
+| coupling_corner | at most 200 Hz | 107 to 190 Hz | fast | accouple_ac | met |
+| burst_droop | at most 2 % | 0.55 to 5.42 % | fast | burst | unmet, pending |
+| clamp_space | at most 1 mV | 0.42 to 13.0 mV | slow | clamp | unmet, pending |
+| clamp_errors | at most 0 bits | 8 bits at tt and slow, 0 at fast | tt | clamp | unmet, pending |
 | preamp_headroom | at least 0 mV | 44.1 to 195 mV (20 runs) | slow sample 2 | headroom | met |
 | slicer_noise | at most 1.4 mV rms | 2.76 to 2.89 mV rms | fast | noise | unmet, pending |
+| eye | at least 4 sigma | 5.99 to 9.0 sigma | fast | eye | met |
+| eye_slow_hot | at least 4 sigma | 5.65 sigma | slow temp=70 | eye | met |
+| threshold_error | at most 3 mV | 0.018 to 2.45 mV (60 runs) | slow sample 18 | threshold | met |
+| threshold_t | at least 9 and at most 12.5 mV | 9.43 to 12.1 mV (60 runs) | slow | threshold | met |
 
 The rx bench took 4 min 53 s at tt on one core (one ngspice thread; `signoff sim
 signoff/instar.toml rx --corner tt` of 2026-12-25). Its waveforms at tt, from that run:
@@ -140,13 +144,95 @@ fail the 30 dB row, and that trade is kept open in the design review.
 ### Slicing and the decision-directed coupling
 
 A mark raises det, so out rises and mir falls. The two couplings return outp to vref
-and outn to vthr = vref + T (T about 8 mV), so the idle gainstage output sits below its
-own mirror node and the comparator rests low. A coupling whose conductance depends only
-on the sign of its voltage cannot hold the space level on random data, because a
-subthreshold pMOS conducts at most about twice as much one way as the other at 20 mV.
-Each coupling node therefore returns through a strong path of twelve vpr units (nine on
-the vthr side) that an nMOS switch closes only while dout reads a space, and through one
-always-on unit that keeps a long carrier or a missed mark from holding the node.
+and outn to vthr = vref + T, so the idle gainstage input outp - outn sits at -T and the
+comparator rests low. A coupling whose conductance depends only on the sign of its
+voltage cannot hold the space level on random data, because a subthreshold pMOS conducts
+at most about twice as much one way as the other at 20 mV. Each coupling node therefore
+returns through a strong path of twelve vpr units (ten on the vthr side) that an nMOS
+switch closes only while dout reads a space, and through one always-on unit that keeps a
+long carrier or a missed mark from holding the node.
+
+On random data the spaces do not settle at -T. Through every mark the always-on unit on
+outp has its source on the coupling node, so it conducts exponentially more as the mark
+grows, while the strong path restores the node at no more than its saturated current in
+the next space. On PRBS-9 at -50 dBm the spaces settle 7 to 18 mV below -T, and the
+marks stand the full swing S above them. T is therefore placed from the data eye, not
+from the quiet receiver: the eye bench runs 900 bits of PRBS-9 at baseband from the quiet
+operating point with a stand-in step equal to the detector's step at -50 dBm (taken from an
+RF run of the detector in the same bench) and 10 mV of supply ripple at 190 kHz, and
+reads the last 500 bits. For each of the four phases of the free-running 400 kHz sample
+clock it takes the middle three samples of every bit, after the delay from the source's
+edge to dout's edge, and keeps the second-best distance from the trip (spaces against the
+rising trip, marks against the falling trip). The eye is the least of these over the bits
+at the worst phase, and the row divides it by the rms noise at the slicer from a .noise
+run in the same deck. xrt sets T to 10.6 mV at tt, where the space and mark eyes of the
+weakest corner (slow moved to 70 C) are nearly equal.
+
+Eye bench at each corner, from `signoff sim signoff/instar.toml eye --corner C` of
+2026-12-25 (schematic, no mismatch). Levels are the mean slicer input (outp - outn) at
+the middle of the bits read, and the eyes are those of the worst phase.
+
+| corner | step at det | T | space, mark level | rising, falling trip | space, mark eye | noise | eye |
+|---|---|---|---|---|---|---|---|
+| tt | 1.04 mV | 10.6 mV | -28.9, +29.3 mV | +0.62, -0.30 mV | 25.7, 25.1 mV | 2.79 mV rms | 9.0 sigma |
+| slow | 0.86 mV | 10.8 mV | -27.1, +25.1 mV | +0.59, -0.84 mV | 21.9, 19.6 mV | 2.76 mV rms | 7.1 sigma |
+| fast | 0.94 mV | 10.0 mV | -19.8, +27.0 mV | +0.49, -0.68 mV | 17.4, 25.1 mV | 2.90 mV rms | 6.0 sigma |
+| slow at 70 C | 0.70 mV | 11.5 mV | -18.9, +18.8 mV | +0.48, -0.38 mV | 16.6, 16.0 mV | 2.83 mV rms | 5.65 sigma |
+
+Every bit of every run is read at the worst phase. At fast the spaces still rise by
+1.6 mV between the first and second half of the bits read, so the fast eye is slightly
+pessimistic.
+
+The trips come from a slow ramp at the end of the same run, as the slicer input at which
+dout rises and falls. The ripple is in the run, so the eye already contains it (10 mV
+at the supply gives about 0.6 mV at the slicer at 190 kHz, from the psrr bench's supply
+gain). The hysteresis is the difference of the two trips, 0.6 to 1.4 mV.
+
+The threshold bench drives bias, coupling, gainstage and comparator from two sources with
+the preamp's output resistance and pole capacitance, ramps out - mir slowly through both
+trips, and prints the trips as slicer input next to vthr - vref. Over 20 mismatch samples
+at each corner:
+
+| corner | vthr - vref | rising trip | falling trip | trip centre error | hysteresis |
+|---|---|---|---|---|---|
+| tt | 9.75 to 11.83 mV | -1.31 to +2.83 mV | -2.46 to +2.07 mV | at most 2.45 mV | 0.71 to 1.26 mV |
+| slow | 9.77 to 12.11 mV | -1.29 to +2.87 mV | -2.19 to +2.04 mV | at most 2.45 mV | 0.78 to 0.89 mV |
+| fast | 9.43 to 11.15 mV | -1.36 to +2.78 mV | -2.09 to +2.07 mV | at most 2.43 mV | 0.64 to 1.11 mV |
+
+These come from `signoff sim signoff/instar.toml threshold --corner C` of 2026-12-25
+(schematic, 20 samples). The trip centre has a sigma of 1.15 to 1.2 mV, of which the
+gainstage pair gives about 1.0 mV, and vthr - vref a sigma of 0.42 to 0.64 mV. At fast
+the rest level is only -5.2 to -6.2 mV, because gate leakage lifts both coupling nodes
+14 to 28 mV above their returns with the space path closed.
+
+The gainstage pair is W 10 um, L 1 um in nine fingers (10 um^2). A larger pair would
+match better, but at 90 um^2 its gate capacitance cuts the coupling ratio to 0.72 to 0.79
+and its gate leakage grows to 16 to 47 pA against a few pA of vpr unit current, so the
+pair stays small and its 3 mV at 3 sigma is budgeted. With the noise at 2.8 to 2.9 mV rms,
+the eye rows ask for 4 sigma, and the threshold error of up to 2.5 mV over 60 samples
+comes out of the margin above that.
+
+The trip does not scale with the chain's gain. In the psrr bench's 20 samples at tt the
+gain from det - rep to the slicer spreads from 22.5 to 35.1 dB, because an offset at the
+preamp output pushes its mirror out of saturation (design review D2). A threshold that
+follows the gain would need the mark level at the slicer, which the coupling does not
+hold, so the fix is left to the preamp's output window. `make eye-sample` runs the eye on
+the lowest-gain sample and writes the result to `doc/eye_sample.txt`.
+
+### Power-up and brown-out
+
+After power-up the coupling nodes start about 150 mV below their returns, and every
+pseudo-resistor unit saturates. If dout comes up high, only the always-on units charge
+the nodes, at about 6.6 mV/ms. Each time dout then fell, the strong paths closed, and
+with twelve units on outp against nine on outn the slicer rose and set dout again, so
+dout stayed high for tens of ms. The outn strong path now has ten units, whose source at
+vthr gives each exp(T/(n UT)) = 1.32 to 1.41 more current, so outn charges faster, the
+slicer falls and dout stays low. This holds at tt and fast (dout falls at 2.65 and 1.16 ms)
+and after a brown-out at every corner, but not after power-up at slow, where dout still
+stays high. `make powerup` runs the receiver at baseband through a
+20 us supply ramp and through a dip to 0.5 V, with dout held high by a bench device until
+after the supply is back, and marks at -50 dBm every 100 us. It takes about 7 minutes a
+corner, too long for CI, and its results are kept in `doc/design_review.rst` (finding D7).
 
 ### Operating point
 

@@ -87,6 +87,24 @@ and comparator use 1 um fingers (ng=5, ng=4) like the vbp unit.
 hold a node against the gainstage leakage while dout was high, which leaves a DC state
 with dout stuck high. Fix: one unit a side, 1/12 of the strong path.
 
+**dout held high after power-up.** With dout held high through a 20 us supply ramp and
+released at 100 us, dout stayed high to the end of the run at tt (7.3 ms), with the slicer
+pinned at -0.2 mV, inside the comparator's hysteresis, and both coupling nodes rising
+from about 150 mV below their returns at 6.6 mV/ms through their always-on units. dout
+dipped low for a few hundred ns about once a millisecond, and ngspice stopped on one of
+these dips (timestep too small at dout). Cause: far below their returns every unit
+saturates. The outp strong path had twelve units and the outn path nine, which carry
+exp(T/(n UT)) = 1.27 times more each at T = 8 mV, so each time dout fell and closed both
+paths outp charged about 5% faster, the slicer rose and dout was set again. Fix: the outn
+strong path has ten units and T is 10.6 mV, so outn charges 10 to 18% faster once dout
+falls. At tt dout now falls 2.6 ms after power-up.
+
+**Gainstage pair sized on paper at 90 um^2, built at 10 um^2.** The netlist had
+w=10u ng=9 while the sizing file and the device comment gave W 90 um and 1.0 mV at
+3 sigma. Cause: the file and comment kept an earlier size. Fix: 10 um^2 is kept on
+purpose, since 90 um^2 lowers the coupling ratio to 0.72 to 0.79 and raises the gate
+leakage to 16 to 47 pA; the sizing file and comment now say 10 um^2 and 3 mV at 3 sigma.
+
 ## Receiver integration
 
 **The correlator load drove dout.** The kit buffer standing in for the correlator's input
