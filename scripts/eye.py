@@ -192,6 +192,9 @@ def main():
         baseband, ["noise_mv", "det_rest_v", "t_mv", "signal_gain_db"], "eye_baseband.sp")
     if not noise_mv > 0:
         raise MeasureError(f"slicer noise {noise_mv} mV is not positive")
+    for name, value in [("step_mv", step_mv), ("det_rest_v", det_rest_v), ("t_mv", t_mv),
+                        ("signal_gain_db", signal_gain_db), ("noise_mv", noise_mv)]:
+        print(f"{name} = {value:.6g}", flush=True)
 
     # Read the waveform
     print("eye: reading the slicer and dout", file=sys.stderr)
@@ -211,11 +214,6 @@ def main():
     errors = decision_errors(time, dout, half, bits, start, delay, PHASE_OFFSETS[phase], first, last)
 
     figures = {
-        "step_mv": step_mv,
-        "det_rest_v": det_rest_v,
-        "t_mv": t_mv,
-        "signal_gain_db": signal_gain_db,
-        "noise_mv": noise_mv,
         "delay_rise_us": delay_rise * 1e6,
         "delay_fall_us": delay_fall * 1e6,
         "trip_rise_mv": trip_rise,

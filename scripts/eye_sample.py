@@ -71,11 +71,12 @@ def main():
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "eye.py")], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
     sys.stderr.write(done.stderr)
-    if done.returncode != 0:
-        sys.exit(f"eye-sample: the eye bench failed (exit {done.returncode})")
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    if "eye_sigma" not in figures or "signal_gain_db" not in figures:
-        sys.exit("eye-sample: the eye bench printed no eye_sigma or signal_gain_db")
+    failure = None
+    if done.returncode != 0:
+        failure = done.stderr.strip().splitlines()[-1] if done.stderr.strip() else f"exit {done.returncode}"
+    elif "eye_sigma" not in figures:
+        failure = "the eye bench printed no eye_sigma"
 
     # Record the result
     lines = [
@@ -83,12 +84,18 @@ def main():
         f"# Run of {datetime.date.today().isoformat()}, schematic, tt, mismatch seed {seed}.",
         f"# The psrr bench's {SAMPLES} samples at tt give {min(gains.values()):.2f} to {max(gains.values()):.2f} dB",
         f"# from det - rep to the slicer; {sample.name} (seed {seed}) is the lowest at {gain_db:.2f} dB.",
-        f"# The eye bench's own AC run on the same seed gives {float(figures['signal_gain_db']):.2f} dB.",
-        "",
     ]
+    if "signal_gain_db" in figures:
+        lines.append(f"# The eye bench's own AC run on the same seed gives {float(figures['signal_gain_db']):.2f} dB.")
+    if failure:
+        lines.append(f"# The eye bench FAILED on this sample: {failure}")
+    lines.append("")
     lines += [f"{name} = {value}" for name, value in figures.items()]
     REPORT.write_text("\n".join(lines) + "\n")
-    print(f"eye-sample: eye_sigma = {figures['eye_sigma']}, written to {REPORT.relative_to(ROOT)}")
+    print(f"eye-sample: written to {REPORT.relative_to(ROOT)}")
+    if failure:
+        sys.exit(f"eye-sample: the eye bench failed: {failure}")
+    print(f"eye-sample: eye_sigma = {figures['eye_sigma']}")
 
 
 if __name__ == "__main__":

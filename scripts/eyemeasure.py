@@ -47,10 +47,12 @@ def read_columns(path, names):
         raise MeasureError(f"{path} rows do not match its {len(header)} columns")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds values that are not finite")
-    columns = {name: table[:, header.index(name)] for name in names}
-    if np.any(np.diff(columns[names[0]]) <= 0):
-        raise MeasureError(f"{path}: {names[0]} does not increase")
-    return columns
+    # Keep the last of repeated time points, which ngspice writes at some breakpoints
+    scale = table[:, header.index(names[0])]
+    if np.any(np.diff(scale) < 0):
+        raise MeasureError(f"{path}: {names[0]} runs backwards")
+    keep = np.append(np.diff(scale) > 0, True)
+    return {name: table[keep, header.index(name)] for name in names}
 
 
 def crossings(time, values, level, rising):

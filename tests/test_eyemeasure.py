@@ -201,3 +201,22 @@ def test_read_columns_truncated(tmp_path):
     path.write_text("time slicer\n0 1\n1 2\n")
     with pytest.raises(em.MeasureError):
         em.read_columns(path, ["time", "slicer"])
+
+
+def test_read_columns_drops_repeated_times(tmp_path):
+    path = tmp_path / "wave.txt"
+    rows = [f"{i} {i * 0.5}" for i in range(20)]
+    rows.insert(5, "4 9.0")
+    path.write_text("time slicer\n" + "\n".join(rows) + "\n")
+    columns = em.read_columns(path, ["time", "slicer"])
+    assert len(columns["time"]) == 20
+    assert columns["slicer"][4] == pytest.approx(9.0)
+
+
+def test_read_columns_backwards_time_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    rows = [f"{i} {i}" for i in range(20)]
+    rows[10] = "3 3"
+    path.write_text("time slicer\n" + "\n".join(rows) + "\n")
+    with pytest.raises(em.MeasureError):
+        em.read_columns(path, ["time", "slicer"])

@@ -169,3 +169,9 @@ at fast and 2 to 5 mV above it at tt, so dout cannot fall after a power-up or br
 that leaves it high (hand estimate of the design review, B1). With both switches driven
 by dout the same estimate puts that state 4 to 5 mV below the trip, so it recovers.
 At fast the spaces also moved from 2.4 mV below their return to 4.2 mV above it.
+
+**Typical operating point lost after the threshold change.** With T raised to 10.6 mV
+the rx bench at tt fell to gmin stepping and the false point (det 1.8 mV, one error),
+although Newton from the same guesses converges at reltol 1e-4. Cause: at reltol 1e-6
+Newton needed more than the 5000 iterations allowed. Fix: itl1 is 20000 in the rx bench;
+tt then converges in 1.7 s and every bit is read.
