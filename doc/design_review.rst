@@ -338,7 +338,9 @@ are from the schematic, from ``signoff sim`` runs of 2026-12-25 named in each ro
      - Open. The gain from det - rep to the slicer spreads from 22.5 to 35.1 dB over the
        psrr bench's 20 samples at tt, far past 1.5 dB, and the threshold does not follow
        it. The spread comes from the preamp's output window (D2); a threshold that
-       followed the gain would need the mark level at the slicer.
+       followed the gain would need the mark level at the slicer. On the lowest-gain
+       sample (seed 13, 22.6 dB) the eye bench fails: the marks settle at -1.1 mV,
+       under the trip, and about 218 of 500 bits are wrong.
      - ``make eye-sample`` (``doc/eye_sample.txt``).
    * - E3
      - The gainstage pair's area is set by leakage and Cgg, not by offset.

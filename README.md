@@ -217,7 +217,11 @@ gain from det - rep to the slicer spreads from 22.5 to 35.1 dB, because an offse
 preamp output pushes its mirror out of saturation (design review D2). A threshold that
 follows the gain would need the mark level at the slicer, which the coupling does not
 hold, so the fix is left to the preamp's output window. `make eye-sample` runs the eye on
-the lowest-gain sample and writes the result to `doc/eye_sample.txt`.
+the lowest-gain sample and writes the result to `doc/eye_sample.txt`. On that sample
+(seed 13, 22.6 dB) the eye bench fails: dout never rises on the slow ramp, so no trip is
+measured. Read from the same run's waveform with `scripts/eyemeasure.py`, the spaces
+settle at -18.4 mV and the marks at -1.1 mV, under the trip, and about 218 of the 500 bits
+are wrong at every phase.
 
 ### Power-up and brown-out
 
