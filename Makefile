@@ -6,7 +6,7 @@ CONFIG := signoff/instar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RXRUN := build/signoff/instar.sim.rx/spec/rx/tt
 
-.PHONY: all sizing size nodesets layout extract rules layout-plot rx crossings unit signoff pending test clean
+.PHONY: all sizing size nodesets layout extract rules layout-plot rx crossings eye-sample powerup unit signoff pending test clean
 
 all: rx
 
@@ -46,6 +46,14 @@ rx: sizing nodesets layout
 # Run each block's shortest bench at the crossings, outside CI
 crossings: sizing nodesets layout
 	JOBS=$(JOBS) $(PYTHON) scripts/crossings.py
+
+# Run the eye on the lowest-gain mismatch sample of the psrr bench
+eye-sample: nodesets
+	$(PYTHON) scripts/eye_sample.py
+
+# Run power-up and brown-out with dout held high; too long for CI
+powerup: nodesets
+	signoff sim signoff/long/powerup.toml powerup brownout --corner tt,slow,fast -j 2 --out build/powerup
 
 unit:
 	$(PYTHON) -m pytest -q tests
