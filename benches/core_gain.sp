@@ -16,16 +16,9 @@ xpad rfin 0 pad
 xbias vbn vbp vgb vref vthr vpr vdd 0 bias
 xcore rfin det rep out mir vgb vbn vbp vpr vdd 0 core
 
-* Guide the operating point at the ports
-* The inner nets of a drawn core are renamed, so only its ports and the bias get guesses.
-.nodeset v(det)={vdd < 1.1 ? 0.184 : 0.188}
-.nodeset v(rep)={vdd < 1.1 ? 0.184 : 0.188}
-.nodeset v(out)={vdd < 1.1 ? 0.285 : 0.257}
-.nodeset v(mir)={vdd < 1.1 ? 0.285 : 0.257}
-.nodeset v(vbn)={vdd < 1.1 ? 0.186 : 0.142}
-.nodeset v(vbp)={vdd < 1.1 ? 0.623 : 0.790}
-.nodeset v(vgb)={vdd < 1.1 ? 0.387 : 0.318}
-.nodeset v(vpr)={vdd < 1.1 ? 0.204 : 0.216}
+* Guide the operating point
+* Start from the receiver's own solution, under the drawn core's extracted names.
+.include nodesets_core.sp
 .options itl1=5000
 
 * Read the rest point and the gain from det - rep to out
