@@ -22,7 +22,7 @@ vdip vdd 0 pwl(0 {vdd} {dip} {vdd} {dip + edge} {low} {dip + edge + hold} {low} 
 vdig vddd 0 pwl(0 {vdd} {dip} {vdd} {dip + edge} {low} {dip + edge + hold} {low} {origin} {vdd})
 
 * Hold dout high
-vhold holdgate 0 pwl(0 {vdd} {dip} {vdd} {dip + 0.1u} 0 {release} 0 {release + 0.1u} {vdd})
+vhold holdgate 0 pwl(0 {vdd} {dip} {vdd} {dip + 0.1u} 0 {release} 0 {release + 5u} {vdd})
 xhold dout holdgate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
 
 * Marks at baseband

@@ -4,7 +4,8 @@
 
 * Schedule in us
 * The supply ramps up in 20 us while a bench pMOS holds dout high, as a comparator that
-* wakes high would. The hold lets go at 100 us, and a 10 us mark follows every 100 us.
+* wakes high would. The hold lets go over 5 us from 100 us, since a sharper release stopped
+* the slow run with too small a timestep, and a 10 us mark follows every 100 us.
 .param ramp=20u release=100u first=200u period=100u marks=600 amp=1m
 .param stop={first + marks*period} origin=0
 .csparam origin={origin}
@@ -19,7 +20,7 @@ vramp vdd 0 pwl(0 0 {ramp} {vdd})
 vdig vddd 0 pwl(0 0 {ramp} {vdd})
 
 * Hold dout high
-vhold holdgate 0 pwl(0 0 {release} 0 {release + 0.1u} {vdd})
+vhold holdgate 0 pwl(0 0 {release} 0 {release + 5u} {vdd})
 xhold dout holdgate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
 
 * Marks at baseband

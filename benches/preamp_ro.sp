@@ -1,8 +1,11 @@
 * Preamplifier output resistances
+.include ../ip/envdet.sp
+.include ../ip/preamp.sp
 
 * Detector, replica, bias and preamp
 * The detectors are driven at their rf ports, so det and rep carry their real DC
-* levels and the preamp sees them as in the receiver.
+* levels and the preamp sees them as in the receiver. They are the schematics, because
+* the drawn core's inner devices are renumbered.
 vsig rfdet 0 dc 0 ac 1
 xdet rfdet det vgb vbn vpr vdd 0 envdet
 xrep 0 rep vgb vbn vpr vdd 0 envdet

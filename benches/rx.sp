@@ -38,12 +38,14 @@ xload dbuf dout vddd 0 sg13g2_buf_1
 * 0.91 mV against 0.93 mV at trtol 700 and 0.94 mV with chgtol 1e-16.
 * At this reltol Newton converges slowly on the picoampere nodes: from the guesses the
 * operating point took more than 1000 iterations at slow, and more than 5000 at tt once T
-* was raised to 10.6 mV, so 20000 are allowed. Short
-* of that it falls to gmin stepping, which lands on the false point with the detector
-* gates at vss.
+* was raised to 10.6 mV, so 20000 are allowed. At ss, 1.08 V, 70 C on the drawn core it
+* did not converge at all until vntol was raised to 10 uV, far below the millivolt
+* figures read here; the current tolerance, which sets the gate charge, is unchanged.
+* Short of convergence it falls to gmin stepping, which lands on the false point with
+* the detector gates at vss.
 .control
 set num_threads=1
-option method=trap reltol=1e-6 trtol=1000 itl1=20000
+option method=trap reltol=1e-6 vntol=1e-5 trtol=1000 itl1=20000
 save v(xdut.det) v(xdut.rep) v(xdut.out) v(xdut.mir) v(xdut.outp) v(xdut.outn) v(xdut.gout) v(xdut.gmir) v(dout) v(vdd)
 tran 10n 23u
 * det at rest shows a false operating point (near 0 V instead of 0.19 V)

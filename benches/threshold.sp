@@ -2,10 +2,10 @@
 
 * Preamp stand-in
 * Two sources swing out and mir in opposite directions about their rest level, each
-* through the preamp's output resistance and its 0.12 pF pole capacitor. The ramp
+* through the preamp's output resistance and its 0.27 pF pole capacitor. The ramp
 * climbs 60 mV in 600 us, then falls back, slow enough that the comparator's delay
 * moves the read trip by well under 0.1 mV.
-.param vcm=0.26 rout=7.7meg
+.param vcm=0.34 rout=4.4meg
 vsup vdd 0 {vdd}
 vdig vddd 0 {vdd}
 vdrive drive 0 pwl(0 0 50u 0 650u 60m 1250u -20m 1400u -20m)
@@ -13,8 +13,8 @@ bout srcout 0 v={vcm} + v(drive)/2
 bmir srcmir 0 v={vcm} - v(drive)/2
 rout srcout out {rout}
 rmir srcmir mir {rout}
-cout out 0 0.12p
-cmir mir 0 0.12p
+cout out 0 0.27p
+cmir mir 0 0.27p
 
 * Bias, coupling, gainstage and comparator as in the receiver
 xbias vbn vbp vgb vref vthr vpr vdd 0 bias

@@ -21,7 +21,10 @@ def lowest_gain_sample():
     command = ["signoff", "sim", "signoff/instar.toml", "psrr", "--corner", "tt", "--samples", str(SAMPLES),
                "-j", "1", "--out", str(folder)]
     print("eye-sample: " + " ".join(command), flush=True)
-    subprocess.run(command, cwd=ROOT, check=True)
+    # A missed row ends signoff sim with 1, and still leaves every sample's figures
+    done = subprocess.run(command, cwd=ROOT)
+    if done.returncode not in (0, 1):
+        sys.exit(f"eye-sample: signoff sim ended with exit {done.returncode}")
     gains = {}
     for log in sorted((folder / "spec" / "psrr").glob("tt_sample_*/run.log")):
         found = re.search(r"(?m)^signal_gain_db = (\S+)$", log.read_text())

@@ -107,7 +107,7 @@ def deck(corner, options, models, stdcell, work, guesses=None, step=None):
 
 # Newton to the rx bench's own tolerance, from a solution already found. Near the
 # solution Newton converges slowly on the picoampere nodes, so it gets many iterations.
-REFINE = ["reltol=1e-6 itl1=5000", "reltol=1e-6 itl1=5000 klu", "reltol=1e-5 itl1=5000"]
+REFINE = ["reltol=1e-6 vntol=1e-5 itl1=5000", "reltol=1e-6 itl1=5000", "reltol=1e-5 itl1=5000"]
 
 
 def solve(corner, models, stdcell, work, guesses=None, step=None, attempts=ATTEMPTS):

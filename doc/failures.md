@@ -223,6 +223,31 @@ although Newton from the same guesses converges at reltol 1e-4. Cause: at reltol
 Newton needed more than the 5000 iterations allowed. Fix: itl1 is 20000 in the rx bench;
 tt then converges in 1.7 s and every bit is read.
 
+**False point at the hot crossing on the drawn core.** With the extracted core the rx
+run at ss, 1.08 V, 70 C fell to gmin stepping and the false point (det 1.2 mV, one
+error), although Newton at reltol 1e-4 found the true point from the same guesses. At
+reltol 1e-6 Newton did not converge at all, with 200000 iterations, smaller gmin or
+larger abstol. A temperature-dependent guess was tried first, but ngspice cannot read
+temper in a .nodeset expression ("Cannot compute substitute"). Fix: vntol is 10 uV in the
+rx run, and Newton converges at every corner and the crossing.
+
+**Guesses solved on the schematic core.** Once the receiver benches took the drawn core,
+the rx run at tt fell to the false point: the guesses came from the schematic, whose
+inner nets have other names and no wiring. Fix: scripts/nodesets.py solves the receiver
+with the netlist that `signoff extract` writes for the core.
+
+**L-match detuned by the drawn gate.** The gate's wiring (26 fF, later 19 fF) and the
+follower's larger current moved the resonance to 829 MHz at tt and 804 MHz at slow, and
+the rx step fell to 0.51 mV at tt. Fix: Cm is 12.7 um square (0.24 pF) instead of
+13.7 um, which puts the resonance at 846, 871 and 897 MHz at slow, tt and fast on the
+drawn core.
+
+**A bench that crashed under a pending row.** After the core was drawn, envdet and preamp
+were no longer listed cells, and preamp_ro stopped with "unknown subckt". Its row was
+pending for an unmet ratio, so the crash showed only as "not measured". Fix: the bench
+includes the two schematics, like headroom; after every change the run's log is read
+for errors under pending rows as well.
+
 ## Core layout
 
 **Metal2 and Metal4 areas below the minimum, and Metal4 notches.** The first drawing had
