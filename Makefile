@@ -6,12 +6,16 @@ CONFIG := signoff/instar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RXRUN := build/signoff/instar.sim.rx/spec/rx/tt
 
-.PHONY: all sizing size nodesets layout extract rules layout-plot rx crossings eye-sample powerup unit signoff pending test clean
+.PHONY: all deps sizing size nodesets layout extract rules layout-plot rx crossings eye-sample powerup unit signoff pending test clean
 
 all: rx
 
+# Install the Python packages that the scripts import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # Sweep the kit into gm/ID tables
-sizing:
+sizing: deps
 	$(PYTHON) sizing/sweep.py
 
 # Print every key device's size
@@ -27,7 +31,7 @@ nodesets: extract
 	$(PYTHON) scripts/nodesets.py
 
 # Draw the detector core
-layout:
+layout: deps
 	$(PYTHON) layout/core.py
 
 # Measure latch-up and wide-line spacing on the core

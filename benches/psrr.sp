@@ -21,6 +21,9 @@ xload dbuf dout vddd 0 sg13g2_buf_1
 * Start from the quiet receiver's own solution with dout low.
 .include nodesets.sp
 .nodeset v(dout)=0
+* With mismatch, Newton from these guesses can need several hundred iterations; short
+* of them ngspice falls to gmin stepping and the false point.
+.options itl1=5000
 
 
 * Compare signal and supply gains to the slicer

@@ -380,9 +380,11 @@ more by hand before the work began (E1 to E8).
    * - E2
      - A 30 dB gain floor a sample does not keep the eye with a fixed threshold.
      - serious
-     - Open. The threshold does not follow the chain's gain, which still spreads by
-       about 10 dB over samples. On the lowest-gain sample at tt the eye bench gives
-       EYE_SAMPLE.
+     - Open. The threshold does not follow the chain's gain, which still spreads over
+       the samples at fast by about 8 dB. On the lowest-gain sample at tt (31.8 dB,
+       2.9 dB under the best) the eye bench reads every bit with an eye of 18.2 mV, 10.5
+       sigma. The lowest-gain samples at fast (down to 25.8 dB) have not been run
+       through the eye bench.
      - ``make eye-sample`` (``doc/eye_sample.txt``); pending ``eye_gain_tracking``.
    * - E3
      - At 90 um^2 the gainstage pair's Cgg and leakage cut the coupling ratio to 0.72 to
@@ -430,7 +432,51 @@ mismatch). Times count from the start of the supply ramp (power-up) or from the 
 return after 200 us at 0.5 V (brown-out). dout is held high until 100 us (power-up) or
 50 us after the supply is back (brown-out), and a 10 us mark follows every 100 us.
 
-POWERUP_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 18 18 14
+
+   * - case
+     - corner
+     - dout falls
+     - first correct mark
+     - marks read
+   * - power-up
+     - tt
+     - 1.22 ms
+     - 30 ms
+     - 304 of 600
+   * - power-up
+     - slow
+     - 0.53 ms
+     - none within the 60 ms run
+     - 0 of 600
+   * - power-up
+     - fast
+     - 2.12 ms
+     - 2.1 ms
+     - 581 of 600
+   * - brown-out
+     - tt
+     - 1.96 ms
+     - 2.0 ms
+     - 181 of 200
+   * - brown-out
+     - slow
+     - 1.63 ms
+     - 1.7 ms
+     - 184 of 200
+   * - brown-out
+     - fast
+     - 2.02 ms
+     - 2.1 ms
+     - 180 of 200
+
+dout falls after every start with it held high, so the coupling does not lock. After
+power-up the first correct mark waits for the detector gates (G3 below): at slow they
+need about 0.85 s to bring det to 0.15 V, far beyond the 60 ms run, and at tt the marks
+are read from 30 ms on. The brown-out to 0.5 V leaves the gates where they were, so the
+receiver reads again within about 2 ms at every corner.
 
 Reading of the changed plan after the rework
 --------------------------------------------
