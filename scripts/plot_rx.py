@@ -50,7 +50,7 @@ def main():
     for axis in axes:
         axis.grid(True, alpha=0.3)
     figure.suptitle(f"Instar receiver at {corner}, -50 dBm: space, mark, space\n"
-                    f"schematic, signoff sim signoff/instar.toml rx --corner {corner}", fontsize=10)
+                    f"drawn core extracted, rx bench at {corner} (signoff)", fontsize=10)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)

@@ -7,10 +7,12 @@ ripple that reaches both detectors is rejected as common mode. The preamplifier 
 is AC-coupled into a five-transistor gainstage and a continuous-time hysteretic
 comparator, whose output dout goes to a 16-bit correlator that wakes the core.
 
-This release is the first cut: every analog block as transistors at the schematic level,
-wired into one receiver with a testbench for every transistor row of the specification.
-The correlator, the Verilog-A model, the core's layout and the datasheet are not built
-yet, and stand in the open-items list `signoff/pending`.
+This release holds the front end over the corners of the specification and draws its
+core. Every analog block is transistors, and the receiver benches simulate the core
+(both detectors and the preamplifier) from its extracted layout, with the other blocks
+as schematics. Rows that are not met yet, and the parts not built yet (the correlator,
+the Verilog-A model, the flow and the datasheet), stand in the open-items list
+`signoff/pending`.
 
 ## Block diagram
 
@@ -38,68 +40,84 @@ yet, and stand in the open-items list `signoff/pending`.
 
 ## Results
 
-Figures come from `signoff run signoff/instar.toml -j 2` of 2026-12-25 (verdict SIGNOFF
-OPEN, 883 s of bench runs, 14 min 44 s on two ngspice processes), on the schematic with estimated wire loads; nothing is
-from an extracted layout yet. Each bench runs at tt (1.2 V, 27 C), slow (ss, 1.08 V,
-0 C, high resistance and capacitance) and fast (ff, 1.32 V, 70 C), with 20 fixed-seed
-mismatch samples where the row asks for them. Unmet rows stand in `signoff/pending` with
-their reasons.
+Figures come from `signoff run -j 4 signoff/instar.toml` of 2026-12-25 (26 min on four
+ngspice processes), except psrr and sample_gain, which come from `signoff sim
+signoff/instar.toml psrr --corner tt,slow,fast --samples 20` of the same day after a
+missed operating point in one slow sample of that run was mended (see
+`doc/failures.md`). The view column says what was simulated: "extracted" is the drawn
+core's extracted netlist with the bias, coupling, gainstage and comparator as
+schematics, and "schematic" is every block from its netlist. Each bench runs at tt
+(1.2 V, 27 C), slow (ss, 1.08 V, 0 C, high resistance and capacitance) and fast (ff,
+1.32 V, 70 C), with 20 fixed-seed mismatch samples where the row asks for them. Unmet
+rows stand in `signoff/pending` with their best figures and attempts.
 
 Rows of the specification:
 
-| row | limit | figure over corners and samples | worst at | bench | status |
-|---|---|---|---|---|---|
-| wake_tt | at most 0 bits | 0 bits | tt | rx | met |
-| mark_space | at most 0 bits | 0 bits at every corner | tt | rx | met |
-| noise | at most 50 uV rms | 32.0 to 33.1 uV rms | fast | noise | met |
-| psrr | at least 45 dB | 47.6 to 55.1 dB (60 runs) | fast sample 10 | psrr | met |
-| preamp_gain | at least 30 dB | 34.0 to 35.1 dB | fast | preamp | met |
-| offset | at most 5 mV | 0.0042 to 2.33 mV (60 runs) | fast sample 8 | offset | met |
-| power | at most 6 uW | 4.95 uW | tt | power | met |
-| ber | at most 0.001 | not measured |  | ber | not built, pending |
-| ber_bits | at least 20000 | not measured |  | ber | not built, pending |
-| startup | at most 100 us | 15.8 to 26.8 us | slow | startup | met |
-| model_gain | at most 1.5 dB | not measured |  | model | not built, pending |
-| wake_logic | at most 0 | not measured |  | wake | not built, pending |
-| reset_x | at most 0 | not measured |  | reset | not built, pending |
-| flow_route | at most 0 | not measured |  | flow | not built, pending |
-| flow_derate | at least 5 | not measured |  | flow | not built, pending |
-| flow_setup_slow | at least 0 ns | not measured |  | flow | not built, pending |
-| flow_hold_slow | at least 0 ns | not measured |  | flow | not built, pending |
-| flow_setup_fast | at least 0 ns | not measured |  | flow | not built, pending |
-| flow_hold_fast | at least 0 ns | not measured |  | flow | not built, pending |
+| row | limit | figure over corners and samples | worst at | bench | view | status |
+|---|---|---|---|---|---|---|
+| wake_tt | at most 0 bits | 0 bits | tt | rx | extracted | met |
+| mark_space | at most 0 bits | 0 bits at every corner | tt | rx | extracted | met |
+| noise | at most 50 uV rms | 31.8 to 32.7 uV rms | fast | noise | extracted | met |
+| psrr | at least 45 dB | 50.6 to 56.1 dB (60 runs) | fast sample 15 | psrr | extracted | met |
+| preamp_gain | at least 30 dB | 34.1 to 35.2 dB | fast | preamp | extracted | met |
+| offset | at most 5 mV | 0.031 to 2.86 mV (60 runs) | fast sample 6 | offset | extracted | met |
+| power | at most 6 uW | 4.95 uW | tt | power | extracted | met |
+| ber | at most 0.001 | not measured |  | ber | model | not built, pending |
+| ber_bits | at least 20000 | not measured |  | ber | model | not built, pending |
+| startup | at most 100 us | 15.9 to 26.4 us | slow | startup | schematic | met |
+| model_gain | at most 1.5 dB | not measured |  | model | model | not built, pending |
+| wake_logic | at most 0 | not measured |  | wake | model | not built, pending |
+| reset_x | at most 0 | not measured |  | reset | logic | not built, pending |
+| flow_route | at most 0 | not measured |  | flow | logic | not built, pending |
+| flow_derate | at least 5 | not measured |  | flow | logic | not built, pending |
+| flow_setup_slow | at least 0 ns | not measured |  | flow | logic | not built, pending |
+| flow_hold_slow | at least 0 ns | not measured |  | flow | logic | not built, pending |
+| flow_setup_fast | at least 0 ns | not measured |  | flow | logic | not built, pending |
+| flow_hold_fast | at least 0 ns | not measured |  | flow | logic | not built, pending |
 
-Rows of the project's own configuration, from the design review (`doc/design_review.rst`) and the operating-point guards. The slicer's rows (coupling_corner, coupling_ratio, burst_droop, clamp_space, clamp_errors, eye, eye_slow_hot, threshold_error, threshold_t) come from `signoff sim` runs of their benches at tt, slow and fast of 2026-12-25 after the threshold change, and the rest from the whole run:
+The specification puts offset on the schematic; with the core drawn, its bench takes the
+extracted core like the others, which holds the same transistors.
 
-| row | limit | figure over corners and samples | worst at | bench | status |
-|---|---|---|---|---|---|
-| det_rest | at least 0.15 and at most 0.25 V | 0.190 to 0.212 V | fast | preamp | met |
-| rx_det_rest | at least 0.15 and at most 0.25 V | 0.190 to 0.212 V | fast | rx | met |
-| offset_det_rest | at least 0.1 and at most 0.35 V | 0.182 to 0.232 V (60 runs) | slow sample 2 | offset | met |
-| headroom_det_rest | at least 0.1 and at most 0.35 V | 0.182 to 0.232 V (60 runs) | slow sample 2 | headroom | met |
-| envdet_det_rest | at least 0.15 and at most 0.25 V | 0.190 to 0.212 V | fast | envdet_rf | met |
-| preamp_gain_slow_hot | at least 30 dB | 34.6 dB | slow temp=70 | preamp | met |
-| mark_space_slow_hot | at most 0 bits | 0 bits | slow temp=70 | rx | met |
-| coupling_ratio | at least 0.8 | 0.941 to 0.963 | fast | preamp | met |
-| envdet_step | at least 0.5 mV | 0.754 to 0.904 mV | slow | envdet_rf | met |
-| envdet_gate | at least 9 mV | 10.3 to 11.8 mV | slow | envdet_rf | met |
-| match_resonance | at least 825 and at most 911 MHz | 835 to 891 MHz | slow | match_ac | met |
-| coupling_corner | at most 200 Hz | 117 to 196 Hz | fast | accouple_ac | met |
-| burst_droop | at most 2 % | 1.45 to 5.52 % | fast | burst | unmet, pending |
-| clamp_space | at most 1 mV | 2.42 to 7.72 mV | slow | clamp | unmet, pending |
-| clamp_errors | at most 0 bits | 0 bits at every corner | tt | clamp | met |
-| preamp_headroom | at least 0 mV | 17.4 to 221 mV (60 runs) | fast sample 9 | headroom | met |
-| slicer_noise | at most 1.4 mV rms | 2.08 to 2.38 mV rms | fast | noise | unmet, pending |
-| ro_ratio | at least 0.8 and at most 1.25 | 5.81 | tt | preamp_ro | unmet, pending |
-| sample_gain | at least 32.2 dB | 24.8 to 35.1 dB (60 runs) | fast sample 13 | psrr | unmet, pending |
-| eye | at least 4 sigma | 5.99 to 9.0 sigma | fast | eye | met |
-| eye_slow_hot | at least 4 sigma | 5.65 sigma | slow temp=70 | eye | met |
-| threshold_error | at most 3 mV | 0.018 to 2.45 mV (60 runs) | slow sample 18 | threshold | met |
-| threshold_t | at least 9 and at most 12.5 mV | 9.43 to 12.1 mV (60 runs) | slow | threshold | met |
+Rows of the project's own configuration, from the design review (`doc/design_review.rst`)
+and the operating-point guards:
+
+| row | limit | figure over corners and samples | worst at | bench | view | status |
+|---|---|---|---|---|---|---|
+| det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.208 V | slow | preamp | extracted | met |
+| rx_det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.208 V | slow | rx | extracted | met |
+| offset_det_rest | at least 0.1 and at most 0.35 V | 0.182 to 0.229 V (60 runs) | slow sample 16 | offset | extracted | met |
+| headroom_det_rest | at least 0.1 and at most 0.35 V | 0.181 to 0.233 V (60 runs) | slow sample 2 | headroom | schematic | met |
+| envdet_det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.208 V | slow | envdet_rf | extracted | met |
+| preamp_gain_slow_hot | at least 30 dB | 34.7 dB | slow temp=70 | preamp | extracted | met |
+| mark_space_slow_hot | at most 0 bits | 0 bits | slow temp=70 | rx | extracted | met |
+| coupling_ratio | at least 0.8 | 0.943 to 0.965 | fast | preamp | extracted | met |
+| envdet_step | at least 0.5 mV | 0.735 to 0.920 mV | fast | envdet_rf | extracted | met |
+| envdet_gate | at least 9 mV | 11.0 to 11.9 mV | slow | envdet_rf | extracted | met |
+| match_resonance | at least 825 and at most 911 MHz | 846 to 897 MHz | fast | match_ac | extracted | met |
+| coupling_corner | at most 200 Hz | 107 to 190 Hz | fast | accouple_ac | extracted | met |
+| burst_droop | at most 2 % | 0.82 to 5.00 % | fast | burst | extracted | unmet, pending |
+| clamp_space | at most 1 mV | 0.41 to 11.6 mV | slow | clamp | extracted | unmet, pending |
+| clamp_errors | at most 0 bits | 8 bits at tt and slow, 0 at fast | tt | clamp | extracted | unmet, pending |
+| preamp_headroom | at least 0 mV | 16.7 to 221 mV (60 runs) | fast sample 9 | headroom | schematic | met |
+| slicer_noise | at most 1.4 mV rms | 2.05 to 2.29 mV rms | fast | noise | extracted | unmet, pending |
+| ro_ratio | at least 0.8 and at most 1.25 | 5.81 | tt | preamp_ro | schematic | unmet, pending |
+| sample_gain | at least 32.2 dB | 25.8 to 35.3 dB (60 runs) | fast sample 14 | psrr | extracted | unmet, pending |
+| threshold_error | at most 3 mV | 0.010 to 2.45 mV (60 runs) | slow sample 18 | threshold | schematic | met |
+| threshold_t | at least 9 and at most 12.5 mV | 9.43 to 12.1 mV (60 runs) | slow sample 7 | threshold | schematic | met |
+| eye | at least 4 sigma | 7.12 to 10.3 sigma | fast | eye | extracted | met |
+| eye_slow_hot | at least 4 sigma | 7.58 sigma | slow temp=70 | eye | extracted | met |
+
+`signoff run -j 2 signoff/core.toml` of 2026-12-25 judges the drawn core alone and ends
+SIGNOFF PASS: DRC clean in the kit's deck, LVS matched, core_gain 34.7 dB at tt, 35.3 dB
+at slow and 34.1 dB at fast on the extracted netlist, and the planted missing-tie fault
+caught.
+
+![The drawn core: detector and replica as mirror images beside the preamplifier](doc/core_layout.png)
 
 The rx bench took 4 min 53 s at tt on one core (one ngspice thread; `signoff sim
-signoff/instar.toml rx --corner tt` of 2026-12-25, first cut). Its waveforms at tt, from
-`signoff sim signoff/instar.toml rx --corner tt` of 2026-12-25 on the present circuit:
+signoff/instar.toml rx --corner tt` of 2026-12-25, first cut on the schematic); on the
+extracted core it took about 5 minutes a corner in the run above. Its waveforms at tt,
+from that run (extracted core):
 
 ![det - rep, out - mir, outp - outn, the comparator inputs gout and gmir, and dout at tt](doc/rx_tt.png)
 
@@ -117,7 +135,7 @@ Two commands do all the work on a fresh machine:
 | command | what it does |
 |---|---|
 | `make rx` | the main job: sweeps the kit into gm/ID tables, writes the operating-point guesses, runs the receiver at tt (space, mark, space at -50 dBm with 10 mV of supply ripple) and plots det, out and dout into `doc/rx_tt.png` |
-| `make test` | passes the tests: installs nothing itself, rebuilds the tables and guesses, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | passes the tests: installs the Python packages of `requirements.txt`, rebuilds the tables, draws and extracts the core, solves the operating-point guesses, runs the unit tests and the kit rule script, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` |
 
 `bash .ci/run` installs the apt and pip packages first (`requirements.txt`) and then calls
 `make test`; CI runs exactly that. `make size` prints every key device's W, L, inversion
@@ -202,20 +220,26 @@ at the worst phase, and the row divides it by the rms noise at the slicer from a
 run in the same deck. xrt sets T to 10.6 mV at tt, where the space and mark eyes of the
 weakest corner (slow moved to 70 C) are nearly equal.
 
-Eye bench at each corner, from `signoff sim signoff/instar.toml eye --corner C` of
-2026-12-25 (schematic, no mismatch). Levels are the mean slicer input (outp - outn) at
-the middle of the bits read, and the eyes are those of the worst phase.
+Eye bench at each corner, from the `signoff run` under Results (extracted core, no
+mismatch). Levels are the mean slicer input (outp - outn) at the middle of the bits read,
+and the eyes are those of the worst phase. The step comes from the bench's own RF run
+(gear, reltol 1e-4, 20 ps steps), which reads higher than the rx bench (0.78 mV at tt);
+whether RF figures hold when the step is halved is still open (design review G2).
 
 | corner | step at det | T | space, mark level | rising, falling trip | space, mark eye | noise | eye |
 |---|---|---|---|---|---|---|---|
-| tt | 1.04 mV | 10.6 mV | -28.9, +29.3 mV | +0.62, -0.30 mV | 25.7, 25.1 mV | 2.79 mV rms | 9.0 sigma |
-| slow | 0.86 mV | 10.8 mV | -27.1, +25.1 mV | +0.59, -0.84 mV | 21.9, 19.6 mV | 2.76 mV rms | 7.1 sigma |
-| fast | 0.94 mV | 10.0 mV | -19.8, +27.0 mV | +0.49, -0.68 mV | 17.4, 25.1 mV | 2.90 mV rms | 6.0 sigma |
-| slow at 70 C | 0.70 mV | 11.5 mV | -18.9, +18.8 mV | +0.48, -0.38 mV | 16.6, 16.0 mV | 2.83 mV rms | 5.65 sigma |
+| tt | 1.01 mV | 10.6 mV | -27.9, +25.5 mV | +0.69, -0.74 mV | 25.1, 22.1 mV | 2.14 mV rms | 10.3 sigma |
+| slow | 0.92 mV | 10.8 mV | -27.5, +23.5 mV | +0.77, -0.10 mV | 23.5, 18.4 mV | 2.05 mV rms | 8.95 sigma |
+| fast | 0.91 mV | 10.0 mV | -18.9, +25.6 mV | +0.23, -0.77 mV | 16.3, 24.2 mV | 2.29 mV rms | 7.12 sigma |
+| slow at 70 C | 0.74 mV | 11.5 mV | -19.6, +19.4 mV | +0.60, -0.38 mV | 17.2, 16.4 mV | 2.16 mV rms | 7.58 sigma |
 
-Every bit of every run is read at the worst phase. At fast the spaces still rise by
-1.6 mV between the first and second half of the bits read, so the fast eye is slightly
-pessimistic.
+On the lowest-gain mismatch sample at tt (31.8 dB from det - rep to the slicer, 2.9 dB
+under the best) the eye is 18.2 mV, 10.5 sigma, with every bit read (`make eye-sample`,
+`doc/eye_sample.txt`). The fast samples reach down to 25.8 dB and have not been run
+through the eye bench; the threshold does not follow the gain (pending
+`eye_gain_tracking`).
+
+Every bit of every run is read at the worst phase.
 
 The trips come from a slow ramp at the end of the same run, as the slicer input at which
 dout rises and falls. The ripple is in the run, so the eye already contains it (10 mV
@@ -242,35 +266,35 @@ the rest level is only -5.2 to -6.2 mV, because gate leakage lifts both coupling
 The gainstage pair is W 10 um, L 1 um in nine fingers (10 um^2). A larger pair would
 match better, but at 90 um^2 its gate capacitance cuts the coupling ratio to 0.72 to 0.79
 and its gate leakage grows to 16 to 47 pA against a few pA of vpr unit current, so the
-pair stays small and its 3 mV at 3 sigma is budgeted. With the noise at 2.8 to 2.9 mV rms,
+pair stays small and its 3 mV at 3 sigma is budgeted. With the noise at 2.05 to 2.29 mV rms,
 the eye rows ask for 4 sigma, and the threshold error of up to 2.5 mV over 60 samples
 comes out of the margin above that.
 
-The trip does not scale with the chain's gain. In the psrr bench's 20 samples at tt the
-gain from det - rep to the slicer spreads from 22.5 to 35.1 dB, because an offset at the
-preamp output pushes its mirror out of saturation (design review D2). A threshold that
-follows the gain would need the mark level at the slicer, which the coupling does not
-hold, so the fix is left to the preamp's output window. `make eye-sample` runs the eye on
-the lowest-gain sample and writes the result to `doc/eye_sample.txt`. On that sample
-(seed 13, 22.6 dB) the eye bench fails: dout never rises on the slow ramp, so no trip is
-measured. Read from the same run's waveform with `scripts/eyemeasure.py`, the spaces
-settle at -18.4 mV and the marks at -1.1 mV, under the trip, and about 218 of the 500 bits
-are wrong at every phase.
+The trip does not scale with the chain's gain. Over the psrr bench's 20 samples the gain
+from det - rep to the slicer spreads from 25.8 to 34.1 dB at fast and from 31.8 to
+34.7 dB at tt, because an offset at the preamp output pushes its mirror out of
+saturation (design review D2 and G1). A threshold that follows the gain would need the
+mark level at the slicer, which the coupling does not hold, so the fix is left to the
+preamp's output window.
 
 ### Power-up and brown-out
 
 After power-up the coupling nodes start about 150 mV below their returns, and every
 pseudo-resistor unit saturates. If dout comes up high, only the always-on units charge
-the nodes, at about 6.6 mV/ms. Each time dout then fell, the strong paths closed, and
-with twelve units on outp against nine on outn the slicer rose and set dout again, so
-dout stayed high for tens of ms. The outn strong path now has ten units, whose source at
-vthr gives each exp(T/(n UT)) = 1.32 to 1.41 more current, so outn charges faster, the
-slicer falls and dout stays low. This holds at tt and fast (dout falls at 2.65 and 1.16 ms)
-and after a brown-out at every corner, but not after power-up at slow, where dout still
-stays high. `make powerup` runs the receiver at baseband through a
+the nodes. With twelve strong units on outp against nine on outn, each time dout fell
+the slicer rose and set dout again. The outn strong path now has ten units, whose source
+at vthr gives each exp(T/(n UT)) = 1.32 to 1.41 more current, so outn charges faster, the
+slicer falls and dout stays low. `make powerup` runs the receiver at baseband through a
 20 us supply ramp and through a dip to 0.5 V, with dout held high by a bench device until
-after the supply is back, and marks at -50 dBm every 100 us. It takes about 7 minutes a
-corner, too long for CI, and its results are kept in `doc/design_review.rst` (finding D7).
+after the supply is back, and marks at -50 dBm every 100 us. In its run of 2026-12-25
+(extracted core) dout falls 0.5 to 2.1 ms after power-up at every corner and the
+brown-out is read again within 2.1 ms. The first correct mark after power-up comes at
+30 ms (tt) and 2.1 ms (fast), but none within the 60 ms run at slow, because the
+detector gates climb through a pseudo-resistor stack that is nearly off while the gate
+sits far below vgb: det reaches 0.15 V about 0.23 s (tt), 0.85 s (slow) and 0.45 s
+(ss, 1.32 V, 0 C) after a 1 ms supply ramp (design review G3). The run takes about
+7 minutes a corner, too long for CI, and its results are kept in `doc/design_review.rst`
+(finding D7).
 
 ### Operating point
 
@@ -439,9 +463,15 @@ load dout with a kit buffer in place of the correlator's input. Baseband benches
 the coil by its 22.9 ohm series resistance. Design failures met on the way are kept in
 `doc/failures.md`.
 
-The receiver figures under Results come from the schematic with estimated wire loads.
-The core is now drawn (see Core layout), and its estimated loads are gone from
-`ip/core.sp`, but `signoff/instar.toml` still simulates its schematic, so the rows that
-the specification binds to the extracted core (mark_space, noise, psrr, preamp_gain)
-are judged on the schematic without wire loads on det, rep, out and mir, as the pending
-row `layout_core` says.
+The core is drawn, and `signoff/instar.toml` lists it with its layout in place of envdet
+and preamp, so every bench that instantiates core (rx, noise, psrr, preamp, offset, power,
+envdet_rf, match_ac, accouple_ac, clamp, burst and eye) simulates its extracted netlist,
+and fails if the layout is missing. These benches probe the core at its ports, and at the
+detector gate under its extracted name. headroom and preamp_ro read the preamp's devices,
+which the extraction renumbers, so they instantiate the detector and preamp schematics
+on their own.
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's
+ranges outside CI, and writes `doc/crossings.md`. `make eye-sample` runs the eye bench on
+the lowest-gain mismatch sample of the psrr bench at tt (`doc/eye_sample.txt`), and
+`make powerup` runs the power-up and brown-out cases.
