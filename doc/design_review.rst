@@ -317,7 +317,7 @@ more by hand before the work began (E1 to E8).
      - serious
      - In part. The mirror now runs at IC 3.5 above the nMOS knee, the pair's wells are
        on vdd, and the tail carries 2 uA, which widens the window by about 0.09 V. The
-       least sample gain is now SG_FAST dB (fast), SG_TT dB (tt) and SG_SLOW dB (slow)
+       least sample gain is now 25.8 dB (fast), 31.8 dB (tt) and 33.7 dB (slow)
        against a 32.2 dB floor. Five sizings were tried (see ``signoff/pending``); the
        detector followers alone put about 1 mV sigma at det, so an offset loop is
        still needed (G1 below).
@@ -548,6 +548,7 @@ without mismatch).
      - T at ss, 1.32 V, 0 C is 11.8 mV, outside the 10.0 to 11.5 mV quoted, and the
        resonance figures disagreed between the netlist and the plan.
      - minor
-     - T is given over the corners and crossings in ``doc/crossings.md``; the match
-       comment in ``ip/instar_afe.sp`` now quotes the match_ac run.
-     - ``make crossings``; row ``match_resonance``.
+     - In part: the match comment in ``ip/instar_afe.sp`` now quotes the match_ac run.
+       T at the crossings is not tabulated yet; the threshold rows hold it at the three
+       corners.
+     - Rows ``match_resonance``, ``threshold_t``.

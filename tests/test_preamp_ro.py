@@ -34,6 +34,8 @@ def run_bench(folder, edit=None):
         cells = edit(cells)
     body = BENCH.read_text().replace(".include nodesets_blocks.sp",
                                      f".include {ROOT / 'benches' / 'nodesets_blocks.sp'}")
+    # Drop the bench's own includes of the cells, which are pasted in above
+    body = "\n".join(line for line in body.split("\n") if not line.startswith(".include ../ip/"))
     title, rest = body.split("\n", 1)
     deck = "\n".join([title] + kit_lines() + list(cells.values()) + [rest])
     (folder / "bench.sp").write_text(deck)
