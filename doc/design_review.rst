@@ -536,8 +536,9 @@ without mismatch).
    * - G5
      - An RF eye run would take hours a corner.
      - minor
-     - The eye runs at baseband with a stand-in step; rx keeps one mark. CI ran
-       CI_TIME on 8 cores.
+     - The eye runs at baseband with a stand-in step, about 6 minutes a corner; rx keeps
+       one mark, about 5 minutes a corner. The whole ``signoff run`` of
+       ``signoff/instar.toml`` took 26 minutes on four ngspice processes.
      - README, Verification.
    * - G6
      - The slow power-up "lock" was an abort at a sharp release, not the circuit.
