@@ -538,7 +538,8 @@ without mismatch).
      - minor
      - The eye runs at baseband with a stand-in step, about 6 minutes a corner; rx keeps
        one mark, about 5 minutes a corner. The whole ``signoff run`` of
-       ``signoff/instar.toml`` took 26 minutes on four ngspice processes.
+       ``signoff/instar.toml`` took 26 minutes on four ngspice processes, and one whole
+       ``bash .ci/run`` 17 minutes on 8 cores.
      - README, Verification.
    * - G6
      - The slow power-up "lock" was an abort at a sharp release, not the circuit.
