@@ -55,9 +55,9 @@ crossings: sizing nodesets layout
 eye-sample: nodesets
 	$(PYTHON) scripts/eye_sample.py
 
-# Run power-up and brown-out with dout held high; too long for CI
+# Run power-up, brown-out and dropout with dout held high; too long for CI
 powerup: nodesets
-	signoff sim signoff/long/powerup.toml powerup brownout --corner tt,slow,fast -j 2 --out build/powerup
+	signoff sim signoff/long/powerup.toml powerup brownout dropout --corner tt,slow,fast -j 2 --out build/powerup
 
 unit:
 	$(PYTHON) -m pytest -q tests

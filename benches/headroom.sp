@@ -15,8 +15,8 @@ xcm rfin 0 cap_cmim w=12.7u l=12.7u
 * operating point needs only the bias and the core's blocks. They are instantiated
 * from their schematics here, because the drawn core's inner devices are renumbered.
 xbias vbn vbp vgb vref vthr vpr vdd 0 bias
-xdet rfin det vgb vbn vpr vdd 0 envdet
-xrep 0 rep vgb vbn vpr vdd 0 envdet
+xdet rfin det vgb vbn vpr hold vdd 0 envdet
+xrep 0 rep vgb vbn vpr hold vdd 0 envdet
 xpre det rep out mir vbp vdd 0 preamp
 
 * Guide the operating point

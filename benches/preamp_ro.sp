@@ -7,8 +7,8 @@
 * levels and the preamp sees them as in the receiver. They are the schematics, because
 * the drawn core's inner devices are renumbered.
 vsig rfdet 0 dc 0 ac 1
-xdet rfdet det vgb vbn vpr vdd 0 envdet
-xrep 0 rep vgb vbn vpr vdd 0 envdet
+xdet rfdet det vgb vbn vpr hold vdd 0 envdet
+xrep 0 rep vgb vbn vpr hold vdd 0 envdet
 xbias vbn vbp vgb vref vthr vpr vdd 0 bias
 xpre det rep out mir vbp vdd 0 preamp
 cwdet det 0 4f

@@ -12,8 +12,8 @@ xbfast vbnfast vbpfast vgbfast vreffast vthrfast vprfast vddfast 0 bias
 xtailfast tailfast vbpfast vddfast vddfast sg13_lv_pmos w=23u l=4u ng=23
 vsensefast tailfast tailloadfast 0
 xloadfast tailloadfast tailloadfast 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xdetfast 0 detfast vgbfast vbnfast vprfast vddfast 0 envdet
-xrepfast 0 repfast vgbfast vbnfast vprfast vddfast 0 envdet
+xdetfast 0 detfast vgbfast vbnfast vprfast holdfast vddfast 0 envdet
+xrepfast 0 repfast vgbfast vbnfast vprfast holdfast vddfast 0 envdet
 xcvprfast vprfast 0 cap_cmim w=8.2u l=8.2u
 xcvreffast vreffast 0 cap_cmim w=5.8u l=5.8u
 xcvthrfast vthrfast 0 cap_cmim w=5.8u l=5.8u
@@ -23,8 +23,8 @@ xbslow vbnslow vbpslow vgbslow vrefslow vthrslow vprslow vddslow 0 bias
 xtailslow tailslow vbpslow vddslow vddslow sg13_lv_pmos w=23u l=4u ng=23
 vsenseslow tailslow tailloadslow 0
 xloadslow tailloadslow tailloadslow 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xdetslow 0 detslow vgbslow vbnslow vprslow vddslow 0 envdet
-xrepslow 0 repslow vgbslow vbnslow vprslow vddslow 0 envdet
+xdetslow 0 detslow vgbslow vbnslow vprslow holdslow vddslow 0 envdet
+xrepslow 0 repslow vgbslow vbnslow vprslow holdslow vddslow 0 envdet
 xcvprslow vprslow 0 cap_cmim w=8.2u l=8.2u
 xcvrefslow vrefslow 0 cap_cmim w=5.8u l=5.8u
 xcvthrslow vthrslow 0 cap_cmim w=5.8u l=5.8u

@@ -1,5 +1,5 @@
 * Envelope detector
-.subckt envdet rf out vgb vbn vpr vdd vss
+.subckt envdet rf out vgb vbn vpr hold vdd vss
 
 * DC block and follower
 xcdc gate rf cap_cmim w=31.6u l=31.6u $ 1.5 pF, 24 times the gate load; top plate on the gate, so the bottom plate's 14 fF to substrate loads rf, not the gate
@@ -25,4 +25,17 @@ xpr8 prs7 vpr vgb vgb sg13_lv_pmos w=1u l=10u ng=1 $ last of eight
 * Sink and hold capacitor
 xms out vbn vss vss sg13_lv_nmos w=40u l=10u ng=8 $ 400 nA at IC 0.12 as eight vbn fingers; twice the old current halves the detector noise at det, WL 400 um^2
 xch out vss cap_cmim w=25.8u l=25.8u $ 1 pF, pole at 2 MHz with gm 12.6 uS, carrier ripple about 8 uV
+
+* Power-on hold
+* hold rises with vdd through xcp and falls through the xmp stack once vbn runs, in about
+* 1 ms. While hold is high, xsw ties the gate to vgb, which the stack alone reaches only
+* after about 0.2 s from a gate near vss. In the core both detectors share hold.
+xsw gate hold vgb vss sg13_lv_nmos w=0.3u l=1u ng=1 $ off at VGS -0.35 V with VDS near 0, so only its drain junction and overlap touch the gate; narrowest finger without a dogbone, 1 um keeps its gate and drain risers apart
+xcp hold vdd cap_cmim w=25.8u l=25.8u $ 1 pF, top plate on hold so its substrate load sits on vdd
+xmp1 hold vbn hs1 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ six in series sink 0.56 nA (tt), 0.25 to 1.3 nA at the corners; 0.5 um keeps the narrow-width spread small
+xmp2 hs1 vbn hs2 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ second of six
+xmp3 hs2 vbn hs3 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ third of six
+xmp4 hs3 vbn hs4 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ fourth of six
+xmp5 hs4 vbn hs5 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ fifth of six
+xmp6 hs5 vbn vss vss sg13_lv_nmos w=0.5u l=10u ng=1 $ last of six
 .ends envdet

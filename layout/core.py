@@ -17,6 +17,9 @@ ENVDET = {
     "xpr": ("pmos", 1, 10, 1),
     "xms": ("nmos", 40, 10, 8),
     "xch": ("cmim", 25.8, 25.8, 1),
+    "xsw": ("nmos", 0.3, 1, 1),
+    "xcp": ("cmim", 25.8, 25.8, 1),
+    "xmp": ("nmos", 0.5, 10, 1),
 }
 PREAMP = {
     "xm5": ("pmos", 20, 4, 20),
@@ -30,6 +33,7 @@ PREAMP = {
     "xcpolem": ("cmim", 13.4, 13.4, 1),
 }
 PSEUDO_UNITS = 8
+HOLD_UNITS = 6
 
 # Wire pitches and clearances
 TRUNK_PITCH = 1.2
@@ -45,10 +49,11 @@ CAP_GAP = 2.0
 # side (OUTER_SPINES, from the rows outward) and the preamplifier's other spines over its own
 # rows (INNER_SPINES, x in um).
 GROUP_SPINES = ["xdet.gate", "xdet.rail"]
-OUTER_SPINES = ["vss", "vdd", "vgb", "vpr", "vbn"]
+OUTER_SPINES = ["vss", "vdd", "vgb", "vpr", "vbn", "hold"]
 INNER_SPINES = {"vss": 0.0, "xpre.tail": 2.0, "vdd": -2.0, "xpre.mid3": 4.0, "xpre.mid4": -4.0, "vbp": 6.0}
-BUS = ["vbn", "vpr", "vgb", "vdd"]
+BUS = ["vbn", "vpr", "vgb", "vdd", "hold"]
 MIRROR = {"det": "rep"}
+INNER_NETS = {"hold"}
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, "build", "gds")
@@ -243,8 +248,15 @@ def detector_rows():
     rows = [("p", "vgb", [unit + (True,) for unit in units[half:]]),
             ("p", "vgb", [unit + (False,) for unit in reversed(units[:half])])]
 
+    # Hold sink chain and switch beside the follower, the switch next to its gate
+    links = ["vss"] + [f"xdet.hs{k}" for k in range(HOLD_UNITS - 1, 0, -1)] + ["hold"]
+    follower = [(f"xdet.xmp{HOLD_UNITS - k}", ENVDET["xmp"], (links[k + 1], "vbn", links[k]), False)
+                for k in range(HOLD_UNITS)]
+    follower.append(("xdet.xsw", ENVDET["xsw"], ("xdet.gate", "hold", "vgb"), False))
+    follower.append(("xdet.xmd", ENVDET["xmd"], ("xdet.rail", "xdet.gate", "det"), False))
+
     # Follower, drain rail and sink
-    rows.append(("n", None, [("xdet.xmd", ENVDET["xmd"], ("xdet.rail", "xdet.gate", "det"), False)]))
+    rows.append(("n", None, follower))
     rows.append(("p", "vdd", [("xdet.xrail", ENVDET["xrail"], ("xdet.rail", "xdet.rail", "vdd"), False)]))
     rows.append(("n", None, [("xdet.xms", ENVDET["xms"], ("det", "vbn", "vss"), False)]))
     return rows
@@ -392,7 +404,7 @@ def route(shapes, placed, spines, skip, reach, labels, labelled):
                 square(shapes, "Via4", x, trunk, 0.19)
                 square(shapes, "Metal5", x, trunk, 0.4)
                 spines[net][x].append(trunk)
-            if labels and "." not in net and net not in labelled:
+            if labels and "." not in net and net not in labelled | INNER_NETS:
                 labelled.add(net)
                 spot = x0 if reach != "left" else x1
                 label(shapes, net, "Metal4", spot, trunk)
@@ -414,7 +426,7 @@ def draw_spines(shapes, spines):
 def main():
     group = detector_rows()
     pre = preamp_rows()
-    cap_sizes = {ENVDET["xcdc"][1], ENVDET["xch"][1], PREAMP["xcpole"][1]}
+    cap_sizes = {ENVDET["xcdc"][1], ENVDET["xch"][1], ENVDET["xcp"][1], PREAMP["xcpole"][1]}
     make_pcells(variants_of(group) | variants_of(pre) | {("cmim", w, w, 1) for w in cap_sizes})
 
     # Spine positions in the left channel
@@ -443,12 +455,21 @@ def main():
     hold_x = group_edge - hold - 2.5
     hold_y = placed["top"] + 0.6 + CAP_GAP
     top_y = hold_y + 2.0
-    hold_bottom_y = hold_y + 6.0
+    hold_bottom_y = hold_y + 1.5
     outer_x = {net: snap(left_edge - 1.5 - SPINE_PITCH * k) for k, net in enumerate(OUTER_SPINES)}
     group_x.update(outer_x)
     outer = min(outer_x.values()) - 2.0
     cap(shapes, hold, hold_x, hold_y, det_x - hold_x, top_y - hold_y,
         group_x["vss"] - hold_x, hold_bottom_y - hold_y)
+
+    # Hold-node capacitor beside the hold capacitor, clear of its vss stub, both plates out to the left
+    couple = ENVDET["xcp"][1]
+    couple_x = hold_x - couple - 6.0
+    couple_y = hold_bottom_y + 2.7
+    couple_top_y = couple_y + couple - 4.0
+    couple_bottom_y = couple_y + 4.0
+    cap(shapes, couple, couple_x, couple_y, group_x["hold"] - couple_x, couple_top_y - couple_y,
+        group_x["vdd"] - couple_x, couple_bottom_y - couple_y)
     cap(shapes, block, block_x, block_y, group_x["xdet.gate"] - block_x, gate_y - block_y,
         outer - block_x, rfin_y - block_y)
     bands = placed["bands"]
@@ -457,6 +478,8 @@ def main():
     spines["det"] = {det_x: [top_y]}
     spines["vss"][group_x["vss"]].append(hold_bottom_y)
     spines["xdet.gate"][group_x["xdet.gate"]].append(gate_y)
+    spines["hold"][group_x["hold"]].append(couple_top_y)
+    spines["vdd"][group_x["vdd"]].append(couple_bottom_y)
 
     # Chain links, trunks and ties of the group
     local = jumpers(shapes, placed["pins"], set(spines) | {"rfin"})
@@ -476,7 +499,7 @@ def main():
     pre_placed = place(pre, snap(start), "centre", 0.0, None)
     pole_y = snap(start - pole - 1.6)
     pre_top = max(max(band.values()) for band in pre_placed["bands"])
-    bus_y = snap(max(group_top, pre_top, hold_y + hold + 0.6) + 2.0)
+    bus_y = snap(max(group_top, pre_top, hold_y + hold + 0.6, couple_y + couple + 0.6) + 2.0)
     bus = {net: snap(bus_y + TRUNK_PITCH * k) for k, net in enumerate(BUS)}
     for net in BUS:
         spines[net][group_x[net]].append(bus[net])
