@@ -27,8 +27,9 @@ xcore rfin det rep out mir vgb vbn vbp vpr vdd 0 core
 * from the receiver's own solution.
 .include nodesets_core.sp
 * With mismatch at slow, Newton from these guesses can need several hundred iterations;
-* short of them ngspice falls to gmin stepping and the false point.
-.options itl1=5000
+* short of them ngspice falls to gmin stepping and the false point. One slow sample
+* converges only with vntol at 10 uV, far below the millivolt offsets read here.
+.options itl1=5000 vntol=1e-5
 
 .tran 1u 1550u
 

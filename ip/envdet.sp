@@ -27,11 +27,12 @@ xms out vbn vss vss sg13_lv_nmos w=40u l=10u ng=8 $ 400 nA at IC 0.12 as eight v
 xch out vss cap_cmim w=25.8u l=25.8u $ 1 pF, pole at 2 MHz with gm 12.6 uS, carrier ripple about 8 uV
 
 * Power-on hold
-* hold rises with vdd through xcp and falls through the xmp stack once vbn runs, in about
-* 1 ms. While hold is high, xsw ties the gate to vgb, which the stack alone reaches only
-* after about 0.2 s from a gate near vss. In the core both detectors share hold.
+* hold rises with vdd through xcp, and once vbn runs the xmp stack pulls it down over
+* 0.7 ms (fast) to 4 ms (slow). While hold is high, xsw ties the gate to vgb, which the
+* pseudo-resistor stack alone reaches only about 0.2 s after power-up. Both detectors of
+* the core share hold, so their switches let go together.
 xsw gate hold vgb vss sg13_lv_nmos w=0.3u l=1u ng=1 $ off at VGS -0.35 V with VDS near 0, so only its drain junction and overlap touch the gate; narrowest finger without a dogbone, 1 um keeps its gate and drain risers apart
-xcp hold vdd cap_cmim w=25.8u l=25.8u $ 1 pF, top plate on hold so its substrate load sits on vdd
+xcp hold vdd cap_cmim w=25.8u l=25.8u $ 1 pF: a 1 ms ramp drives 1.1 to 1.3 nA into it, at least the sink's current, so hold still rises; bottom plate on vdd
 xmp1 hold vbn hs1 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ six in series sink 0.56 nA (tt), 0.25 to 1.3 nA at the corners; 0.5 um keeps the narrow-width spread small
 xmp2 hs1 vbn hs2 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ second of six
 xmp3 hs2 vbn hs3 vss sg13_lv_nmos w=0.5u l=10u ng=1 $ third of six

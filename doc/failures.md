@@ -307,3 +307,20 @@ The fault that kept only the top stripe left the mirror rows 29 um from a tie by
 fault keeps only the bottom stripe, which leaves the pair rows over 20 um from any tie,
 and the kit's LU.b catches it. The two measurements of LU.b disagree on that mirror row,
 so a fault must be checked against the kit's deck and not only against `layout/rules.py`.
+
+## Power-on hold
+
+**Hold node never rose on a slow ramp at fast.** The first sink on the hold node was three
+0.15 um by 10 um units in series. Their current per side spread from 0.14 nA (slow) to
+2.7 nA (fast) against 50 nA in the vbn unit, because the narrow-width effect moves with the
+corner. At fast the bias also starts when vdd is near 0.3 V, so on a 1 ms ramp the sink
+outran the 1.3 nA that the ramp drives through the 1 pF coupling capacitor, hold stayed
+below 0.2 V and the gates reached only 0.13 V (schematic, bias and core alone). Fix: six
+0.5 um units in series, 0.25 to 1.3 nA per side, and hold then rises to 0.4 V on that ramp
+and brings the gates to vgb.
+
+**Offset sample at a false point.** With the hold switch in the extracted core, Newton
+failed at slow sample 20 of the offset bench and ngspice fell back to the transient
+operating point, with vpr at 0.33 V and det at 0.140 V. The same sample converges with the
+switch gates tied to vss, and with vntol at 10 uV as in the rx bench. Fix: the offset bench
+runs with vntol=1e-5, and every sample's det now rests between 0.183 and 0.228 V.
