@@ -27,8 +27,8 @@ xms out vbn vss vss sg13_lv_nmos w=40u l=10u ng=8 $ 400 nA at IC 0.12 as eight v
 xch out vss cap_cmim w=25.8u l=25.8u $ 1 pF, pole at 2 MHz with gm 12.6 uS, carrier ripple about 8 uV
 
 * Power-on hold
-* hold rises with vdd through xcp, and once vbn runs the xmp stack pulls it down over
-* 0.7 ms (fast) to 4 ms (slow). While hold is high, xsw ties the gate to vgb, which the
+* hold rises with vdd through xcp, and once vbn runs the xmp stack pulls it below 0.3 V
+* in 0.8 ms (fast) to 3.4 ms (slow). While hold is high, xsw ties the gate to vgb, which the
 * pseudo-resistor stack alone reaches only about 0.2 s after power-up. Both detectors of
 * the core share hold, so their switches let go together.
 xsw gate hold vgb vss sg13_lv_nmos w=0.3u l=1u ng=1 $ off at VGS -0.35 V with VDS near 0, so only its drain junction and overlap touch the gate; narrowest finger without a dogbone, 1 um keeps its gate and drain risers apart
