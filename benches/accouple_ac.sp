@@ -33,7 +33,8 @@ let vthr_v = v(xdut.vthr)
 let outp_mv = 1e3*(v(xdut.outp) - v(xdut.vref))
 let outn_mv = 1e3*(v(xdut.outn) - v(xdut.vthr))
 let gate_v = v(xdut.xcore.xdet_gate)
-print vref_v vthr_v outp_mv outn_mv gate_v
+let det_v = v(xdut.det)
+print vref_v vthr_v outp_mv outn_mv gate_v det_v
 
 * Sweep the coupling ratio
 ac dec 20 0.1 100k

@@ -30,6 +30,14 @@ vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
+
+* Read the rest point
+* On the false point the gates sit at vss with another Cgg, and the resonance still lands
+* in its band, so det is printed for a row of its own.
+op
+let det_v = v(det)
+print det_v
+
 save v(xcore.xdet_gate) v(rfin)
 ac lin 401 700meg 1000meg
 
