@@ -2,8 +2,11 @@
 .subckt accouple in inref outp outn vref vthr vpr dout vdd vss
 
 * Coupling capacitors
-xcoupp outp in cap_cmim w=31.6u l=31.6u $ 1.5 pF, five times the gainstage Cgg; bottom plate on the driven side
-xcoupn outn inref cap_cmim w=31.6u l=31.6u $ matched to xcoupp
+* Lower the corner with capacitance, not with fewer strong units. With fewer units the
+* gainstage leakage lifts outp further above vref, and the weak path then droops a burst
+* faster (ten units gave 5.1% at fast against 5.0% with twelve).
+xcoupp outp in cap_cmim w=35u l=35u $ 1.84 pF, six times the gainstage Cgg, puts the corner at 177 Hz at ff, 1.08 V, 70 C (213 Hz at 1.5 pF); bottom plate on the driven side
+xcoupn outn inref cap_cmim w=35u l=35u $ matched to xcoupp
 
 * Switch drive
 xinvn spaceon dout vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ L 0.5 um keeps leakage low
@@ -14,19 +17,19 @@ xinvp spaceon dout vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ spaceon is high whi
 * leaves the pseudo-resistor's 7 fF source node charging to the mark level, and that charge
 * is lost from outp on every mark.
 xswitchp outp spaceon strongp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ smallest device, 0.2 fF on outp and under 0.1 fC of injection
-xstrongp strongp vpr vref vdd sg13_lv_pmos w=10u l=10u ng=10 $ ten vpr units (IC 0.08 at 1.5 nA a unit in the replica); coupling corner 85 Hz tt, 86 Hz slow, 157 Hz fast and 175 Hz at ff, 1.08 V, 70 C, where twelve gave 213 Hz
+xstrongp strongp vpr vref vdd sg13_lv_pmos w=12u l=10u ng=12 $ twelve vpr units; coupling corner 88 Hz tt, 91 Hz slow, 158 Hz fast against 1.8 pA (tt) to 5.2 pA (fast) of gainstage leakage
 
 * Strong path, outn
 * Give this side a little more saturated current than outp. Far below their returns, after
 * power-up or a brown-out, both strong paths saturate; were outp to charge faster, the slicer
 * would rise each time dout fell, and dout stayed high for tens of ms that way.
 xswitchn outn spaceon strongn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ matched to xswitchp, so injection is common mode
-xstrongn strongn vpr vthr vdd sg13_lv_pmos w=9u l=10u ng=9 $ nine units; the source at vthr adds exp(T/(n UT)), 1.32 at 70 C to 1.41 at 0 C, so outn outruns outp by 19 to 27% after power-up
+xstrongn strongn vpr vthr vdd sg13_lv_pmos w=10u l=10u ng=10 $ ten units; the source at vthr adds exp(T/(n UT)), 1.32 at 70 C to 1.41 at 0 C, so outn outruns outp by 10 to 18% after power-up
 
 * Weak paths
-* One vpr unit a side stays on through marks, 1/10 of the strong path. It carries
+* One vpr unit a side stays on through marks, 1/12 of the strong path. It carries
 * about the gainstage's gate leakage, so a long carrier or a missed mark cannot hold a
-* node away from its return, at the cost of a space level about S/10 low in random data.
+* node away from its return, at the cost of a space level about S/12 low in random data.
 xweakp outp vpr vref vdd sg13_lv_pmos w=1u l=10u ng=1 $ one vpr unit, 2 pA at tt
 xweakn outn vpr vthr vdd sg13_lv_pmos w=1u l=10u ng=1 $ matched to xweakp; exp(T/UT) is left to the strong-path ratio
 .ends accouple
