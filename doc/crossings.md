@@ -21,10 +21,10 @@ specification's ranges, outside CI, and is held to the limit of its row in signo
 | envdet_gate | at least 9 | 11.03 mV | 11.51 mV | 11.4 mV | 11.35 mV | 10.72 mV | met on the schematic |
 | match_resonance | at least 825 and at most 911 | 847 MHz | 895.2 MHz | 899 MHz | 900.8 MHz | 843 MHz | met on the schematic |
 | match_det_rest | at least 0.15 and at most 0.25 | 0.2155 V | 0.1742 V | 0.1803 V | 0.1445 V | 0.2708 V | missed on the schematic |
-| preamp_gain | at least 30 | 35.33 dB | 33.74 dB | 34.4 dB | 34.93 dB | 34.36 dB | met on the schematic |
-| det_rest | at least 0.15 and at most 0.25 | 0.2155 V | 0.1742 V | 0.1803 V | 0.1445 V | 0.2708 V | missed on the schematic |
-| coupling_ratio | at least 0.8 | 0.9694 | 0.9441 | 0.957 | 0.9535 | 0.9627 | met on the schematic |
-| coupling_corner | at most 200 | 58.53 Hz | 187.8 Hz | 99.46 Hz | 146.5 Hz | 116.1 Hz | met on the schematic |
-| coupling_det_rest | at least 0.15 and at most 0.25 | 0.2155 V | 0.1742 V | 0.1803 V | 0.1445 V | 0.2708 V | missed on the schematic |
+| preamp_gain | at least 30 | 35.33 dB | 33.73 dB | 34.4 dB | 34.92 dB | 34.35 dB | met on the schematic |
+| det_rest | at least 0.15 and at most 0.25 | 0.2155 V | 0.1742 V | 0.1803 V | 0.1444 V | 0.2708 V | missed on the schematic |
+| coupling_ratio | at least 0.8 | 0.9742 | 0.9522 | 0.964 | 0.9599 | 0.9685 | met on the schematic |
+| coupling_corner | at most 200 | 56.17 Hz | 177.2 Hz | 91.61 Hz | 141.5 Hz | 108.7 Hz | met on the schematic |
+| coupling_det_rest | at least 0.15 and at most 0.25 | 0.2155 V | 0.1742 V | 0.1803 V | 0.1444 V | 0.2708 V | missed on the schematic |
 
 Verdict of the run: `SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`

@@ -307,3 +307,61 @@ The fault that kept only the top stripe left the mirror rows 29 um from a tie by
 fault keeps only the bottom stripe, which leaves the pair rows over 20 um from any tie,
 and the kit's LU.b catches it. The two measurements of LU.b disagree on that mirror row,
 so a fault must be checked against the kit's deck and not only against `layout/rules.py`.
+
+## Crossings
+
+**False operating point at ss, 1.32 V, 0 C.** The guesses took the typical solution at
+every supply above 1.1 V, and from it Newton stopped with the detector gates at vss in the
+preamp and accouple_ac benches (det -0.2 mV). The coupling corner then read 0.75 Hz and
+passed its row. Fix: `scripts/nodesets.py` walks the slow solution up the supply to
+1.32 V and writes it as a third set of guesses, taken above 1.26 V. The ff crossings at
+1.32 V and the fast corner converge from it to the same point as before. det reads
+0.2155 V there in `make crossings` of 2026-12-25 (extracted core). The accouple_ac and
+match_ac benches now print det as well, with rows coupling_det_rest and match_det_rest,
+so a false point fails in every crossing bench that starts from the guesses.
+
+**Coupling corner at 213 Hz at ff, 1.08 V, 70 C, bcs passives.** The corner rises as the
+supply falls (213 Hz at 1.08 V against 190 Hz at 1.32 V, ff, 70 C, bcs). The following
+figures are from ngspice on the accouple_ac deck that `signoff sim` writes, edited by hand
+(2026-12-25, extracted core). Moving only the coupling's n-wells between 1.08 and 1.32 V
+while the bias stays put gives 213 and 153 Hz, and moving only the bias supply gives 153
+and 190 Hz, so vpr follows the users' body effect, but not fully. A test with the vpr
+replica's n-well on an ideal source at exactly the users' source-to-well voltage made the
+supply dependence worse (a ratio of 1.20 between the two supplies, against 1.12), because
+the replica's own steeper body effect was already making up part of the difference. What remains comes from the bias current, which rises
+6.4% from 1.08 to 1.32 V (drain-induced barrier lowering in xm2 of the beta multiplier)
+and widens the vpr level shift with it. A cascode on xm2 removes that (240 and 243 Hz at
+the two supplies with the shift left short), but it moves every bias current and widens
+the det spread, so it was not taken. Ten and nine strong units instead of twelve and ten
+gave 188 Hz, but the gainstage leakage then lifts outp further above vref, and burst_droop
+rose from 5.0% to 5.1% at fast. Fix: 1.84 pF coupling capacitors (35 um square) in place of
+1.5 pF, which leave the space-path balance alone. The corner is 177 Hz at ff, 1.08 V,
+70 C and 158 Hz at fast, and burst_droop falls to 4.5% at fast and 1.76% at tt
+(`signoff sim signoff/instar.toml accouple_ac burst --corner tt,slow,fast` of 2026-12-25,
+extracted core).
+
+**det at rest outside 0.15 to 0.25 V at two crossings.** With the level resistor xra in
+rhigh, det is 0.1445 V at ss, 1.08 V, 0 C with bcs passives and 0.2708 V at ff, 1.32 V,
+70 C with wcs passives, because level is the bias current times an rhigh resistance while
+the current follows the rppd resistor xr1. A level made of rppd like xr1 tracks the
+resistor, but then follows the voltage across xr1, which spreads 1.49 times from ss,
+1.08 V, 0 C (44.5 mV) to ff, 1.32 V, 70 C (66.3 mV) against 1.26 times for a pure PTAT
+voltage. On top of that the detector gate sits 14 to 23 mV above vgb at ff and 70 C from
+gate leakage through the pseudo-resistor stack. The two together fill the band. The
+attempts below were run on 2026-12-25 with the extracted core. The first three rows are
+from `signoff sim` of the preamp bench at tt, slow, fast and the five crossings, in a copy
+of the tree with the resistor changed and the guesses written again. The last row is from
+the accouple_ac deck edited by hand, as above.
+
+| level resistor | slow | fast | ss, 1.08 V, 0 C, bcs | ff, 1.32 V, 70 C, wcs | worst miss |
+|---|---|---|---|---|---|
+| rhigh, 1.1 MOhm (kept) | 0.1906 V | 0.2081 V | 0.1445 V | 0.2708 V | 20.8 mV |
+| two rppd units of 1070 um, like xr1 | 0.1588 V | 0.2542 V | 0.1582 V | 0.2645 V | 14.5 mV |
+| two rppd units of 1000 um | 0.1496 V | 0.2419 V | 0.1490 V | 0.2521 V | 2.1 mV |
+| cascoded xm2, xr1 800 um, two rppd units of 1070 um | 0.1659 V | 0.2741 V | 0.1662 V | 0.2858 V | 35.8 mV |
+
+Series mixes of rppd and rhigh, interpolated from the first three rows, leave no mix with
+every point inside the band. The rppd level misses by less, but it takes the slow corner
+just outside the band and fast from 42 to 8 mV of margin, so the rhigh level stays. A
+level with a temperature term of the opposite sign that follows the process, or less
+gate leakage shift in the detector at ff and 70 C, is still needed.
