@@ -338,7 +338,11 @@ rose from 5.0% to 5.1% at fast. Fix: 1.84 pF coupling capacitors (35 um square) 
 1.5 pF, which leave the space-path balance alone. The corner is 177 Hz at ff, 1.08 V,
 70 C and 158 Hz at fast, and burst_droop falls to 4.5% at fast and 1.76% at tt
 (`signoff sim signoff/instar.toml accouple_ac burst --corner tt,slow,fast` of 2026-12-25,
-extracted core).
+extracted core). The coupling settles more slowly after power-up in proportion. With dout held
+high through power-up, dout falls 1.42, 0.63 and 2.42 ms after power-up at tt, slow and
+fast (1.22, 0.53 and 2.12 ms before), and the first mark is read at 29.8 ms at tt and
+2.5 ms at fast, with none at slow within the 60 ms run, as before (`signoff sim
+signoff/long/powerup.toml powerup --corner tt,slow,fast` of 2026-12-25, extracted core).
 
 **det at rest outside 0.15 to 0.25 V at two crossings.** With the level resistor xra in
 rhigh, det is 0.1445 V at ss, 1.08 V, 0 C with bcs passives and 0.2708 V at ff, 1.32 V,
