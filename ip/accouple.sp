@@ -2,8 +2,11 @@
 .subckt accouple in inref outp outn vref vthr vpr dout vdd vss
 
 * Coupling capacitors
-xcoupp outp in cap_cmim w=31.6u l=31.6u $ 1.5 pF, five times the gainstage Cgg; bottom plate on the driven side
-xcoupn outn inref cap_cmim w=31.6u l=31.6u $ matched to xcoupp
+* Lower the corner with capacitance, not with fewer strong units. With fewer units the
+* gainstage leakage lifts outp further above vref, and the weak path then droops a burst
+* faster (ten units gave 5.1% at fast against 5.0% with twelve).
+xcoupp outp in cap_cmim w=35u l=35u $ 1.84 pF, six times the gainstage Cgg, puts the corner at 177 Hz at ff, 1.08 V, 70 C (213 Hz at 1.5 pF); bottom plate on the driven side
+xcoupn outn inref cap_cmim w=35u l=35u $ matched to xcoupp
 
 * Switch drive
 xinvn spaceon dout vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ L 0.5 um keeps leakage low
@@ -14,7 +17,7 @@ xinvp spaceon dout vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ spaceon is high whi
 * leaves the pseudo-resistor's 7 fF source node charging to the mark level, and that charge
 * is lost from outp on every mark.
 xswitchp outp spaceon strongp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ smallest device, 0.2 fF on outp and under 0.1 fC of injection
-xstrongp strongp vpr vref vdd sg13_lv_pmos w=12u l=10u ng=12 $ twelve vpr units; coupling corner 117 Hz tt, 123 Hz slow, 196 Hz fast against 1.8 pA (tt) to 5.2 pA (fast) of gainstage leakage
+xstrongp strongp vpr vref vdd sg13_lv_pmos w=12u l=10u ng=12 $ twelve vpr units; coupling corner 88 Hz tt, 91 Hz slow, 158 Hz fast against 1.8 pA (tt) to 5.2 pA (fast) of gainstage leakage
 
 * Strong path, outn
 * Give this side a little more saturated current than outp. Far below their returns, after
