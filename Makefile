@@ -57,7 +57,7 @@ eye-sample: nodesets
 
 # Run power-up, brown-out and dropout with dout held high; too long for CI
 powerup: nodesets
-	signoff sim signoff/long/powerup.toml powerup brownout dropout --corner tt,slow,fast -j 2 --out build/powerup
+	signoff sim signoff/long/powerup.toml powerup brownout dropout --corner tt,slow,fast -j 4 --out build/powerup
 
 unit:
 	$(PYTHON) -m pytest -q tests

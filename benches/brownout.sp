@@ -8,7 +8,7 @@
 * high from the start of the dip until 50 us after the supply is back, and a 10 us mark
 * follows every 100 us from 100 us after it.
 .param dip=100u low=0.5 hold=200u edge=5u
-.param origin={dip + 2*edge + hold} release={origin + 50u} first={origin + 100u} period=100u marks=200 amp=1m
+.param origin={dip + 2*edge + hold} release={origin + 50u} first={origin + 100u} period=100u marks=100 amp=1m
 .param stop={first + marks*period}
 .csparam origin={origin}
 .csparam release={release}

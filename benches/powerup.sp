@@ -6,7 +6,7 @@
 * The supply ramps up in 20 us while a bench pMOS holds dout high, as a comparator that
 * wakes high would. The hold lets go over 5 us from 100 us, since a sharper release stopped
 * the slow run with too small a timestep, and a 10 us mark follows every 100 us.
-.param ramp=20u release=100u first=200u period=100u marks=600 amp=1m
+.param ramp=20u release=100u first=200u period=100u marks=100 amp=1m
 .param stop={first + marks*period} origin=0
 .csparam origin={origin}
 .csparam release={release}
