@@ -1,5 +1,5 @@
 * AC coupling with space clamp
-.subckt accouple in inref outp outn vref vthr vpr dout vdd vss
+.subckt accouple in inref outp outn vref vthr vpr vbn dout vdd vss
 
 * Coupling capacitors
 * Lower the corner with capacitance, not with fewer strong units. With fewer units the
@@ -9,8 +9,29 @@ xcoupp outp in cap_cmim w=35u l=35u $ 1.84 pF, six times the gainstage Cgg, puts
 xcoupn outn inref cap_cmim w=35u l=35u $ matched to xcoupp
 
 * Switch drive
-xinvn spaceon dout vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ L 0.5 um keeps leakage low
+* spaceon is NAND(dout, holdb): high while dout reads a space, and also while hold is high
+* after power-up or a dropout, so both strong paths return their nodes whatever dout reads.
+* Without it a dropout to 0 V left outn 40 to 50 mV under vthr with dout high, and outn came
+* back only through its weak unit, in over 10 ms.
+xinvn spaceon dout spacen vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ L 0.5 um keeps leakage low
+xgaten spacen holdb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ in series with xinvn, off while hold is high
 xinvp spaceon dout vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ spaceon is high while dout reads a space
+xgatep spaceon holdb vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ parallel to xinvp, on while hold is high
+
+* Power-on hold
+* Like the detectors' hold network, four times slower: hold follows the supply up through
+* xcp and falls once vbn runs. After a dropout outn starts about 40 mV under vthr, and its
+* strong path (time constant 1 to 1.8 ms) needs 1.5 ms or more to bring the rest level
+* under the trip, longer than the detectors' hold lasts at tt and fast.
+xcp hold vdd cap_cmim w=36.5u l=36.5u $ 2 pF, twice the detectors' hold capacitor
+xmp1 hold vbn hs1 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ six in series at twice the detectors' length sink about 0.28 nA at tt
+xmp2 hs1 vbn hs2 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ second of six
+xmp3 hs2 vbn hs3 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ third of six
+xmp4 hs3 vbn hs4 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ fourth of six
+xmp5 hs4 vbn hs5 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ fifth of six
+xmp6 hs5 vbn vss vss sg13_lv_nmos w=0.5u l=20u ng=1 $ last of six
+xholdn holdb hold vss vss sg13_lv_nmos w=0.3u l=10u ng=1 $ L 10 um holds the crossing current to tens of nA while hold falls through mid-supply
+xholdp holdb hold vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 $ holdb at vdd once hold is at vss, so no static current
 
 * Strong path, outp
 * Place the switch at the coupling node, not at the return. At the return end the switch
