@@ -6,7 +6,7 @@ CONFIG := signoff/instar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RXRUN := build/signoff/instar.sim.rx/spec/rx/tt
 
-.PHONY: all deps sizing size nodesets layout extract rules layout-plot rx crossings eye-sample powerup unit signoff pending test clean
+.PHONY: all deps sizing size nodesets layout extract rules layout-plot rx crossings eye-sample powerup halving unit signoff pending test clean
 
 all: rx
 
@@ -58,6 +58,11 @@ eye-sample: nodesets
 # Run power-up and brown-out with dout held high; too long for CI
 powerup: nodesets
 	signoff sim signoff/long/powerup.toml powerup brownout --corner tt,slow,fast -j 2 --out build/powerup
+
+# Run the RF benches' detector step at a halved step and a tighter reltol, and both
+# detectors on one carrier; too long for CI
+halving: nodesets
+	HALVING_JOBS=2 signoff sim signoff/long/halving.toml halving envdet_twin --corner tt -j 1 --out build/halving
 
 unit:
 	$(PYTHON) -m pytest -q tests

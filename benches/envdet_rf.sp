@@ -46,8 +46,15 @@ let cgg_ff = 1e15*abs(i(vsense))/(2*pi*868e6*abs(v(xcore.xdet_gate)))
 print cgg_ff
 
 * Run a space and a mark
+* The detector gates hang on 28 GOhm, so the charge that Newton leaves on them at each step
+* stays there and adds up. At gear, reltol 1e-4 and 20 ps the gate climbed about 0.06 mV/us
+* with the carrier, and faster at 10 ps. Newton therefore runs to reltol 1e-6 as in rx, and
+* the trapezoidal rule at 40 ps keeps the step within 1% of its value at 20 ps or 1e-7.
+* trtol 1000 leaves the step at 40 ps; at the default of 7 the truncation-error limit at this
+* reltol cuts it several times over and the run takes nearly four times as long.
 save v(det) v(rep) v(xcore.xdet_gate)
-tran 20p 4.5u 0 20p
+option method=trap reltol=1e-6 vntol=1e-5 trtol=1000 itl1=20000
+tran 40p 4.5u 0 40p
 let diff = v(det) - v(rep)
 meas tran space_v avg diff from=1.5u to=2u
 meas tran mark_v avg diff from=4u to=4.5u

@@ -48,15 +48,22 @@ set num_threads=1
 option method=trap reltol=1e-6 vntol=1e-5 trtol=1000 itl1=20000
 save v(xdut.det) v(xdut.rep) v(xdut.out) v(xdut.mir) v(xdut.outp) v(xdut.outn) v(xdut.gout) v(xdut.gmir) v(dout) v(vdd)
 tran 10n 23u
+
+* Read the detector step
+* det - rep carries about 0.27 mV peak to peak of carrier, so the step is read as the mean
+* over the last microsecond of the first space and of the mark, not at an instant.
+let detector = 1e3 * (v(xdut.det) - v(xdut.rep))
+meas tran det_space_mv avg detector from=2u to=3u
+meas tran det_mark_mv avg detector from=12u to=13u
+let step_mv = det_mark_mv - det_space_mv
+print step_mv
+
 * det at rest shows a false operating point (near 0 V instead of 0.19 V)
 meas tran det_rest_v find v(xdut.det) at=1u
 meas tran space1_v find v(dout) at=2.5u
 meas tran mark_v find v(dout) at=12.5u
 meas tran space2_v find v(dout) at=22.5u
-let detector = 1e3 * (v(xdut.det) - v(xdut.rep))
 let slicer = 1e3 * (v(xdut.outp) - v(xdut.outn))
-meas tran det_space_mv find detector at=2.5u
-meas tran det_mark_mv find detector at=12.5u
 meas tran slicer_space_mv find slicer at=2.5u
 meas tran slicer_mark_mv find slicer at=12.5u
 * Mark edges are at 3 us and 13 us
@@ -64,8 +71,7 @@ meas tran t_rise when v(dout)=0.6 rise=1
 meas tran t_fall when v(dout)=0.6 fall=1
 let half = mean(v(vdd)) / 2
 let errors = (space1_v gt half) + (mark_v lt half) + (space2_v gt half)
-let step_mv = det_mark_mv - det_space_mv
-print det_rest_v step_mv slicer_space_mv slicer_mark_mv errors
+print det_rest_v slicer_space_mv slicer_mark_mv errors
 
 * Keep a coarse copy for the plot
 linearize v(xdut.det) v(xdut.rep) v(xdut.out) v(xdut.mir) v(xdut.outp) v(xdut.outn) v(xdut.gout) v(xdut.gmir) v(dout)
