@@ -48,13 +48,15 @@ print cgg_ff
 * Run a space and a mark
 * The detector gates hang on 28 GOhm, so the charge that Newton leaves on them at each step
 * stays there and adds up. At gear, reltol 1e-4 and 20 ps the gate climbed about 0.06 mV/us
-* with the carrier, and faster at 10 ps. Newton therefore runs to reltol 1e-6 as in rx, and
-* the trapezoidal rule at 40 ps keeps the step within 1% of its value at 20 ps or 1e-7.
-* trtol 1000 leaves the step at 40 ps; at the default of 7 the truncation-error limit at this
-* reltol cuts it several times over and the run takes nearly four times as long.
+* with the carrier, and faster at 10 ps. Newton therefore runs to reltol 1e-6 as in rx.
+* The trapezoidal rule shifts the tank's resonance by a share that grows with the square of
+* the step, which moves the step most at slow and fast, where the carrier sits on the
+* tank's slope: at slow it read 2.7% lower at 40 ps than with the finer steps of the
+* default trtol, so the step is held at 20 ps. trtol 1000 keeps it there, because at the
+* default of 7 the truncation-error limit at this reltol cuts it several times over.
 save v(det) v(rep) v(xcore.xdet_gate)
 option method=trap reltol=1e-6 vntol=1e-5 trtol=1000 itl1=20000
-tran 40p 4.5u 0 40p
+tran 20p 4.5u 0 20p
 let diff = v(det) - v(rep)
 meas tran space_v avg diff from=1.5u to=2u
 meas tran mark_v avg diff from=4u to=4.5u

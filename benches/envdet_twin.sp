@@ -37,7 +37,7 @@ xpre det rep out mir vbp vdd 0 preamp
 set num_threads=1
 option method=trap reltol=1e-6 vntol=1e-5 trtol=1000 itl1=20000
 save v(det) v(rep)
-tran 40p 4.5u 0 40p
+tran 20p 4.5u 0 20p
 let diff = v(det) - v(rep)
 meas tran space_diff avg diff from=1.5u to=2u
 meas tran mark_diff avg diff from=4u to=4.5u

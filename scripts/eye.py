@@ -45,7 +45,7 @@ set num_threads=1
 save v(det) v(rep)
 * Settings of envdet_rf, so that both benches read the same step
 option method=trap reltol=1e-6 vntol=1e-5 trtol=1000 itl1=20000
-tran 40p 4.5u 0 40p
+tran 20p 4.5u 0 20p
 let diff = v(det) - v(rep)
 meas tran space_v avg diff from=1.5u to=2u
 meas tran mark_v avg diff from=4u to=4.5u

@@ -220,6 +220,12 @@ def main():
     jobs = int(os.environ.get("HALVING_JOBS", "1"))
 
     found, tolerances = benches(header, netlist, folder)
+    chosen = os.environ.get("HALVING_BENCHES")
+    if chosen:
+        names = chosen.split(",")
+        if unknown := [name for name in names if name not in found]:
+            raise MeasureError(f"no RF bench {', '.join(unknown)}; there are {', '.join(found)}")
+        found = {name: found[name] for name in names}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {name: pool.submit(study, name, parts, tolerances[name], folder) for name, parts in found.items()}
         results = {name: future.result() for name, future in futures.items()}
@@ -237,7 +243,8 @@ def main():
     label, value = worst(changes)
     print(f"halving: the largest change is {label}", file=sys.stderr)
     print(f"worst_pct = {abs(value):.4g}")
-    print(f"spread_pct = {spread_pct(result['step_mv'] for result in results.values()):.4g}")
+    if len(results) > 1:
+        print(f"spread_pct = {spread_pct(result['step_mv'] for result in results.values()):.4g}")
 
 
 if __name__ == "__main__":

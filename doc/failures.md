@@ -307,3 +307,42 @@ The fault that kept only the top stripe left the mirror rows 29 um from a tie by
 fault keeps only the bottom stripe, which leaves the pair rows over 20 um from any tie,
 and the kit's LU.b catches it. The two measurements of LU.b disagree on that mirror row,
 so a fault must be checked against the kit's deck and not only against `layout/rules.py`.
+
+## RF simulation settings
+
+**rx read its detector step at an instant.** The rx bench took det - rep at 2.5 us and at
+12.5 us, but det - rep carries about 0.27 mV peak to peak of carrier during a mark (0.78
+to 1.05 mV over one cycle at tt). The instant at 12.5 us fell near the bottom of that
+ripple, so rx printed 0.779 mV while the mean over the last microsecond of the mark was
+0.91 mV in the same run (`signoff sim signoff/instar.toml rx --corner tt` of 2026-12-25,
+extracted core). Fix: rx reads the step as the mean over 2 to 3 us and over 12 to 13 us,
+and prints 0.910 mV in the same command after the change.
+
+**Newton's charge on the detector gates at reltol 1e-4.** envdet_rf and the eye bench's
+RF run shared gear, reltol 1e-4 and 20 ps steps, yet read 0.920 and 1.01 mV at tt from the
+same circuit. The gates hang on 28 GOhm, so the charge error that Newton accepts at each
+step stays on them and adds up with the number of steps, and it depends on the history
+of the run (envdet_rf solves an operating point and an AC point before its transient, and
+the eye's RF run does not). In ngspice runs of envdet_rf's circuit with a 2 us mark at tt
+(extracted core, 2026-12-25), det - rep climbed 0.059 mV/us at gear and 20 ps, 0.080 mV/us
+at 10 ps and 0.050 mV/us with the trapezoidal rule at 20 ps, and 0.011, 0.0096 and
+0.0095 mV/us at reltol 1e-5, 1e-6 and 1e-7. The figure that stays at the tighter
+tolerances is the detector's own settling (its drain rail and the first pseudo-resistor
+node) and falls to about 0.001 mV/us late in a 10 us mark. A smaller step therefore made
+the old figures worse, not better. Fix: envdet_rf and the eye's RF run use the
+trapezoidal rule at reltol 1e-6 with trtol 1000, as rx does.
+
+**Truncation-error steps at reltol 1e-6.** With the default trtol of 7, the
+truncation-error limit at reltol 1e-6 cut envdet_rf's steps well below its 40 ps maximum,
+and the run at tt took about 7.5 minutes against 2 minutes with trtol 1000 (runs of
+`signoff sim signoff/instar.toml envdet_rf` of 2026-12-25). Fix: trtol 1000 in every RF
+bench, so the maximum step sets the step.
+
+**The trapezoidal rule moves the tank.** The trapezoidal rule shifts the resonance of the
+coil and match by a share that grows with the square of the step. At tt the carrier sits
+near the resonance and the step hardly moves, but at slow and fast it sits on the tank's
+slope: envdet_rf at slow read 0.862 mV at 40 ps against 0.886 mV with the finer steps of
+trtol 7 (`signoff sim signoff/instar.toml envdet_rf --corner slow` of 2026-12-25,
+extracted core). Fix: envdet_rf and the eye's RF run step at 20 ps. rx keeps its
+truncation-error steps of about 72 ps to stay within its run time, which reads the step
+2% low at tt against 36 ps (`make halving`).
