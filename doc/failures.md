@@ -344,6 +344,5 @@ near the resonance and the step hardly moves, but at slow and fast it sits on th
 slope: envdet_rf at slow read 0.862 mV at 40 ps against 0.886 mV with the finer steps of
 trtol 7 (`signoff sim signoff/instar.toml envdet_rf --corner slow` of 2026-12-25,
 extracted core). Fix: envdet_rf and the eye's RF run step at 20 ps, which reads 0.883 mV
-at slow in the same command. rx keeps its
-truncation-error steps of about 72 ps to stay within its run time, which reads the step
-2% low at tt against 36 ps (`make halving`).
+at slow in the same command. rx keeps its truncation-error steps of about 72 ps to stay
+within its run time, which reads the step 2% low at tt against 36 ps (`make halving`).
