@@ -23,8 +23,8 @@ cwrfr rfr 0 15f
 * The drawn core ties the replica's DC block to vss, so the blocks are instantiated from
 * their schematics here, with the replica's DC block on its own source.
 xbias vbn vbp vgb vref vthr vpr vdd 0 bias
-xdet rfd det vgb vbn vpr vdd 0 envdet
-xrep rfr rep vgb vbn vpr vdd 0 envdet
+xdet rfd det vgb vbn vpr hold vdd 0 envdet
+xrep rfr rep vgb vbn vpr hold vdd 0 envdet
 xpre det rep out mir vbp vdd 0 preamp
 
 * Guide the operating point
