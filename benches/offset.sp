@@ -28,8 +28,9 @@ xcore rfin det rep out mir vgb vbn vbp vpr vdd 0 core
 .include nodesets_core.sp
 * With mismatch at slow, Newton from these guesses can need several hundred iterations;
 * short of them ngspice falls to gmin stepping and the false point. One slow sample
-* converges only with vntol at 10 uV, far below the millivolt offsets read here.
-.options itl1=5000 vntol=1e-5
+* converges only with vntol at 10 uV, far below the millivolt offsets read here, and one tt
+* sample only with 20000 iterations.
+.options itl1=20000 vntol=1e-5
 
 .tran 1u 1550u
 

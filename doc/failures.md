@@ -424,3 +424,28 @@ trtol 7 (`signoff sim signoff/instar.toml envdet_rf --corner slow` of 2026-12-25
 extracted core). Fix: envdet_rf and the eye's RF run step at 20 ps, which reads 0.883 mV
 at slow in the same command. rx keeps its truncation-error steps of about 72 ps to stay
 within its run time, which reads the step 2% low at tt against 36 ps (`make halving`).
+
+## Dropout
+
+**Coupling locked high after a dropout to 0 V.** With the detectors' hold in place, a
+dropout to 0 V for 200 us still read none of 100 marks in 10 ms at tt and slow and only
+from 7.9 ms at fast (`signoff sim signoff/long/powerup.toml dropout`, extracted core, 1.84 pF
+coupling). When the supply returns, the preamp's out settles faster than mir, so outp comes
+back to vref within 0.1 ms while outn stays about 40 mV under vthr. outp - outn then sits
+above the trip, dout stays high, the outn strong path stays open, and outn returns only
+through its always-on unit. Fix: the coupling got a hold of its own and spaceon became
+NAND(dout, holdb), so both strong paths stay closed while the hold is high. With the
+detectors' hold copied as it is (1 pF, 0.5/10 um sink) the hold let go before the strong
+path (time constant 1 to 1.8 ms) had brought outn within T of its return, and the first
+correct mark came at 7.6 ms (tt) and 6.2 ms (fast). With 2 pF and a 0.5/20 um sink it comes
+at 1.5, 2.1 and 2.3 ms.
+
+**Offset sample from the transient fallback.** After the coupling's hold was added, the
+mismatch draws moved again, and tt sample 8 of the offset bench failed Newton (5000
+iterations), gmin stepping and source stepping. ngspice then took its transient operating
+point, in which the detector gates had not settled on their 28 GOhm stacks: det read 0.140 V
+at the start and 0.153 V at 40 us, still rising, and the row on det at rest (then 0.1 to
+0.35 V) passed it. Fix: the offset bench gives Newton 20000 iterations, as rx does, and
+that sample rests at 0.194 V; the row's band is now 0.17 to 0.25 V, which the 60 samples
+fill from 0.183 to 0.228 V (`signoff sim signoff/instar.toml offset --corner tt,slow,fast
+--samples 20` of 2026-12-26, extracted core).
