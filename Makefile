@@ -53,7 +53,7 @@ crossings: sizing nodesets layout
 
 # Run the eye on the lowest-gain mismatch sample of the psrr bench
 eye-sample: nodesets
-	$(PYTHON) scripts/eye_sample.py
+	JOBS=$(JOBS) $(PYTHON) scripts/eye_sample.py
 
 # Run power-up, brown-out and dropout with dout held high; too long for CI
 powerup: nodesets
@@ -62,7 +62,7 @@ powerup: nodesets
 # Run the RF benches' detector step at a halved step and a tighter reltol, and both
 # detectors on one carrier; too long for CI
 halving: nodesets
-	HALVING_JOBS=2 signoff sim signoff/long/halving.toml halving envdet_twin --corner tt -j 1 --out build/halving
+	HALVING_JOBS=2 signoff sim signoff/long/halving.toml halving envdet_twin --corner tt,slow,fast -j 3 --out build/halving
 
 unit:
 	$(PYTHON) -m pytest -q tests

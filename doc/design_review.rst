@@ -154,9 +154,12 @@ specification. The reading worked by hand and simulated nothing.
        leakage difference across a weak path of 4.4 GOhm or more gives 9 to 20 mV,
        above T - h, so the comparator can stay high for ever once it starts high.
      - serious
-     - Open. The strong path is sized several units above the leakage; a power-on
-       hold of the strong switch and a watchdog on long marks are the planned fix.
-     - Pending ``coupling_startup``.
+     - Mended. The strong path is sized several units above the leakage, and a power-on
+       hold in the coupling closes both strong paths after power-up and a dropout
+       whatever dout reads (H1). A watchdog on long marks is not built. In the power-up
+       runs dout falls at every corner.
+     - ``make powerup``, rows ``powerup_first_mark``, ``brownout_first_mark``,
+       ``dropout_first_mark``.
    * - A2
      - One vpr serves returns at vref and at vthr = vref + T, so the two strong paths
        differ by exp(T/(n UT)), 1.23 to 1.36, and the common gate leakage turns into a
@@ -208,8 +211,10 @@ specification. The reading worked by hand and simulated nothing.
      - After power-up or a long strong carrier the nodes recover at the saturated
        pseudo-resistor current, about 45 ms.
      - minor
-     - Open; listed as a known limit until the power-up run exists.
-     - Pending ``coupling_startup``.
+     - After power-up and a dropout the holds return the gates and the coupling nodes
+       (G3, H1), and every mark is read from 2.3 ms on. After a long strong carrier the
+       recovery is still slow (D6).
+     - ``make powerup``; pending ``blocking``.
 
 Reading of a rejected change
 ----------------------------
@@ -236,8 +241,9 @@ gated by dout like outp (see ``doc/failures.md``).
        that leaves it high.
      - serious
      - The change was taken out. With both nodes gated the same state settles 4 to 5 mV
-       below the trip by the same estimate. A power-up run is still missing.
-     - Pending ``coupling_startup``.
+       below the trip by the same estimate, and in the power-up runs dout falls at every
+       corner.
+     - ``make powerup``, rows ``powerup_first_mark`` and ``dropout_first_mark``.
    * - B2
      - With outn clamped the spaces at fast settle 4.2 mV above their return, which
        leaves 0.9 mV of margin after e, r and h.
@@ -359,8 +365,9 @@ more by hand before the work began (E1 to E8).
        falls at every corner (table below). A first run at slow stopped at 1.16 ms with
        too small a timestep at the hold's 0.1 us release, and read as a lock-up (G6);
        the release now takes 5 us.
-     - ``make powerup`` (outside CI, about 7 minutes a corner); pending
-       ``coupling_startup`` for the detector gates (G3).
+     - ``make powerup`` (outside CI, about 12 minutes on four processes), rows
+       ``powerup_first_mark``, ``brownout_first_mark`` and ``dropout_first_mark`` of
+       ``signoff/long/powerup.toml``; the detector gates are held by G3's switch.
    * - D8
      - Held: rx with the ripple at the ends of its band, rx at fast with 1.08 V, another
        draw of offset and psrr, and bias start-up on slow ramps.
@@ -381,11 +388,13 @@ more by hand before the work began (E1 to E8).
      - A 30 dB gain floor a sample does not keep the eye with a fixed threshold.
      - serious
      - Open. The threshold does not follow the chain's gain, which still spreads over
-       the samples at fast by about 8 dB. On the lowest-gain sample at tt (31.8 dB,
-       2.9 dB under the best) the eye bench reads every bit with an eye of 18.2 mV, 10.5
-       sigma. The lowest-gain samples at fast (down to 25.8 dB) have not been run
-       through the eye bench.
-     - ``make eye-sample`` (``doc/eye_sample.txt``); pending ``eye_gain_tracking``.
+       the samples at fast by about 9 dB. The decision-directed coupling puts the spaces
+       at their return whatever the gain, so a lower gain narrows only the mark side.
+       The eye bench on the lowest-gain of the psrr bench's 20 samples at each corner
+       reads every bit, with 7.95 sigma (tt), 7.55 sigma (slow) and 3.22 sigma at fast,
+       where S at the slicer (about 13 mV) is little more than T (9.6 mV).
+     - ``make eye-sample`` (``doc/eye_sample.txt``); pending ``eye_gain_tracking``; row
+       ``sample_gain`` (listed miss).
    * - E3
      - At 90 um^2 the gainstage pair's Cgg and leakage cut the coupling ratio to 0.72 to
        0.79; at 10 um^2 its 3 sigma is 2.9 mV.
@@ -426,15 +435,18 @@ more by hand before the work began (E1 to E8).
        redraw. The gate network (E5) is still open, so it may be redrawn once more.
      - ``signoff run signoff/core.toml`` (DRC, LVS, ``core_gain``).
 
-Power-up and brown-out with dout held high (``make powerup``, that is ``signoff sim
-signoff/long/powerup.toml powerup brownout``, of 2026-12-25; extracted core, no
-mismatch). Times count from the start of the supply ramp (power-up) or from the supply's
-return after 200 us at 0.5 V (brown-out). dout is held high until 100 us (power-up) or
-50 us after the supply is back (brown-out), and a 10 us mark follows every 100 us.
+Power-up, brown-out and dropout with dout held high (``signoff sim
+signoff/long/powerup.toml powerup brownout dropout --corner tt,slow,fast``, the runs of
+``make powerup``, of 2026-12-25; extracted core, no mismatch). Times count from the start
+of the supply ramp (power-up) or from the supply's return after 200 us at 0.5 V
+(brown-out) or at 0 V (dropout). dout is held high until 100 us (power-up) or 50 us after
+the supply is back, and a 10 us mark follows every 100 us, 100 marks in all. The first
+correct mark is the one from which every mark is read; rows ``powerup_first_mark``,
+``brownout_first_mark`` and ``dropout_first_mark`` of that configuration hold it to 5 ms.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 18 18 14
+   :widths: 16 10 14 16 14
 
    * - case
      - corner
@@ -443,40 +455,59 @@ return after 200 us at 0.5 V (brown-out). dout is held high until 100 us (power-
      - marks read
    * - power-up
      - tt
-     - 1.22 ms
-     - 30 ms
-     - 304 of 600
+     - 0.21 ms
+     - 1.1 ms
+     - 91 of 100
    * - power-up
      - slow
-     - 0.53 ms
-     - none within the 60 ms run
-     - 0 of 600
+     - 0.10 ms
+     - 1.3 ms
+     - 89 of 100
    * - power-up
      - fast
-     - 2.12 ms
-     - 2.1 ms
-     - 581 of 600
-   * - brown-out
+     - 0.71 ms
+     - 0.8 ms
+     - 94 of 100
+   * - brown-out to 0.5 V
      - tt
-     - 1.96 ms
-     - 2.0 ms
-     - 181 of 200
-   * - brown-out
+     - 0.05 ms
+     - 0.2 ms
+     - 99 of 100
+   * - brown-out to 0.5 V
      - slow
-     - 1.63 ms
-     - 1.7 ms
-     - 184 of 200
-   * - brown-out
+     - 0.05 ms
+     - 0.1 ms
+     - 100 of 100
+   * - brown-out to 0.5 V
      - fast
-     - 2.02 ms
+     - 0.31 ms
+     - 0.5 ms
+     - 96 of 100
+   * - dropout to 0 V
+     - tt
+     - 1.47 ms
+     - 1.5 ms
+     - 86 of 100
+   * - dropout to 0 V
+     - slow
+     - 2.03 ms
      - 2.1 ms
-     - 180 of 200
+     - 80 of 100
+   * - dropout to 0 V
+     - fast
+     - 2.22 ms
+     - 2.3 ms
+     - 78 of 100
 
-dout falls after every start with it held high, so the coupling does not lock. After
-power-up the first correct mark waits for the detector gates (G3 below): at slow they
-need about 0.85 s to bring det to 0.15 V, far beyond the 60 ms run, and at tt the marks
-are read from 30 ms on. The brown-out to 0.5 V leaves the gates where they were, so the
-receiver reads again within about 2 ms at every corner.
+dout falls after every start with it held high, so the coupling does not lock. The power-on
+hold of the detector gates (G3) puts them at vgb as soon as the bias runs, and the hold of
+the coupling closes both space paths for about four times as long (scaled from its capacitor
+and sink, not probed), so a dropout that leaves outn
+about 40 mV under vthr is returned by the strong path (H1). The marks missed at the start
+are those sent while the bias and the hold settle. Before the holds the first correct mark
+after power-up came at 30 ms (tt), 2.1 ms (fast) and not within a 60 ms run at slow, and
+after a dropout at 17.8 ms (tt), 7.3 ms (fast) and not within 20 ms at slow; with the
+detector hold alone the dropout still took over 10 ms at tt and 6.2 ms at fast.
 
 Reading of the changed plan after the rework
 --------------------------------------------
@@ -500,9 +531,13 @@ without mismatch).
        det - rep) by 55, so out - mir has about 55 mV sigma against a window edge near
        -112 mV, and the lowest-gain sample reads about 218 of 500 bits wrong.
      - serious
-     - Open. A slow offset loop, for example the replica's gate return driven from a
-       low-pass of out - mir well below the coupling corner, is the planned fix.
-     - Rows ``sample_gain``; pending ``eye_gain_tracking``.
+     - Open. The gain loss is there (row ``sample_gain``). The eye bench on the lowest-gain
+       sample at each corner reads every bit, but at fast (25.1 dB, out - mir -112 mV) its
+       eye is 3.22 sigma, under the 4 of the eye row (E2). A slow offset loop, for example
+       the replica's gate return driven from a low-pass of out - mir well below the
+       coupling corner, is the planned fix.
+     - Row ``sample_gain`` (listed miss); ``make eye-sample``; pending
+       ``eye_gain_tracking``.
    * - G2
      - With the carrier running the detector gate drifts against the replica's in
        proportion to the time step (2.61, 1.20 and 0.59 mV after 1 us at 57, 20 and
@@ -510,10 +545,16 @@ without mismatch).
        detector step at tt reads 0.78 mV in rx (trapezoidal, reltol 1e-6), 0.92 mV in
        envdet_rf and 1.01 mV in the eye bench's RF run (gear, reltol 1e-4, 20 ps).
      - serious
-     - Open. The eye takes its stand-in step from its own RF run, which may read high.
-       A halving test of every RF figure and a bench with the same carrier on both
-       gates are still to be added.
-     - Pending ``rf_convergence``.
+     - Mended. The three figures came from three errors, none a drift with the step:
+       rx read det - rep at two instants on 0.27 mV of carrier ripple; at reltol 1e-4
+       Newton's charge error added up on the 28 GOhm gates and grew when the step was
+       halved; and the trapezoidal rule detunes the tank with the square of the step,
+       most at slow and fast. rx now takes 1 us means, and envdet_rf and the eye's RF run
+       use the trapezoidal rule at reltol 1e-6 and 20 ps. At tt the three read 0.918,
+       0.918 and 0.910 mV. The eye rows fell with the step, to 9.12 (tt), 8.38 (slow), 6.25 (fast) and 6.30 sigma
+       (slow at 70 C).
+     - ``make halving`` (rows ``rf_halving``, ``rf_spread`` and ``twin_null`` of
+       ``signoff/long/halving.toml``): RESULT_HALVING.
    * - G3
      - After power-up the detector gates climb through a pseudo-resistor stack that is
        nearly off, so det reaches 0.15 V only after about 0.23 s (tt), 0.85 s (slow)
@@ -521,9 +562,12 @@ without mismatch).
        about 0.12 V and takes about 200 ms to recover, and a 1 sigma stack mismatch then
        moves out - mir by 56 mV.
      - serious
-     - Open. A matched power-on switch from each gate to vgb is the planned fix. The
-       brown-out run here dips to 0.5 V, which the gates ride through.
-     - Pending ``coupling_startup``.
+     - Mended. Each gate has an nMOS switch to vgb, driven by a node hold that follows
+       the supply up through 1 pF a side and falls once vbn runs (below 0.3 V after 0.8
+       to 3.4 ms). A dropout to 0 V pushes hold under vss, and it returns with the
+       supply, so the switches hold the gates again. The first correct mark after
+       power-up now comes at 0.8 to 1.3 ms.
+     - ``make powerup``, row ``powerup_first_mark``; the power-up table above.
    * - G4
      - .op at ss, 1.08 V, 0 C lands on a false state with the detectors off.
      - serious
@@ -554,3 +598,77 @@ without mismatch).
        T at the crossings is not tabulated yet; the threshold rows hold it at the three
        corners.
      - Rows ``match_resonance``, ``threshold_t``.
+
+Reading of the power-on holds and the larger coupling
+-----------------------------------------------------
+
+The power-on hold of the detector gates, the 1.84 pF coupling capacitors, the guesses for
+1.32 V and the new RF settings changed the plan, so it was read once more by a reader given
+only the specification, the plan and a description of the changes. It worked by hand and
+with small ngspice decks of its own (one detector half with its hold network, the bias as
+switched sources), and saw no netlist of the coupling, gainstage, comparator or bias. Its
+figures are those of its decks. The hold of the coupling (H1) came after this reading and
+was not read by it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - run
+   * - H1
+     - After a dropout to 0 V the coupling locks with dout high: outn stays about 40 mV
+       under vthr, its strong path is open while dout is high, and only the always-on
+       unit returns it (none of 100 marks read in 10 ms at tt and slow). A weaker unit
+       for the droop row would make the lock last longer, and a reset from the detectors'
+       hold is shorter than one strong-path time constant at slow.
+     - serious
+     - Mended. The coupling has its own hold, four times as slow as the detectors' (2 pF
+       and a sink of six 0.5/20 um units on vbn), and spaceon is NAND(dout, holdb), so
+       both strong paths stay closed while it is high. The first correct mark after a
+       dropout comes at 1.5 ms (tt), 2.1 ms (slow) and 2.3 ms (fast). The run without the
+       bench device that holds dout high was not made.
+     - ``make powerup``, row ``dropout_first_mark``.
+   * - H2
+     - A brown-out that outlasts the bias (1 ms at 0.5 or 0.6 V at slow, in the reader's
+       deck) drains the gates to about 0.27 V through the stack's forward-biased
+       junctions, and hold comes back to only 0.43 to 0.52 V, so det stays under 0.15 V
+       for 26 to 76 ms.
+     - minor
+     - Open. The brown-out bench dips for 200 us, which the receiver reads through within
+       0.5 ms. Arming hold from the loss of bias rather than from a supply step is the
+       planned fix.
+     - Not run: brown-outs of 1 and 10 ms to 0.4 to 0.6 V.
+   * - H3
+     - The 177 Hz coupling corner at ff, 1.08 V, 70 C would be about 216 Hz if it had
+       been taken with typical passives.
+     - minor
+     - No change: that crossing is taken with bcs passives (``crossings/crossings.toml``,
+       ``ff_hot_low``), and the reader puts 3 sigma of unit mismatch at 187 Hz.
+     - ``make crossings``, row ``coupling_corner``.
+   * - H4
+     - The RF settings could take rx from 5 to 6 minutes to 12 to 17 minutes a corner.
+     - minor
+     - rx keeps its own settings and takes only its step as 1 us means; envdet_rf and the
+       eye's RF run take about as long as before. The halving test stays outside CI.
+     - README, Verification (time of a whole CI run).
+   * - H5
+     - The false point at ss, 1.32 V, 0 C is avoided by guesses, not removed, and the
+       guesses for three supplies do not cover every sample and crossing.
+     - minor
+     - Rows on det at rest in every bench that starts from the guesses, with samples
+       where the bench has them, read a false point. A bias-current check in every
+       operating-point bench is not built.
+     - Rows ``det_rest``, ``coupling_det_rest``, ``match_det_rest``, ``offset_det_rest``.
+
+Checked and found sound by that reading: the sink current of the hold (0.56 nA at tt), its
+release times, slow ramps at fast (the follower's own gate current brings the gates to vgb
+within about 2 ms where the switch never closes), the off switch's 90 fA of leakage, supply
+ripple through hold (equal on both gates), the charge that the switch releases (0.35 mV,
+common mode), the effect of the larger capacitors on the coupling ratio and the preamp
+load, and the accuracy of the new RF settings. It did not rework two items that were
+already open: the mark at the lowest-gain sample at fast (E2), which ``make eye-sample``
+bears out (3.22 sigma), and the spread of det at rest with the passives (``make crossings``).

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Slicing eye on the lowest-gain mismatch sample at each corner"""
 
+import concurrent.futures
 import datetime
 import os
 import re
@@ -20,7 +21,7 @@ def lowest_gain_sample(corner):
     """Folder and gain of the psrr sample with the least gain from det - rep to the slicer"""
     folder = WORK / corner / "psrr"
     command = ["signoff", "sim", "signoff/instar.toml", "psrr", "--corner", corner, "--samples", str(SAMPLES),
-               "-j", "2", "--out", str(folder)]
+               "-j", os.environ.get("JOBS", "2"), "--out", str(folder)]
     print("eye-sample: " + " ".join(command), flush=True)
     # A missed row ends signoff sim with 1, and still leaves every sample's figures
     done = subprocess.run(command, cwd=ROOT)
@@ -55,9 +56,8 @@ def header_of(run_deck, target):
     return int(seed[1])
 
 
-def eye_at(corner):
+def eye_at(corner, sample, gain_db, gains):
     """Run the eye bench on the corner's lowest-gain sample and return its record lines and failure"""
-    sample, gain_db, gains = lowest_gain_sample(corner)
     folder = WORK / corner / "eye"
     folder.mkdir(parents=True, exist_ok=True)
     seed = header_of(sample / "run.sp", folder / "header.spice")
@@ -107,9 +107,13 @@ def main():
         "# the eye bench on the lowest-gain mismatch sample of the psrr bench at each corner.",
         "",
     ]
+    # Find every corner's lowest-gain sample, then run the three eyes side by side
+    chosen = {corner: lowest_gain_sample(corner) for corner in CORNERS}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        results = {corner: pool.submit(eye_at, corner, *chosen[corner]) for corner in CORNERS}
     failures = []
     for corner in CORNERS:
-        corner_lines, failure = eye_at(corner)
+        corner_lines, failure = results[corner].result()
         lines += corner_lines + [""]
         if failure:
             failures.append(f"{corner}: {failure}")

@@ -29,9 +29,9 @@ the Verilog-A model, the flow and the datasheet), stand in the open-items list
 
 | cell | file | ports | current at tt |
 |---|---|---|---|
-| envdet | ip/envdet.sp | rf out vgb vbn vpr vdd vss | 0.4 uA each |
+| envdet | ip/envdet.sp | rf out vgb vbn vpr hold vdd vss | 0.4 uA each |
 | preamp | ip/preamp.sp | inp inn out mir vbp vdd vss | 2.0 uA |
-| accouple | ip/accouple.sp | in inref outp outn vref vthr vpr dout vdd vss | ~0 |
+| accouple | ip/accouple.sp | in inref outp outn vref vthr vpr vbn dout vdd vss | ~0 |
 | gainstage | ip/gainstage.sp | inp inn out mir vbp vdd vss | 0.5 uA |
 | comparator | ip/comparator.sp | inp inn out vbp vdd vss | 0.4 uA at rest |
 | bias | ip/bias.sp | vbn vbp vgb vref vthr vpr vdd vss | 0.45 uA |
@@ -40,11 +40,11 @@ the Verilog-A model, the flow and the datasheet), stand in the open-items list
 
 ## Results
 
-Figures come from `signoff run -j 4 signoff/instar.toml` of 2026-12-25 (26 min on four
-ngspice processes), except psrr and sample_gain, which come from `signoff sim
-signoff/instar.toml psrr --corner tt,slow,fast --samples 20` of the same day after a
-missed operating point in one slow sample of that run was mended (see
-`doc/failures.md`). The view column says what was simulated: "extracted" is the drawn
+Figures come from `signoff run -j 8 signoff/instar.toml` of 2026-12-25 (21 min on eight
+ngspice processes, with `signoff/core.toml`), except offset and offset_det_rest, which come
+from `signoff sim signoff/instar.toml offset --corner tt,slow,fast --samples 20` of
+2026-12-26 after one tt sample of that run was found to start from ngspice's transient
+fallback (see `doc/failures.md`). The view column says what was simulated: "extracted" is the drawn
 core's extracted netlist with the bias, coupling, gainstage and comparator as
 schematics, and "schematic" is every block from its netlist. Each bench runs at tt
 (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, high resistance and capacitance) and fast (ff,
@@ -59,13 +59,13 @@ Rows of the specification:
 | wake_tt | at most 0 bits | 0 bits | tt | rx | extracted | met |
 | mark_space | at most 0 bits | 0 bits at every corner | tt | rx | extracted | met |
 | noise | at most 50 uV rms | 31.8 to 32.7 uV rms | fast | noise | extracted | met |
-| psrr | at least 45 dB | 50.6 to 56.1 dB (60 runs) | fast sample 15 | psrr | extracted | met |
+| psrr | at least 45 dB | 49.5 to 56.2 dB (60 runs) | fast sample 5 | psrr | extracted | met |
 | preamp_gain | at least 30 dB | 34.1 to 35.2 dB | fast | preamp | extracted | met |
-| offset | at most 5 mV | 0.031 to 2.86 mV (60 runs) | fast sample 6 | offset | extracted | met |
+| offset | at most 5 mV | 0.017 to 2.00 mV (60 runs) | fast sample 13 | offset | extracted | met |
 | power | at most 6 uW | 4.95 uW | tt | power | extracted | met |
 | ber | at most 0.001 | not measured |  | ber | model | not built, pending |
 | ber_bits | at least 20000 | not measured |  | ber | model | not built, pending |
-| startup | at most 100 us | 15.9 to 26.4 us | slow | startup | schematic | met |
+| startup | at most 100 us | 16.1 to 26.7 us | slow | startup | schematic | met |
 | model_gain | at most 1.5 dB | not measured |  | model | model | not built, pending |
 | wake_logic | at most 0 | not measured |  | wake | model | not built, pending |
 | reset_x | at most 0 | not measured |  | reset | logic | not built, pending |
@@ -84,31 +84,33 @@ and the operating-point guards:
 
 | row | limit | figure over corners and samples | worst at | bench | view | status |
 |---|---|---|---|---|---|---|
-| det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.208 V | slow | preamp | extracted | met |
-| rx_det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.208 V | slow | rx | extracted | met |
-| offset_det_rest | at least 0.1 and at most 0.35 V | 0.182 to 0.229 V (60 runs) | slow sample 16 | offset | extracted | met |
-| headroom_det_rest | at least 0.1 and at most 0.35 V | 0.181 to 0.233 V (60 runs) | slow sample 2 | headroom | schematic | met |
-| envdet_det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.208 V | slow | envdet_rf | extracted | met |
+| det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.207 V | slow | preamp | extracted | met |
+| rx_det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.207 V | slow | rx | extracted | met |
+| offset_det_rest | at least 0.17 and at most 0.25 V | 0.183 to 0.228 V (60 runs) | slow sample 16 | offset | extracted | met |
+| headroom_det_rest | at least 0.1 and at most 0.35 V | 0.181 to 0.232 V (60 runs) | slow sample 2 | headroom | schematic | met |
+| envdet_det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.207 V | slow | envdet_rf | extracted | met |
 | preamp_gain_slow_hot | at least 30 dB | 34.7 dB | slow temp=70 | preamp | extracted | met |
 | mark_space_slow_hot | at most 0 bits | 0 bits | slow temp=70 | rx | extracted | met |
-| coupling_ratio | at least 0.8 | 0.943 to 0.965 | fast | preamp | extracted | met |
-| envdet_step | at least 0.5 mV | 0.735 to 0.920 mV | fast | envdet_rf | extracted | met |
+| coupling_ratio | at least 0.8 | 0.955 to 0.972 | fast | preamp | extracted | met |
+| envdet_step | at least 0.5 mV | 0.727 to 0.911 mV | fast | envdet_rf | extracted | met |
 | envdet_gate | at least 9 mV | 11.0 to 11.9 mV | slow | envdet_rf | extracted | met |
-| match_resonance | at least 825 and at most 911 MHz | 846 to 897 MHz | fast | match_ac | extracted | met |
-| coupling_corner | at most 200 Hz | 107 to 190 Hz | fast | accouple_ac | extracted | met |
-| burst_droop | at most 2 % | 0.82 to 5.00 % | fast | burst | extracted | unmet, pending |
-| clamp_space | at most 1 mV | 0.41 to 11.6 mV | slow | clamp | extracted | unmet, pending |
+| match_resonance | at least 825 and at most 911 MHz | 844 to 894 MHz | fast | match_ac | extracted | met |
+| match_det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.207 V | slow | match_ac | extracted | met |
+| coupling_corner | at most 200 Hz | 88 to 158 Hz | fast | accouple_ac | extracted | met |
+| coupling_det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.207 V | slow | accouple_ac | extracted | met |
+| burst_droop | at most 2 % | 0.56 to 4.52 % | fast | burst | extracted | unmet, pending |
+| clamp_space | at most 1 mV | 0.45 to 11.7 mV | slow | clamp | extracted | unmet, pending |
 | clamp_errors | at most 0 bits | 8 bits at tt and slow, 0 at fast | tt | clamp | extracted | unmet, pending |
-| preamp_headroom | at least 0 mV | 16.7 to 221 mV (60 runs) | fast sample 9 | headroom | schematic | met |
-| slicer_noise | at most 1.4 mV rms | 2.05 to 2.29 mV rms | fast | noise | extracted | unmet, pending |
+| preamp_headroom | at least 0 mV | 8.4 to 218 mV (60 runs) | fast sample 4 | headroom | schematic | met |
+| slicer_noise | at most 1.4 mV rms | 2.07 to 2.35 mV rms | fast | noise | extracted | unmet, pending |
 | ro_ratio | at least 0.8 and at most 1.25 | 5.81 | tt | preamp_ro | schematic | unmet, pending |
-| sample_gain | at least 32.2 dB | 25.8 to 35.3 dB (60 runs) | fast sample 14 | psrr | extracted | unmet, pending |
-| threshold_error | at most 3 mV | 0.010 to 2.45 mV (60 runs) | slow sample 18 | threshold | schematic | met |
+| sample_gain | at least 32.2 dB | 25.1 to 35.3 dB (60 runs) | fast sample 8 | psrr | extracted | unmet, pending |
+| threshold_error | at most 3 mV | 0.041 to 1.89 mV (60 runs) | fast sample 1 | threshold | schematic | met |
 | threshold_t | at least 9 and at most 12.5 mV | 9.43 to 12.1 mV (60 runs) | slow sample 7 | threshold | schematic | met |
-| eye | at least 4 sigma | 7.12 to 10.3 sigma | fast | eye | extracted | met |
-| eye_slow_hot | at least 4 sigma | 7.58 sigma | slow temp=70 | eye | extracted | met |
+| eye | at least 4 sigma | 6.25 to 9.12 sigma | fast | eye | extracted | met |
+| eye_slow_hot | at least 4 sigma | 6.30 sigma | slow temp=70 | eye | extracted | met |
 
-`signoff run -j 2 signoff/core.toml` of 2026-12-25 judges the drawn core alone and ends
+`signoff run -j 8 signoff/core.toml` of 2026-12-25 judges the drawn core alone and ends
 SIGNOFF PASS: DRC clean in the kit's deck, LVS matched, core_gain 34.7 dB at tt, 35.3 dB
 at slow and 34.1 dB at fast on the extracted netlist, and the planted missing-tie fault
 caught.
@@ -164,12 +166,15 @@ The detector and preamplifier devices, as `make size` of 2026-12-25 prints them 
 | envdet | xms | 40/10, 8 | 400 nA | 0.12 | 28.7 | 1.8 | eight fingers of the vbn unit; twice the first cut's current halves the detectors' noise at det, and WL 400 um^2 keeps its offset at det near 0.2 mV |
 | envdet | xrail | 0.8/10, 1 | 400 nA | 25 | 5.2 | 2.5 | strong inversion on purpose: VSG 0.67 V holds the follower drain near 0.5 V against gate tunnelling |
 | envdet | xpr1 to xpr8 | 1/10, 1 | 5 pA | 0.0002 | 31.8 | 16 | pseudo-resistor units biased from vpr |
+| envdet | xsw | 0.3/1, 1 | 10 nA while charging | 0.042 | 30.2 | 0.52 | power-on switch from the gate to vgb; strong enough at 0.7 V of hold, and off at VGS about -0.35 V once hold falls |
+| envdet | xmp1 to xmp6 | 0.5/10, 1 | 0.56 nA | 0.014 | 31.5 | 1.7 | six in series on vbn pull hold down over 0.8 to 3.4 ms; 0.5 um, since the narrowest finger's current spreads 20 times over the corners |
 | preamp | xm5 | 20/4, 20 | 2.0 uA | 1.95 | 16.0 | 25 | twenty vbp units; the second microampere raises gm1 from 7.5 to 12.3 uS |
 | preamp | xm1, xm2 | 10/7.5, 2 | 1.0 uA | 3.7 | 12.7 | 30 | gm/ID near 12 sets A_dm near 34.5 dB against ro4; WL 75 um^2 for 0.36 mV pair sigma |
 | preamp | xm3a, xm4a | 3.5/10, 1 | 1.0 uA | 3.5 | 13.0 | 3.6 | VGS 0.31 V puts mir at 0.33 to 0.36 V, so xm4a rests above the nMOS knee near VDS 0.2 V |
 | preamp | xm3b, xm4b | 8/10, 2 | 1.0 uA | 1.5 | 16.1 | 0.37 | triode at VDS 26 mV; 2.3 times the upper width, since a wider one costs supply rejection |
 
-The pair's n-wells are tied to vdd, not to the tail. The body effect lifts VSG to 0.54 V
+The coupling's own hold sink repeats xmp1 to xmp6 at L 20 um, outside the swept range of
+the tables, for about half their current (by W/L). The pair's n-wells are tied to vdd, not to the tail. The body effect lifts VSG to 0.54 V
 and the tail to 0.73 V, about 0.09 V more room above mir for a sample whose offset drives
 out up; the tables do not include it, and the operating point gives gm1 = 12.3 uS
 (gm/ID 12.3). The output pole stays near 110 kHz with 0.27 pF on out and on mir.
@@ -191,7 +196,7 @@ times gain moves out - mir by up to about 190 mV in the worst of 20 samples, and
 psrr bench prints each sample's out - mir beside its gain from det - rep to the slicer
 (row sample_gain). The mirror in moderate inversion and the lifted tail keep that gain
 within 1.5 dB of nominal at slow, but not in the worst samples at tt and fast, where the
-least figures in the sign-off run under Results are 28.5 and 24.8 dB (3 and 6 of 20 samples
+least figures in the sign-off run under Results are 31.1 and 25.1 dB (1 and 2 of 20 samples
 under the row's 32.2 dB).
 
 ### Slicing and the decision-directed coupling
@@ -224,21 +229,23 @@ weakest corner (slow moved to 70 C) are nearly equal.
 Eye bench at each corner, from the `signoff run` under Results (extracted core, no
 mismatch). Levels are the mean slicer input (outp - outn) at the middle of the bits read,
 and the eyes are those of the worst phase. The step comes from the bench's own RF run
-(gear, reltol 1e-4, 20 ps steps), which reads higher than the rx bench (0.78 mV at tt);
-whether RF figures hold when the step is halved is still open (design review G2).
+with the settings of envdet_rf (trapezoidal rule, reltol 1e-6, 20 ps), and agrees with
+envdet_rf to 0.05%.
 
 | corner | step at det | T | space, mark level | rising, falling trip | space, mark eye | noise | eye |
 |---|---|---|---|---|---|---|---|
-| tt | 1.01 mV | 10.6 mV | -27.9, +25.5 mV | +0.69, -0.74 mV | 25.1, 22.1 mV | 2.14 mV rms | 10.3 sigma |
-| slow | 0.92 mV | 10.8 mV | -27.5, +23.5 mV | +0.77, -0.10 mV | 23.5, 18.4 mV | 2.05 mV rms | 8.95 sigma |
-| fast | 0.91 mV | 10.0 mV | -18.9, +25.6 mV | +0.23, -0.77 mV | 16.3, 24.2 mV | 2.29 mV rms | 7.12 sigma |
-| slow at 70 C | 0.74 mV | 11.5 mV | -19.6, +19.4 mV | +0.60, -0.38 mV | 17.2, 16.4 mV | 2.16 mV rms | 7.58 sigma |
+| tt | 0.911 mV | 10.6 mV | -25.4, +23.0 mV | +0.67, -0.75 mV | 22.4, 19.8 mV | 2.17 mV rms | 9.12 sigma |
+| slow | 0.857 mV | 10.8 mV | -25.6, +22.2 mV | +0.51, -0.67 mV | 20.9, 17.4 mV | 2.07 mV rms | 8.38 sigma |
+| fast | 0.727 mV | 10.0 mV | -16.2, +19.8 mV | +0.61, -0.46 mV | 14.7, 18.5 mV | 2.35 mV rms | 6.25 sigma |
+| slow at 70 C | 0.653 mV | 11.5 mV | -18.2, +16.3 mV | +0.74, -0.54 mV | 16.3, 13.8 mV | 2.19 mV rms | 6.30 sigma |
 
-On the lowest-gain mismatch sample at tt (31.8 dB from det - rep to the slicer, 2.9 dB
-under the best) the eye is 18.2 mV, 10.5 sigma, with every bit read (`make eye-sample`,
-`doc/eye_sample.txt`). The fast samples reach down to 25.8 dB and have not been run
-through the eye bench; the threshold does not follow the gain (pending
-`eye_gain_tracking`).
+The eye bench on the lowest-gain of the psrr bench's 20 mismatch samples at each corner
+(`make eye-sample` of 2026-12-26, `doc/eye_sample.txt`, extracted core) reads every bit,
+with eyes of 7.95 sigma at tt (31.1 dB from det - rep to the slicer), 7.55 sigma at slow
+(33.5 dB) and 3.22 sigma at fast (25.1 dB). At that fast sample the spaces still sit at
+their return, T under the trip, but the marks settle only 3.8 mV above the falling trip,
+because the step at the slicer (about 13 mV) is little more than T. The threshold does not
+follow the gain, so this stays open (`eye_gain_tracking` in `signoff/pending`).
 
 Every bit of every run is read at the worst phase.
 
@@ -280,22 +287,35 @@ preamp's output window.
 
 ### Power-up and brown-out
 
-After power-up the coupling nodes start about 150 mV below their returns, and every
-pseudo-resistor unit saturates. If dout comes up high, only the always-on units charge
-the nodes. With twelve strong units on outp against nine on outn, each time dout fell
-the slicer rose and set dout again. The outn strong path now has ten units, whose source
-at vthr gives each exp(T/(n UT)) = 1.32 to 1.41 more current, so outn charges faster, the
-slicer falls and dout stays low. `make powerup` runs the receiver at baseband through a
-20 us supply ramp and through a dip to 0.5 V, with dout held high by a bench device until
-after the supply is back, and marks at -50 dBm every 100 us. In its run of 2026-12-25
-(extracted core) dout falls 0.5 to 2.1 ms after power-up at every corner and the
-brown-out is read again within 2.1 ms. The first correct mark after power-up comes at
-30 ms (tt) and 2.1 ms (fast), but none within the 60 ms run at slow, because the
-detector gates climb through a pseudo-resistor stack that is nearly off while the gate
-sits far below vgb: det reaches 0.15 V about 0.23 s (tt), 0.85 s (slow) and 0.45 s
-(ss, 1.32 V, 0 C) after a 1 ms supply ramp (design review G3). The run takes about
-7 minutes a corner, too long for CI, and its results are kept in `doc/design_review.rst`
-(finding D7).
+After power-up the detector gates start near 0 V, far below vgb, and their 28 GOhm
+stacks would take about 0.2 s (tt) to 0.85 s (slow) to bring them up. Each detector
+therefore has an nMOS switch (xsw, 0.3/1 um) from its gate to vgb, driven by a node hold
+that both detectors share. hold follows the supply up through 1 pF a side and falls once
+vbn runs, through six 0.5/10 um vbn units in series that sink 0.25 to 1.3 nA a side, so the
+gates sit at vgb as soon as the bias has settled and the switches let go 0.8 ms (fast) to
+3.4 ms (slow) later. The switch is then off at VGS about -0.35 V with VDS near 0, and its
+junction and overlap are the same on detector and replica. A dropout to 0 V pushes hold
+under vss, and it comes back up with the supply, so the gates are held again.
+
+The coupling nodes also start far below their returns. If dout comes up high, the strong
+paths are open, and after a dropout outn came back about 40 mV under vthr, which kept dout
+high for over 10 ms. The coupling therefore has a hold of its own, four times as slow
+(2 pF and six 0.5/20 um units), and its switch drive spaceon is NAND(dout, holdb), so both
+strong paths return their nodes while that hold is high, whatever dout reads. Marks are
+read through the hold, because the strong paths' corner (88 to 158 Hz) hardly moves a
+10 us mark. With dout held high outn's ten strong units, whose source at vthr gives each
+exp(T/(n UT)) = 1.32 to 1.41 more current than outp's twelve, also bring the slicer down.
+
+`make powerup` runs the receiver at baseband through a 20 us supply ramp, a dip to 0.5 V
+and a dropout to 0 V for 200 us, with dout held high by a bench device until after the
+supply is back and a -50 dBm mark every 100 us. In the run of 2026-12-25 (extracted core)
+the first mark from which every mark is read comes at 0.8 to 1.3 ms after power-up, 0.1 to
+0.5 ms after the brown-out and 1.5 to 2.3 ms after the dropout, against the 5 ms of rows
+`powerup_first_mark`, `brownout_first_mark` and `dropout_first_mark`
+(`signoff/long/powerup.toml`). The run takes about 12 minutes on four processes, too long
+for CI, and its table is kept in `doc/design_review.rst` (finding D7). A brown-out that
+outlasts the bias (1 ms or more at 0.4 to 0.6 V) re-arms hold only weakly and was not run
+(design review H2).
 
 ### Operating point
 
@@ -452,6 +472,15 @@ at every step and adds up over the 10^5 steps of a mark: at reltol 1e-4 the gate
 0.07 mV/us and det - rep stayed 0.64 mV high after the mark. The rx bench therefore runs
 Newton to reltol 1e-6 (with trtol 1000, so the truncation-error steps stay near those of
 reltol 1e-4) and gives its operating point 5000 iterations, which it needs at slow.
+det - rep carries about 0.27 mV peak to peak of carrier through a mark, so rx reads its
+step as the mean over 1 us (2 to 3 us and 12 to 13 us), not at an instant.
+
+envdet_rf and the eye bench's RF run use the same Newton tolerance with the trapezoidal
+rule and a 20 ps step. At reltol 1e-4 the charge error on the gates grew when the step was
+halved, and the trapezoidal rule detunes the match with the square of its step, most at
+slow and fast, where the carrier sits on the tank's slope. `make halving` runs each RF
+bench's step again with the step it took halved and with reltol tightened tenfold, and
+`benches/envdet_twin.sp` puts one carrier on both detectors, where det - rep must not move.
 
 ## Verification
 
@@ -472,7 +501,12 @@ detector gate under its extracted name. headroom and preamp_ro read the preamp's
 which the extraction renumbers, so they instantiate the detector and preamp schematics
 on their own.
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's
-ranges outside CI, and writes `doc/crossings.md`. `make eye-sample` runs the eye bench on
-the lowest-gain mismatch sample of the psrr bench at tt (`doc/eye_sample.txt`), and
-`make powerup` runs the power-up and brown-out cases.
+These runs are too long for CI and are kept as make targets whose results are recorded,
+failures too:
+
+| target | what it runs | record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
+| `make eye-sample` | the eye bench on the lowest-gain mismatch sample of the psrr bench at tt, slow and fast | `doc/eye_sample.txt` |
+| `make powerup` | power-up, brown-out to 0.5 V and dropout to 0 V with dout held high | `doc/design_review.rst`, D7 |
+| `make halving` | the RF benches' detector step at a halved step and a tighter reltol, and the twin-carrier bench | `doc/design_review.rst`, G2 |
