@@ -510,3 +510,10 @@ failures too:
 | `make eye-sample` | the eye bench on the lowest-gain mismatch sample of the psrr bench at tt, slow and fast | `doc/eye_sample.txt` |
 | `make powerup` | power-up, brown-out to 0.5 V and dropout to 0 V with dout held high | `doc/design_review.rst`, D7 |
 | `make halving` | the RF benches' detector step at a halved step and a tighter reltol, and the twin-carrier bench | `doc/design_review.rst`, G2 |
+
+In `make crossings` of 2026-12-26 every row holds at the five crossings but det at rest,
+which is 0.1444 V at ss, 1.08 V, 0 C with bcs passives and 0.2704 V at ff, 1.32 V, 70 C with
+wcs passives, against 0.15 to 0.25 V. det follows the rhigh level resistor against the
+rppd resistor that sets the bias current, and three other level networks did no better
+(`doc/failures.md`, Crossings); the rows stand in `signoff/pending`. The coupling corner is
+177 Hz at ff, 1.08 V, 70 C, the highest of the crossings.
