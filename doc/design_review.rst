@@ -545,16 +545,20 @@ without mismatch).
        detector step at tt reads 0.78 mV in rx (trapezoidal, reltol 1e-6), 0.92 mV in
        envdet_rf and 1.01 mV in the eye bench's RF run (gear, reltol 1e-4, 20 ps).
      - serious
-     - Mended. The three figures came from three errors, none a drift with the step:
+     - In part. The three figures came from three errors, none a drift with the step:
        rx read det - rep at two instants on 0.27 mV of carrier ripple; at reltol 1e-4
        Newton's charge error added up on the 28 GOhm gates and grew when the step was
        halved; and the trapezoidal rule detunes the tank with the square of the step,
        most at slow and fast. rx now takes 1 us means, and envdet_rf and the eye's RF run
-       use the trapezoidal rule at reltol 1e-6 and 20 ps. At tt the three read 0.918,
-       0.918 and 0.910 mV. The eye rows fell with the step, to 9.12 (tt), 8.38 (slow), 6.25 (fast) and 6.30 sigma
-       (slow at 70 C).
+       use the trapezoidal rule at reltol 1e-6 and 20 ps. In the sign-off run they read
+       0.911, 0.911 and 0.889 mV at tt. The eye rows fell with the step, to 9.12 (tt),
+       8.38 (slow), 6.25 (fast) and 6.30 sigma (slow at 70 C). rx's own step is still
+       not converged at slow and fast.
      - ``make halving`` (rows ``rf_halving``, ``rf_spread`` and ``twin_null`` of
-       ``signoff/long/halving.toml``): RESULT_HALVING.
+       ``signoff/long/halving.toml``) of 2026-12-26: envdet_rf and the eye's RF run move by
+       at most 0.61% at every corner; rx, which keeps its truncation-error step (about
+       72 ps) for its run time, moves 3.3% (tt), 13.3% (slow) and -7.8% (fast), so rows
+       ``rf_halving`` and ``rf_spread`` stand in ``signoff/pending``.
    * - G3
      - After power-up the detector gates climb through a pseudo-resistor stack that is
        nearly off, so det reaches 0.15 V only after about 0.23 s (tt), 0.85 s (slow)
