@@ -480,7 +480,12 @@ rule and a 20 ps step. At reltol 1e-4 the charge error on the gates grew when th
 halved, and the trapezoidal rule detunes the match with the square of its step, most at
 slow and fast, where the carrier sits on the tank's slope. `make halving` runs each RF
 bench's step again with the step it took halved and with reltol tightened tenfold, and
-`benches/envdet_twin.sp` puts one carrier on both detectors, where det - rep must not move.
+`benches/envdet_twin.sp` puts one carrier on both detectors, where det - rep must not move. In
+its run of 2026-12-26 (extracted core) envdet_rf and the eye's RF run hold their step
+within 0.61% at every corner. rx keeps its own truncation-error steps (about 72 ps) to stay
+within its run time, and its step moves 3.3% (tt), 13.3% (slow) and -7.8% (fast) when
+halved, so rows `rf_halving` and `rf_spread` stand in `signoff/pending`. rx's rows count
+bit errors and do not use its step.
 
 ## Verification
 
