@@ -585,9 +585,9 @@ without mismatch).
      - An RF eye run would take hours a corner.
      - minor
      - The eye runs at baseband with a stand-in step, about 6 minutes a corner; rx keeps
-       one mark, about 5 minutes a corner. The whole ``signoff run`` of
-       ``signoff/instar.toml`` took 26 minutes on four ngspice processes, and one whole
-       ``bash .ci/run`` 17 minutes on 8 cores.
+       one mark, about 6 minutes a corner. The whole ``signoff run`` of
+       ``signoff/instar.toml`` took 21 minutes on eight ngspice processes, and one whole
+       ``bash .ci/run`` on a clean clone 22 min 46 s on 8 cores (2026-12-26).
      - README, Verification.
    * - G6
      - The slow power-up "lock" was an abort at a sharp release, not the circuit.

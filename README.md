@@ -50,7 +50,8 @@ schematics, and "schematic" is every block from its netlist. Each bench runs at 
 (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, high resistance and capacitance) and fast (ff,
 1.32 V, 70 C), with 20 fixed-seed mismatch samples where the row asks for them. Unmet
 rows stand in `signoff/pending` with their best figures and attempts. One whole `bash .ci/run`
-on a clean clone took 17 min on 8 cores (2026-12-25) and gave the same figures.
+on a clean clone took 22 min 46 s on 8 cores (2026-12-26, signoff/instar.toml SIGNOFF OPEN with
+27 of 44 rows met and every other on the pending list, signoff/core.toml SIGNOFF PASS).
 
 Rows of the specification:
 
