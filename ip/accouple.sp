@@ -24,13 +24,13 @@ xgatep spaceon holdb vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ parallel to xinvp
 * strong path (time constant 1 to 1.8 ms) needs 1.5 ms or more to bring the rest level
 * under the trip, longer than the detectors' hold lasts at tt and fast.
 xcp hold vdd cap_cmim w=36.5u l=36.5u $ 2 pF, twice the detectors' hold capacitor
-xmp1 hold vbn hs1 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ six in series at twice the detectors' length sink about 0.28 nA at tt
+xmp1 hold vbn hs1 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ six in series at twice the detectors' length, about 0.28 nA at tt by W/L (not swept: L 20 um is outside the tables)
 xmp2 hs1 vbn hs2 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ second of six
 xmp3 hs2 vbn hs3 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ third of six
 xmp4 hs3 vbn hs4 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ fourth of six
 xmp5 hs4 vbn hs5 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ fifth of six
 xmp6 hs5 vbn vss vss sg13_lv_nmos w=0.5u l=20u ng=1 $ last of six
-xholdn holdb hold vss vss sg13_lv_nmos w=0.3u l=10u ng=1 $ L 10 um holds the crossing current to tens of nA while hold falls through mid-supply
+xholdn holdb hold vss vss sg13_lv_nmos w=0.3u l=10u ng=1 $ L 10 um holds the crossing current to 0.29 uA at tt (0.20 to 0.40 uA at the corners, dc sweep) while hold falls through its 0.43 V flip, for a few ms after power-up
 xholdp holdb hold vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 $ holdb at vdd once hold is at vss, so no static current
 
 * Strong path, outp

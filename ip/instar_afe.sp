@@ -4,7 +4,7 @@
 .subckt instar_afe rfin vdd vss dout
 xbias vbn vbp vgb vref vthr vpr vdd vss bias
 xcore rfin det rep out mir vgb vbn vbp vpr vdd vss core
-xcm rfin vss cap_cmim w=12.7u l=12.7u $ L-match shunt, 0.24 pF with the 84 nH coil and the drawn detector path, whose gate carries 19 fF of wiring; resonance 846 MHz slow, 871 tt, 897 fast in match_ac
+xcm rfin vss cap_cmim w=12.7u l=12.7u $ L-match shunt, 0.24 pF with the 84 nH coil and the drawn detector path, whose gate carries 20.7 fF of wiring; resonance 844 MHz slow, 868 tt, 894 fast in match_ac
 xacc out mir outp outn vref vthr vpr vbn dout vdd vss accouple
 xgain outp outn gout gmir vbp vdd vss gainstage
 xcmp gout gmir dout vbp vdd vss comparator

@@ -449,3 +449,21 @@ at the start and 0.153 V at 40 us, still rising, and the row on det at rest (the
 that sample rests at 0.194 V; the row's band is now 0.17 to 0.25 V, which the 60 samples
 fill from 0.183 to 0.228 V (`signoff sim signoff/instar.toml offset --corner tt,slow,fast
 --samples 20` of 2026-12-26, extracted core).
+
+**Hold inverter current misjudged.** The coupling's hold inverter (xholdn, xholdp, 0.3/10 um)
+was commented as drawing tens of nA while hold falls. A dc sweep of the pair at 1.2 V puts
+its crossing current at 0.29 uA (tt), 0.20 uA (ss) and 0.40 uA (ff), with the flip at 0.42
+to 0.44 V. It flows only for the few ms in which hold falls after power-up or a dropout, so
+the power row, taken at rest, does not see it. Fix: the comments give the swept figures.
+
+## Eye on the weakest sample
+
+**Eye under 4 sigma on the lowest-gain sample at fast.** `make eye-sample` of 2026-12-26
+(extracted core) reads every bit on fast sample 8 (25.1 dB from det - rep to the slicer,
+out - mir -112 mV), but its eye is 3.22 sigma: the spaces sit 9.2 mV under the rising trip
+and the marks only 3.8 mV over the falling trip. The decision-directed coupling holds the
+spaces at their return whatever the gain, so the whole loss falls on the mark side, where
+S at the slicer (about 13 mV) is little more than T (9.6 mV). The first run of the target
+read 7.7 sigma on that corner's weakest sample only because the eye's RF step then read
+25% high. Fix: not built; a threshold that follows the chain's gain, or a slow offset loop
+that keeps the preamp in its window (pending eye_gain_tracking).
