@@ -34,6 +34,14 @@ op
 let out_mir_mv = 1e3 * (v(xdut.out) - v(xdut.mir))
 print out_mir_mv
 
+* Check that the offset loop's held nodes sit at their sense nodes
+* On the false operating point they rest about 0.3 V under out and mir, where the loop's
+* pair runs in triode and shunts out to mir, so out - mir reads small.
+let gap_out = abs(v(xdut.xloop.heldo) - v(xdut.out))
+let gap_mir = abs(v(xdut.xloop.heldm) - v(xdut.mir))
+let held_gap_mv = 1e3 * (gap_out + gap_mir + abs(gap_out - gap_mir)) / 2
+print held_gap_mv
+
 ac dec 20 10k 200k
 let signal_gain = mag((v(xdut.outp) - v(xdut.outn)) / (v(xdut.det) - v(xdut.rep)))
 alter vsig acmag = 0

@@ -18,7 +18,7 @@ cmir mir 0 0.27p
 
 * Bias, coupling, gainstage and comparator as in the receiver
 xbias vbn vbp vgb vref vthr vpr vdd 0 bias
-xacc out mir outp outn vref vthr vpr vbn dout vdd 0 accouple
+xacc out mir outp outn vref vthr vpr vbn dout spaceon hold vdd 0 accouple
 xgain outp outn gout gmir vbp vdd 0 gainstage
 xcmp gout gmir dout vbp vdd 0 comparator
 xload dbuf dout vddd 0 sg13g2_buf_1

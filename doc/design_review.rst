@@ -321,13 +321,13 @@ more by hand before the work began (E1 to E8).
        det - rep to the slicer fell to 21.0 dB (fast), 22.5 dB (tt) and 24.9 dB (slow)
        with out - mir between -101 and +121 mV.
      - serious
-     - In part. The mirror now runs at IC 3.5 above the nMOS knee, the pair's wells are
-       on vdd, and the tail carries 2 uA, which widens the window by about 0.09 V. The
-       least sample gain is now 25.8 dB (fast), 31.8 dB (tt) and 33.7 dB (slow)
-       against a 32.2 dB floor. Five sizings were tried (see ``signoff/pending``); the
-       detector followers alone put about 1 mV sigma at det, so an offset loop is
-       still needed (G1 below).
-     - Row ``sample_gain`` (listed miss); bench psrr prints each sample's out - mir.
+     - Mended. The mirror runs at IC 3.5 above the nMOS knee, the pair's wells are on
+       vdd, and the tail carries 2 uA, which widens the window by about 0.09 V; five
+       sizings left the least sample gain at 25.8 dB (fast), because the detector
+       followers alone put about 1 mV sigma at det. The offset loop (G1) now holds
+       out - mir within -24 to +27 mV over 60 samples, and the least sample gain is
+       33.2 dB (fast), 33.9 dB (tt) and 34.5 dB (slow) against the 32.2 dB floor.
+     - Row ``sample_gain``; bench psrr prints each sample's out - mir.
    * - D3
      - ro4 was 8.8 MOhm against ro2 57 MOhm, while the technique sets them equal.
      - serious
@@ -387,14 +387,14 @@ more by hand before the work began (E1 to E8).
    * - E2
      - A 30 dB gain floor a sample does not keep the eye with a fixed threshold.
      - serious
-     - Open. The threshold does not follow the chain's gain, which still spreads over
-       the samples at fast by about 9 dB. The decision-directed coupling puts the spaces
-       at their return whatever the gain, so a lower gain narrows only the mark side.
-       The eye bench on the lowest-gain of the psrr bench's 20 samples at each corner
-       reads every bit, with 7.95 sigma (tt), 7.55 sigma (slow) and 3.22 sigma at fast,
-       where S at the slicer (about 13 mV) is little more than T (9.6 mV).
-     - ``make eye-sample`` (``doc/eye_sample.txt``); pending ``eye_gain_tracking``; row
-       ``sample_gain`` (listed miss).
+     - Mended by holding the gain rather than scaling the threshold. With the offset
+       loop (G1) the gain from det - rep to the slicer spreads by at most 0.5 dB over the
+       20 samples of each corner (33.2 to 33.7 dB at fast), against about 9 dB before.
+       The eye bench on the lowest-gain sample at each corner reads every bit, with 7.72
+       sigma (tt), 7.30 sigma (slow) and 5.19 sigma (fast). That target runs 1000 bits
+       before its read window: after the eye row's 400 the fast sample's spaces were still
+       rising by 3.1 mV across the window and read 3.73 sigma.
+     - ``make eye-sample`` (``doc/eye_sample.txt``); row ``sample_gain``.
    * - E3
      - At 90 um^2 the gainstage pair's Cgg and leakage cut the coupling ratio to 0.72 to
        0.79; at 10 um^2 its 3 sigma is 2.9 mV.
@@ -407,6 +407,7 @@ more by hand before the work began (E1 to E8).
      - serious
      - The window was widened first (D2), and ro2 = ro4 was then tried with the gain
        that was left; every sizing that met the ratio lost the window or the offset row.
+       The offset loop now keeps the window (G1), and ro_ratio stays open.
      - Rows ``ro_ratio``, ``sample_gain``, ``preamp_headroom``.
    * - E5
      - The gate network rectifies a strong carrier and recovers in about 60 ms.
@@ -437,7 +438,8 @@ more by hand before the work began (E1 to E8).
 
 Power-up, brown-out and dropout with dout held high (``signoff sim
 signoff/long/powerup.toml powerup brownout dropout --corner tt,slow,fast``, the runs of
-``make powerup``, of 2026-12-25; extracted core, no mismatch). Times count from the start
+``make powerup``, of 2026-12-26 at reltol 1e-5, with the offset loop and the thick-oxide
+hold inverter of the coupling; extracted core, no mismatch). Times count from the start
 of the supply ramp (power-up) or from the supply's return after 200 us at 0.5 V
 (brown-out) or at 0 V (dropout). dout is held high until 100 us (power-up) or 50 us after
 the supply is back, and a 10 us mark follows every 100 us, 100 marks in all. The first
@@ -455,19 +457,19 @@ correct mark is the one from which every mark is read; rows ``powerup_first_mark
      - marks read
    * - power-up
      - tt
-     - 0.21 ms
-     - 1.1 ms
-     - 91 of 100
+     - 0.10 ms
+     - 2.6 ms
+     - 78 of 100
    * - power-up
      - slow
      - 0.10 ms
-     - 1.3 ms
-     - 89 of 100
+     - 2.6 ms
+     - 76 of 100
    * - power-up
      - fast
-     - 0.71 ms
-     - 0.8 ms
-     - 94 of 100
+     - 0.15 ms
+     - 0.7 ms
+     - 95 of 100
    * - brown-out to 0.5 V
      - tt
      - 0.05 ms
@@ -476,35 +478,38 @@ correct mark is the one from which every mark is read; rows ``powerup_first_mark
    * - brown-out to 0.5 V
      - slow
      - 0.05 ms
-     - 0.1 ms
-     - 100 of 100
+     - 1.8 ms
+     - 83 of 100
    * - brown-out to 0.5 V
      - fast
-     - 0.31 ms
-     - 0.5 ms
-     - 96 of 100
+     - 0.21 ms
+     - 0.3 ms
+     - 98 of 100
    * - dropout to 0 V
      - tt
-     - 1.47 ms
-     - 1.5 ms
-     - 86 of 100
+     - 1.71 ms
+     - 1.8 ms
+     - 83 of 100
    * - dropout to 0 V
      - slow
-     - 2.03 ms
-     - 2.1 ms
-     - 80 of 100
+     - 1.21 ms
+     - 1.3 ms
+     - 88 of 100
    * - dropout to 0 V
      - fast
-     - 2.22 ms
-     - 2.3 ms
-     - 78 of 100
+     - 1.04 ms
+     - 1.1 ms
+     - 90 of 100
 
 dout falls after every start with it held high, so the coupling does not lock. The power-on
 hold of the detector gates (G3) puts them at vgb as soon as the bias runs, and the hold of
-the coupling closes both space paths for about four times as long (scaled from its capacitor
-and sink, not probed), so a dropout that leaves outn
-about 40 mV under vthr is returned by the strong path (H1). The marks missed at the start
-are those sent while the bias and the hold settle. Before the holds the first correct mark
+the coupling closes both space paths for longer (its inverter flips about 1.5 ms at fast and
+5 ms at slow after power-up, read from runs on single mismatch samples), so a dropout that
+leaves outn about 40 mV under vthr is returned by the strong path (H1). The longer hold of
+the coupling, now that its inverter is thick-oxide, moved the first correct mark after
+power-up from 1.1 and 1.3 ms (tt, slow, runs of 2026-12-25 before the loop) to 2.6 ms, and
+after the brown-out at slow from 0.1 to 1.8 ms. The marks missed at the start are those
+sent while the bias and the hold settle. Before the holds the first correct mark
 after power-up came at 30 ms (tt), 2.1 ms (fast) and not within a 60 ms run at slow, and
 after a dropout at 17.8 ms (tt), 7.3 ms (fast) and not within 20 ms at slow; with the
 detector hold alone the dropout still took over 10 ms at tt and 6.2 ms at fast.
@@ -531,13 +536,14 @@ without mismatch).
        det - rep) by 55, so out - mir has about 55 mV sigma against a window edge near
        -112 mV, and the lowest-gain sample reads about 218 of 500 bits wrong.
      - serious
-     - Open. The gain loss is there (row ``sample_gain``). The eye bench on the lowest-gain
-       sample at each corner reads every bit, but at fast (25.1 dB, out - mir -112 mV) its
-       eye is 3.22 sigma, under the 4 of the eye row (E2). A slow offset loop, for example
-       the replica's gate return driven from a low-pass of out - mir well below the
-       coupling corner, is the planned fix.
-     - Row ``sample_gain`` (listed miss); ``make eye-sample``; pending
-       ``eye_gain_tracking``.
+     - Mended by an offset loop outside the drawn core (``ip/offsetloop.sp``). While the
+       receiver is idle it senses out and mir through two vpr stacks into 2 pF, and a
+       2/1 um pMOS pair on a 100 nA tail steers current into out or mir (loop gain near
+       6); through data it holds. The least sample gain is 33.2 dB, and the eye bench on
+       the lowest-gain sample reads 7.72, 7.30 and 5.19 sigma (tt, slow, fast). Its own
+       reading is J1 to J4 below.
+     - Rows ``sample_gain``, ``loop_held_gap``, ``loop_held_drift``, ``loop_idle_data``,
+       ``loop_idle_delay``; ``make eye-sample``.
    * - G2
      - With the carrier running the detector gate drifts against the replica's in
        proportion to the time step (2.61, 1.20 and 0.59 mV after 1 us at 57, 20 and
@@ -676,3 +682,95 @@ common mode), the effect of the larger capacitors on the coupling ratio and the 
 load, and the accuracy of the new RF settings. It did not rework two items that were
 already open: the mark at the lowest-gain sample at fast (E2), which ``make eye-sample``
 bears out (3.22 sigma), and the spread of det at rest with the passives (``make crossings``).
+
+Reading of the offset loop
+--------------------------
+
+The offset loop (``ip/offsetloop.sp``) changed the plan, so it was read once more by a
+reader given only the specification, the plan and a description of the loop. It worked in
+small ngspice decks of its own: the preamp, the correction pair and tail and both sense
+stacks on the kit's models, with an ideal bias, vpr chosen by the reader at each corner
+(the description gave none), one det offset source in place of the kit's mismatch, and a
+4/2 um correction pair (the loop's first sizing). Its figures are those of its decks. The
+answers below were run on the receiver (``signoff sim signoff/instar.toml BENCH`` of
+2026-12-26, extracted core, 20 mismatch samples where a row has them).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - run
+   * - J1
+     - Leakage through the sense stacks, not the loop gain, sets the residual offset.
+       The thin-oxide pair's gate current (0.6 to 0.9 pA at tt, 1.6 to 2.5 pA at fast for
+       the 4/2 um pair) flows through the 28 GOhm stack, whose resistance rises about
+       e-fold for each 30 mV its node falls against vpr, so the low side drops most. In
+       the reader's deck a +2.7 mV det offset settles at -40 mV at tt (-17 mV from loop
+       gain alone) and a 4 mV one at -99 mV and 25.5 dB at fast with the stack at its tt
+       resistance.
+     - serious
+     - Mended in part. The pair is 2/1 um, a quarter of the gate area at the same IC
+       (0.12). In the receiver the stack at fast is far less resistive than the reader
+       assumed (vpr 0.249 V against out 0.335 V), and the held nodes sit 2.4 to 4.3 mV from
+       their sense nodes there. Over 20 samples out - mir rests at -20 to +24 mV (tt), -24
+       to +27 mV (slow) and -19 to +27 mV (fast), and the gain from det - rep to the slicer
+       is 33.2 to 34.8 dB against the 32.2 dB floor. With the 4/2 um pair slow had reached
+       -56 mV, with the held out node 80 mV above out. A leakage budget for the stack at
+       every corner was not written.
+     - Row ``sample_gain``; bench psrr (``out_mir_mv``, ``held_gap_mv``).
+   * - J2
+     - The operating point has false solutions with both held nodes about 0.3 V under
+       out, where the pair in triode shunts out to mir and out - mir reads small. The
+       reader's plain .op landed there in 10 of 15 runs, and 6 of 15 with a .nodeset.
+     - serious
+     - The receiver benches start from guesses solved with the loop in place
+       (``scripts/nodesets.py``, whose first solve now starts from the designed bias levels),
+       and the psrr bench prints each sample's larger held-node gap, which row
+       ``loop_held_gap`` holds under 50 mV (0.35 to 21.5 mV over 60 samples). Two receiver
+       runs from power-up with the loop sensing (seed 8 at fast for 1 s, seed 19 at slow for
+       2 s) settle at out - mir of +7.4 and +0.7 mV, which the operating point of the same
+       deck gives to within 0.7 mV. Those decks hold a bench device before the receiver, so
+       their draws are not the psrr bench's samples of the same seeds.
+     - Row ``loop_held_gap``; bench psrr.
+   * - J3
+     - At power-up both held nodes start at vss: the pair runs in triode and shunts out
+       to mir (3 to 14 dB from det - rep to out - mir), and the held nodes take 25 ms
+       (fast) to 0.4 s (slow) to pass 0.1 V.
+     - minor
+     - Mended. Two switches (``xpro``, ``xprm``) tie each held node to its sense node while
+       the coupling's hold is high after power-up or a dropout. The coupling's hold inverter
+       is now thick-oxide, because a thin-oxide gate at vdd leaked 15 nA out of hold at ff
+       and 70 C and cut the hold short. The power-up table above gives the first correct
+       marks with the loop in place.
+     - ``make powerup``; rows ``powerup_first_mark``, ``dropout_first_mark``.
+   * - J4
+     - A long carrier keeps the loop from sensing while leakage walks the held difference:
+       after 200 ms of carrier out - mir is -91 mV against -40 mV settled in the reader's
+       deck (tt), and recovers in 20 to 50 ms.
+     - minor
+     - Open with the recovery from a strong carrier (D6, E5). In the receiver the held
+       difference moves by 0.3 to 3.8 uV over the offsetloop bench's 0.5 ms of data (row
+       ``loop_held_drift``, 20 uV); a 200 ms carrier was not run.
+     - Pending ``blocking``; row ``loop_held_drift``.
+
+Checked and found sound by that reading: the loop is stable with one dominant pole and
+settles without ringing, the tail covers the widest sample, the loop's own pair adds about
+1.1 mV sigma, opening the switches moves the held difference by 6 to 7 uV, the idle gate
+stays shut through the longest run of spaces in PRBS-9 data and a one-sample dropout,
+noise-driven false marks come about 5 ms apart, supply ripple through the new devices stays
+above 80 dB referred to det, the loop adds about 4% to the input-referred noise, and it
+draws about 0.12 uW. It did not run brown-outs, the real bias and hold, the comparator,
+coupling and gate together in data, the kit's mismatch, the sf and fs corners or extracted
+parasitics.
+
+The receiver runs that came before that reading, and after it, found three faults of their
+own, each kept in ``doc/failures.md``. A switch at out that closed in every space pumped the
+held nodes on each mark (60 uV over one burst), so the loop now senses only when idle. The
+idle timer's thin-oxide inverter leaked 15 nA out of its timing node at ff and 70 C, so it
+and its pull-up are thick-oxide. With the stack wells on out or on the held nodes the held
+difference moved by 68 or 34 uV over the offsetloop bench's data at fast, against 3.8 uV
+with the wells on vgb.

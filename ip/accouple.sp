@@ -1,5 +1,5 @@
 * AC coupling with space clamp
-.subckt accouple in inref outp outn vref vthr vpr vbn dout vdd vss
+.subckt accouple in inref outp outn vref vthr vpr vbn dout spaceon hold vdd vss
 
 * Coupling capacitors
 * Lower the corner with capacitance, not with fewer strong units. With fewer units the
@@ -19,10 +19,11 @@ xinvp spaceon dout vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ spaceon is high whi
 xgatep spaceon holdb vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 $ parallel to xinvp, on while hold is high
 
 * Power-on hold
-* Like the detectors' hold network, four times slower: hold follows the supply up through
-* xcp and falls once vbn runs. After a dropout outn starts about 40 mV under vthr, and its
-* strong path (time constant 1 to 1.8 ms) needs 1.5 ms or more to bring the rest level
-* under the trip, longer than the detectors' hold lasts at tt and fast.
+* Like the detectors' hold network, slower: hold follows the supply up through xcp and
+* falls through the inverter's flip about 1.5 ms (fast) to 5 ms (slow) after power-up.
+* After a dropout outn starts about 40 mV under vthr, and its strong path (time constant
+* 1 to 1.8 ms) needs 1.5 ms or more to bring the rest level under the trip, longer than the
+* detectors' hold lasts at tt and fast. The offset loop's precharge also runs on hold.
 xcp hold vdd cap_cmim w=36.5u l=36.5u $ 2 pF, twice the detectors' hold capacitor
 xmp1 hold vbn hs1 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ six in series at twice the detectors' length, about 0.28 nA at tt by W/L (not swept: L 20 um is outside the tables)
 xmp2 hs1 vbn hs2 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ second of six
@@ -30,8 +31,8 @@ xmp3 hs2 vbn hs3 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ third of six
 xmp4 hs3 vbn hs4 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ fourth of six
 xmp5 hs4 vbn hs5 vss sg13_lv_nmos w=0.5u l=20u ng=1 $ fifth of six
 xmp6 hs5 vbn vss vss sg13_lv_nmos w=0.5u l=20u ng=1 $ last of six
-xholdn holdb hold vss vss sg13_lv_nmos w=0.3u l=10u ng=1 $ L 10 um holds the crossing current to 0.29 uA at tt (0.20 to 0.40 uA at the corners, dc sweep) while hold falls through its 0.43 V flip, for a few ms after power-up
-xholdp holdb hold vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 $ holdb at vdd once hold is at vss, so no static current
+xholdn holdb hold vss vss sg13_hv_nmos w=0.3u l=1u ng=1 $ thick oxide: a thin-oxide 0.3/10 um gate leaked 15 nA out of hold at ff, 70 C, and ended the hold in under 1 ms; crossing current 0.35 nA (slow) to 0.22 uA (fast) at the 0.54 to 0.61 V flip, once after power-up
+xholdp holdb hold vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 $ thick oxide like xholdn; holdb at vdd once hold is at vss, so no static current
 
 * Strong path, outp
 * Place the switch at the coupling node, not at the return. At the return end the switch

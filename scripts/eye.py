@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Pattern and run lengths
 SETTLE_BITS = 400
+LONGEST_SETTLE = 5000
 READ_BITS = 500
 EDGE = 0.2e-6
 RIPPLE_HZ = 190e3
@@ -163,7 +164,21 @@ def need(values, names, deck):
     return [values[name] for name in names]
 
 
+def settle_bits(text):
+    """Bits run before the read window: SETTLE_BITS, or the count that EYE_SETTLE_BITS gives"""
+    if text is None:
+        return SETTLE_BITS
+    try:
+        count = int(text)
+    except ValueError:
+        raise MeasureError(f"EYE_SETTLE_BITS {text!r} is not a whole number") from None
+    if not SETTLE_BITS <= count <= LONGEST_SETTLE:
+        raise MeasureError(f"EYE_SETTLE_BITS {count} is outside {SETTLE_BITS} to {LONGEST_SETTLE}")
+    return count
+
+
 def main():
+    settle = settle_bits(os.environ.get("EYE_SETTLE_BITS"))
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -185,7 +200,7 @@ def main():
         raise MeasureError(f"detector step {step_mv} mV is not plausible")
 
     # Receiver on the pattern
-    bits = prbs9(SETTLE_BITS + READ_BITS)
+    bits = prbs9(settle + READ_BITS)
     start = 20e-6
     text, ramp_start, ramp_peak, ramp_end = pattern(bits, start)
     stop = ramp_end + 20e-6
@@ -206,7 +221,7 @@ def main():
     wave = read_columns(folder / "eye_wave.txt", ["time", "slicer", "v(dout)", "supply"])
     time, slicer, dout = wave["time"], wave["slicer"] * 1e3, wave["v(dout)"]
     half = float(wave["supply"].mean()) / 2
-    first, last = SETTLE_BITS, len(bits)
+    first, last = settle, len(bits)
     delay_rise, delay_fall = edge_delay(time, dout, bits, start, half, first, last)
     delay = (delay_rise + delay_fall) / 2
     trip_rise, trip_fall = ramp_trips(time, slicer, dout, half, ramp_start, ramp_peak, ramp_end)
@@ -233,6 +248,7 @@ def main():
         "eye_sigma": eye_mv / noise_mv,
         "errors": errors,
         "bits_read": last - first,
+        "settle_bits": settle,
     }
     for index, value in enumerate(eyes):
         figures[f"eye_phase{index}_mv"] = value

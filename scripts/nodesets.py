@@ -26,7 +26,7 @@ VIEWS = {
 SLICER_NETS = ["vbn", "vbp", "vgb", "vref", "vthr", "vpr", "out", "mir", "outp", "outn", "gout", "gmir", "dout"]
 SLICER_VIEW = ("nodesets_slicer.sp", SLICER_NETS,
                [("xdut.xbias.", "xbias."), ("xdut.xacc.", "xacc."), ("xdut.xgain.", "xgain."), ("xdut.xcmp.", "xcmp.")])
-CELLS = ["bias", "accouple", "gainstage", "comparator"]
+CELLS = ["bias", "accouple", "offsetloop", "gainstage", "comparator"]
 
 # The core is solved as drawn, from the netlist that `signoff extract` writes, so the
 # guesses carry its inner nets under their extracted names (xcore.xdet_gate).
@@ -55,6 +55,16 @@ assert SLOW_PATH[-1] == {key: CORNERS["slow"][key] for key in ("temp", "vdd")}
 HIGH_PATH = [{"vdd": 1.14}, {"vdd": 1.2}, {"vdd": 1.26}, {"vdd": 1.32}]
 assert HIGH_PATH[-1]["vdd"] == CORNERS["high"]["vdd"]
 
+# Designed levels at tt that start the first Newton solve. From zero Newton can stop on
+# the false point with vpr near 0.68 V, where the bias has not started and the detector
+# gates float; the offset loop's held nodes and idle gate then wander too.
+SEED = {
+    "xdut.vpr": 0.22, "xdut.vgb": 0.345, "xdut.vref": 0.417, "xdut.vthr": 0.428,
+    "xdut.det": 0.19, "xdut.rep": 0.19, "xdut.out": 0.34, "xdut.mir": 0.34,
+    "xdut.xloop.heldo": 0.345, "xdut.xloop.heldm": 0.345, "xdut.xloop.quiet": 0.0,
+    "xdut.xloop.idle": 1.2, "xdut.dout": 0.0,
+}
+
 # Option sets tried in turn until the operating point is sane
 ATTEMPTS = ["reltol=1e-4 klu", "reltol=1e-4", "reltol=1e-3", "reltol=1e-3 klu", "reltol=1e-3 gminsteps=0"]
 
@@ -81,6 +91,7 @@ def deck(corner, options, models, stdcell, work, guesses=None, step=None):
     lines = [
         f"* receiver operating point at {corner}",
         f".lib {folder}/cornerMOSlv.lib {setting['mos']}",
+        f".lib {folder}/cornerMOShv.lib {setting['mos']}",
         f".lib {folder}/cornerRES.lib {setting['res']}",
         f".lib {folder}/cornerCAP.lib {setting['cap']}",
         f".lib {folder}/cornerHBT.lib {setting['hbt']}",
@@ -197,7 +208,7 @@ def write(target, title, names, solutions):
 def main():
     models, stdcell = kit()
     with tempfile.TemporaryDirectory() as folder:
-        solutions = {"tt": solve("tt", models, stdcell, Path(folder))}
+        solutions = {"tt": solve("tt", models, stdcell, Path(folder), SEED)}
         # From zero, or from the typical solution, Newton stops at slow on a false point
         # where the detector gates have fallen to vss. Walk there instead: slow models at
         # 27 C and 1.2 V, then down in supply and temperature, each step from the last.

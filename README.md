@@ -5,7 +5,9 @@ on IHP SG13G2. Its analog front end listens on a few microwatts. A subthreshold 
 detector and an identical replica drive a current-mirror-loaded preamplifier, so supply
 ripple that reaches both detectors is rejected as common mode. The preamplifier output
 is AC-coupled into a five-transistor gainstage and a continuous-time hysteretic
-comparator, whose output dout goes to a 16-bit correlator that wakes the core.
+comparator, whose output dout goes to a 16-bit correlator that wakes the core. A slow
+offset loop, which senses only while the receiver is idle, holds the preamplifier's
+output at its balance point over mismatch.
 
 This release holds the front end over the corners of the specification and draws its
 core. Every analog block is transistors, and the receiver benches simulate the core
@@ -24,6 +26,7 @@ the Verilog-A model, the flow and the datasheet), stand in the open-items list
                                          rep  | nMOS    | mir  Cc'     +-----------+   +------------+  |
                                               | mirror  |       ^  space path closed while dout is low  |
                                               +---------+       +---------------------------------------+
+ offset loop on out and mir: senses out - mir while idle, steers up to 100 nA into out or mir
  bias: beta multiplier with start-up -> vbn, vbp, vgb, vref, vthr = vref + T, vpr
 ```
 
@@ -31,7 +34,8 @@ the Verilog-A model, the flow and the datasheet), stand in the open-items list
 |---|---|---|---|
 | envdet | ip/envdet.sp | rf out vgb vbn vpr hold vdd vss | 0.4 uA each |
 | preamp | ip/preamp.sp | inp inn out mir vbp vdd vss | 2.0 uA |
-| accouple | ip/accouple.sp | in inref outp outn vref vthr vpr vbn dout vdd vss | ~0 |
+| accouple | ip/accouple.sp | in inref outp outn vref vthr vpr vbn dout spaceon hold vdd vss | ~0 |
+| offsetloop | ip/offsetloop.sp | out mir spaceon hold vgb vpr vbn vbp vdd vss | 0.1 uA |
 | gainstage | ip/gainstage.sp | inp inn out mir vbp vdd vss | 0.5 uA |
 | comparator | ip/comparator.sp | inp inn out vbp vdd vss | 0.4 uA at rest |
 | bias | ip/bias.sp | vbn vbp vgb vref vthr vpr vdd vss | 0.45 uA |
@@ -40,18 +44,17 @@ the Verilog-A model, the flow and the datasheet), stand in the open-items list
 
 ## Results
 
-Figures come from `signoff run -j 8 signoff/instar.toml` of 2026-12-25 (21 min on eight
-ngspice processes, with `signoff/core.toml`), except offset and offset_det_rest, which come
-from `signoff sim signoff/instar.toml offset --corner tt,slow,fast --samples 20` of
-2026-12-26 after one tt sample of that run was found to start from ngspice's transient
-fallback (see `doc/failures.md`). The view column says what was simulated: "extracted" is the drawn
-core's extracted netlist with the bias, coupling, gainstage and comparator as
-schematics, and "schematic" is every block from its netlist. Each bench runs at tt
-(1.2 V, 27 C), slow (ss, 1.08 V, 0 C, high resistance and capacitance) and fast (ff,
-1.32 V, 70 C), with 20 fixed-seed mismatch samples where the row asks for them. Unmet
-rows stand in `signoff/pending` with their best figures and attempts. One whole `bash .ci/run`
-on a clean clone took 22 min 46 s on 8 cores (2026-12-26, signoff/instar.toml SIGNOFF OPEN with
-27 of 44 rows met and every other on the pending list, signoff/core.toml SIGNOFF PASS).
+Figures come from `signoff run -j 5 signoff/instar.toml` of 2026-12-26 (30 min on five
+ngspice processes, beside other runs), and the drawn core's own checks from `signoff run
+-j 8 signoff/core.toml` of 2026-12-25; the core has not changed since. The view column says
+what was simulated: "extracted" is the drawn core's extracted netlist with the bias,
+coupling, offset loop, gainstage and comparator as schematics, and "schematic" is every
+block from its netlist. Each bench runs at tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, high
+resistance and capacitance) and fast (ff, 1.32 V, 70 C), with 20 fixed-seed mismatch samples
+where the row asks for them. Unmet rows stand in `signoff/pending` with their best figures
+and attempts. One whole `bash .ci/run` on a clean clone took 22 min 46 s on 8 cores before
+the offset loop (2026-12-26, signoff/instar.toml SIGNOFF OPEN with 27 of 44 rows met and
+every other on the pending list, signoff/core.toml SIGNOFF PASS).
 
 Rows of the specification:
 
@@ -59,11 +62,11 @@ Rows of the specification:
 |---|---|---|---|---|---|---|
 | wake_tt | at most 0 bits | 0 bits | tt | rx | extracted | met |
 | mark_space | at most 0 bits | 0 bits at every corner | tt | rx | extracted | met |
-| noise | at most 50 uV rms | 31.8 to 32.7 uV rms | fast | noise | extracted | met |
-| psrr | at least 45 dB | 49.5 to 56.2 dB (60 runs) | fast sample 5 | psrr | extracted | met |
-| preamp_gain | at least 30 dB | 34.1 to 35.2 dB | fast | preamp | extracted | met |
+| noise | at most 50 uV rms | 33.0 to 34.1 uV rms | fast | noise | extracted | met |
+| psrr | at least 45 dB | 50.7 to 55.9 dB (60 runs) | fast sample 15 | psrr | extracted | met |
+| preamp_gain | at least 30 dB | 32.9 to 34.9 dB | fast | preamp | extracted | met |
 | offset | at most 5 mV | 0.017 to 2.00 mV (60 runs) | fast sample 13 | offset | extracted | met |
-| power | at most 6 uW | 4.95 uW | tt | power | extracted | met |
+| power | at most 6 uW | 5.07 uW | tt | power | extracted | met |
 | ber | at most 0.001 | not measured |  | ber | model | not built, pending |
 | ber_bits | at least 20000 | not measured |  | ber | model | not built, pending |
 | startup | at most 100 us | 16.1 to 26.7 us | slow | startup | schematic | met |
@@ -90,7 +93,7 @@ and the operating-point guards:
 | offset_det_rest | at least 0.17 and at most 0.25 V | 0.183 to 0.228 V (60 runs) | slow sample 16 | offset | extracted | met |
 | headroom_det_rest | at least 0.1 and at most 0.35 V | 0.181 to 0.232 V (60 runs) | slow sample 2 | headroom | schematic | met |
 | envdet_det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.207 V | slow | envdet_rf | extracted | met |
-| preamp_gain_slow_hot | at least 30 dB | 34.7 dB | slow temp=70 | preamp | extracted | met |
+| preamp_gain_slow_hot | at least 30 dB | 34.4 dB | slow temp=70 | preamp | extracted | met |
 | mark_space_slow_hot | at most 0 bits | 0 bits | slow temp=70 | rx | extracted | met |
 | coupling_ratio | at least 0.8 | 0.955 to 0.972 | fast | preamp | extracted | met |
 | envdet_step | at least 0.5 mV | 0.727 to 0.911 mV | fast | envdet_rf | extracted | met |
@@ -99,17 +102,21 @@ and the operating-point guards:
 | match_det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.207 V | slow | match_ac | extracted | met |
 | coupling_corner | at most 200 Hz | 88 to 158 Hz | fast | accouple_ac | extracted | met |
 | coupling_det_rest | at least 0.15 and at most 0.25 V | 0.191 to 0.207 V | slow | accouple_ac | extracted | met |
-| burst_droop | at most 2 % | 0.56 to 4.52 % | fast | burst | extracted | unmet, pending |
-| clamp_space | at most 1 mV | 0.45 to 11.7 mV | slow | clamp | extracted | unmet, pending |
+| burst_droop | at most 2 % | 0.62 to 4.64 % | fast | burst | extracted | unmet, pending |
+| clamp_space | at most 1 mV | 0.09 to 11.2 mV | slow | clamp | extracted | unmet, pending |
 | clamp_errors | at most 0 bits | 8 bits at tt and slow, 0 at fast | tt | clamp | extracted | unmet, pending |
-| preamp_headroom | at least 0 mV | 8.4 to 218 mV (60 runs) | fast sample 4 | headroom | schematic | met |
-| slicer_noise | at most 1.4 mV rms | 2.07 to 2.35 mV rms | fast | noise | extracted | unmet, pending |
-| ro_ratio | at least 0.8 and at most 1.25 | 5.81 | tt | preamp_ro | schematic | unmet, pending |
-| sample_gain | at least 32.2 dB | 25.1 to 35.3 dB (60 runs) | fast sample 8 | psrr | extracted | unmet, pending |
-| threshold_error | at most 3 mV | 0.041 to 1.89 mV (60 runs) | fast sample 1 | threshold | schematic | met |
+| preamp_headroom | at least 0 mV | 8.5 to 218 mV (60 runs) | fast sample 4 | headroom | schematic | met |
+| slicer_noise | at most 1.4 mV rms | 2.08 to 2.16 mV rms | tt | noise | extracted | unmet, pending |
+| ro_ratio | at least 0.8 and at most 1.25 | 5.80 | tt | preamp_ro | schematic | unmet, pending |
+| loop_held_drift | at least -20 and at most 20 uV | -0.13 to 1.84 uV | tt | offsetloop | extracted | met |
+| loop_idle_data | at most 0.1 V | 0.09 to 0.19 mV | fast | offsetloop | extracted | met |
+| loop_idle_delay | at least 0.2 and at most 5 ms | 0.244 to 1.17 ms | fast | offsetloop | extracted | met |
+| loop_held_gap | at most 50 mV | 0.38 to 21.3 mV (60 runs) | slow sample 19 | psrr | extracted | met |
+| sample_gain | at least 32.2 dB | 33.2 to 34.8 dB (60 runs) | fast sample 8 | psrr | extracted | met |
+| threshold_error | at most 3 mV | 0.043 to 1.86 mV (60 runs) | tt sample 1 | threshold | schematic | met |
 | threshold_t | at least 9 and at most 12.5 mV | 9.43 to 12.1 mV (60 runs) | slow sample 7 | threshold | schematic | met |
-| eye | at least 4 sigma | 6.25 to 9.12 sigma | fast | eye | extracted | met |
-| eye_slow_hot | at least 4 sigma | 6.30 sigma | slow temp=70 | eye | extracted | met |
+| eye | at least 4 sigma | 6.42 to 8.51 sigma | fast | eye | extracted | met |
+| eye_slow_hot | at least 4 sigma | 5.86 sigma | slow temp=70 | eye | extracted | met |
 
 `signoff run -j 8 signoff/core.toml` of 2026-12-25 judges the drawn core alone and ends
 SIGNOFF PASS: DRC clean in the kit's deck, LVS matched, core_gain 34.7 dB at tt, 35.3 dB
@@ -158,8 +165,9 @@ IC = ID / (Ispec W/L) and gm/ID = 2/(n UT (1 + sqrt(1 + 4 IC))) describe the kit
 is. Each block lists its key devices in `sizing/devices/BLOCK.toml`, and the reason for
 each size stands beside the device in its netlist.
 
-The detector and preamplifier devices, as `make size` of 2026-12-25 prints them at tt
-(tables at VSB = 0 and the |VDS| of each device file):
+The detector, preamplifier and offset-loop devices, as `make size` prints them at tt
+(2026-12-25, and 2026-12-26 for the offset loop; tables at VSB = 0 and the |VDS| of each
+device file):
 
 | block | device | W/L (um), ng | ID | IC | gm/ID (1/V) | VA (V) | why |
 |---|---|---|---|---|---|---|---|
@@ -173,6 +181,9 @@ The detector and preamplifier devices, as `make size` of 2026-12-25 prints them 
 | preamp | xm1, xm2 | 10/7.5, 2 | 1.0 uA | 3.7 | 12.7 | 30 | gm/ID near 12 sets A_dm near 34.5 dB against ro4; WL 75 um^2 for 0.36 mV pair sigma |
 | preamp | xm3a, xm4a | 3.5/10, 1 | 1.0 uA | 3.5 | 13.0 | 3.6 | VGS 0.31 V puts mir at 0.33 to 0.36 V, so xm4a rests above the nMOS knee near VDS 0.2 V |
 | preamp | xm3b, xm4b | 8/10, 2 | 1.0 uA | 1.5 | 16.1 | 0.37 | triode at VDS 26 mV; 2.3 times the upper width, since a wider one costs supply rejection |
+| offsetloop | xtail | 1/4, 1 | 100 nA | 1.95 | 16.0 | 30 | one vbp unit; the whole tail through the preamp's 4.4 MOhm moves out by 440 mV, three times the widest sample |
+| offsetloop | xco, xcm | 2/1, 1 | 50 nA | 0.12 | 28.8 | 14 | gm 1.44 uS gives a loop gain near 6 with 4.4 MOhm; 2 um^2 keeps gate leakage into the held nodes low, and sVT 1.56 mV is small against the window |
+| offsetloop | xpo1 to xpo8 | 1/10, 1 | 5 pA | 0.0002 | 31.8 | 16 | the detector gate's vpr stack, 28 GOhm at tt, into 2 pF: 56 ms open, about 8 ms closed |
 
 The coupling's own hold sink repeats xmp1 to xmp6 at L 20 um, outside the swept range of
 the tables, for about half their current (by W/L). The pair's n-wells are tied to vdd, not to the tail. The body effect lifts VSG to 0.54 V
@@ -192,13 +203,43 @@ L 0.5 um (WL 5 um^2) meets ro2 = ro4, and it lifts the gain to 36.7 dB and moves
 offset sample beyond the offset bench's ramp. The ratio is therefore held open as the row
 ro_ratio in `signoff/pending`, with its attempts in `doc/failures.md`.
 
-The preamp's operating window decides how much of its gain survives mismatch. Offset
-times gain moves out - mir by up to about 190 mV in the worst of 20 samples, and the
-psrr bench prints each sample's out - mir beside its gain from det - rep to the slicer
-(row sample_gain). The mirror in moderate inversion and the lifted tail keep that gain
-within 1.5 dB of nominal at slow, but not in the worst samples at tt and fast, where the
-least figures in the sign-off run under Results are 31.1 and 25.1 dB (1 and 2 of 20 samples
-under the row's 32.2 dB).
+The preamp's operating window decides how much of its gain survives mismatch. The
+detector followers alone put about 1 mV sigma at det, which the preamp's gain of about
+50 turns into tens of mV at out - mir. Without a loop, out sat as much as 136 mV under
+mir in the worst of 20 samples, where the output-side mirror stack leaves saturation,
+and the gain from det - rep to the slicer fell to 25.1 dB at fast (31.1 dB at tt). The
+offset loop below holds out near mir, and the psrr bench prints each sample's out - mir
+beside that gain (row sample_gain, 32.2 dB floor).
+
+### Offset loop
+
+`ip/offsetloop.sp` senses out and mir through two stacks of eight vpr units (28 GOhm at
+tt) into 2 pF each, and a 2/1 um pMOS pair on one vbp unit (100 nA) steers current into
+out or mir: if out rises, its held copy rises, less current flows into out and more into
+mir, whose diode mirrors it out of out. The loop gain is near 6 (gm 1.44 uS times the
+preamp's 4.4 MOhm), which closes the held nodes' 56 ms time constant at tt to about 8 ms.
+
+The loop senses only while the receiver is idle. The held nodes sit behind 28 GOhm, so
+the few aC that a switch or a stack carries in on each mark would pull them toward the
+mark level. Node quiet (0.49 pF) is lifted to vdd by every mark (spaceon low) and
+discharged by six vbn units; its thick-oxide inverter closes the sense switches once no
+mark has come for 0.24 ms (fast), 0.54 ms (tt) or 1.2 ms (slow), which fifteen spaces in a
+row cannot reach. Each switch sits after the second unit of its stack, so that in the
+comparator's delay after a mark's first edge almost nothing reaches the held side. The
+stacks' wells sit on vgb, as in the detectors. While the coupling's hold is high after
+power-up or a dropout, two switches tie each held node to its sense node, since with both
+held nodes at vss the pair would run in triode and shunt out to mir.
+
+The loop costs 0.12 uW. Its pair adds 50 nA to each side of the preamp's mirror, which
+lowers ro4 and the preamp's gain by about 5% (0.4 dB). In return the gain from det - rep
+to the slicer spreads by at most 0.5 dB over the 20 samples of each corner, and out - mir
+rests within -24 to +27 mV. While it senses, the loop is a high-pass at out whose corner
+rises at fast, where the stacks conduct most: the preamp's gain at 1 kHz reads 32.9 dB there
+(34.9 dB at slow). The slicer noise reads lower at fast (2.16 against 2.35 mV rms), and
+part of that fall may come from .noise seeing the loop closed, which it is not in data. The offsetloop bench runs a 16-mark burst, three single marks
+after eight spaces each, and then idle, and rows loop_held_drift, loop_idle_data and
+loop_idle_delay hold the held difference, the switches' gate through the data and the time
+until the loop senses again.
 
 ### Slicing and the decision-directed coupling
 
@@ -235,25 +276,34 @@ envdet_rf to 0.05%.
 
 | corner | step at det | T | space, mark level | rising, falling trip | space, mark eye | noise | eye |
 |---|---|---|---|---|---|---|---|
-| tt | 0.911 mV | 10.6 mV | -25.4, +23.0 mV | +0.67, -0.75 mV | 22.4, 19.8 mV | 2.17 mV rms | 9.12 sigma |
-| slow | 0.857 mV | 10.8 mV | -25.6, +22.2 mV | +0.51, -0.67 mV | 20.9, 17.4 mV | 2.07 mV rms | 8.38 sigma |
-| fast | 0.727 mV | 10.0 mV | -16.2, +19.8 mV | +0.61, -0.46 mV | 14.7, 18.5 mV | 2.35 mV rms | 6.25 sigma |
-| slow at 70 C | 0.653 mV | 11.5 mV | -18.2, +16.3 mV | +0.74, -0.54 mV | 16.3, 13.8 mV | 2.19 mV rms | 6.30 sigma |
+| tt | 0.911 mV | 10.6 mV | -24.7, +21.5 mV | +0.73, -0.65 mV | 22.0, 18.4 mV | 2.16 mV rms | 8.51 sigma |
+| slow | 0.857 mV | 10.8 mV | -25.0, +21.0 mV | +0.77, -0.78 mV | 21.1, 16.9 mV | 2.08 mV rms | 8.12 sigma |
+| fast | 0.727 mV | 10.0 mV | -15.5, +18.4 mV | +0.41, -0.78 mV | 13.9, 17.5 mV | 2.16 mV rms | 6.42 sigma |
+| slow at 70 C | 0.653 mV | 11.5 mV | -17.9, +15.3 mV | +0.75, -0.46 mV | 16.3, 12.9 mV | 2.19 mV rms | 5.86 sigma |
 
 The eye bench on the lowest-gain of the psrr bench's 20 mismatch samples at each corner
-(`make eye-sample` of 2026-12-26, `doc/eye_sample.txt`, extracted core) reads every bit,
-with eyes of 7.95 sigma at tt (31.1 dB from det - rep to the slicer), 7.55 sigma at slow
-(33.5 dB) and 3.22 sigma at fast (25.1 dB). At that fast sample the spaces still sit at
-their return, T under the trip, but the marks settle only 3.8 mV above the falling trip,
-because the step at the slicer (about 13 mV) is little more than T. The threshold does not
-follow the gain, so this stays open (`eye_gain_tracking` in `signoff/pending`).
+(`make eye-sample` of 2026-12-26, `doc/eye_sample.txt`, extracted core) reads every bit.
+That target runs 1000 bits of data before the 500 it reads, where the eye row runs 400:
+
+| corner | sample gain | space, mark level | space, mark eye | noise | eye |
+|---|---|---|---|---|---|
+| tt | 33.94 dB | -26.0, +19.1 mV | 23.6, 17.0 mV | 2.20 mV rms | 7.72 sigma |
+| slow | 34.46 dB | -25.5, +19.2 mV | 21.5, 15.3 mV | 2.10 mV rms | 7.30 sigma |
+| fast | 33.25 dB | -16.0, +12.9 mV | 14.8, 11.3 mV | 2.18 mV rms | 5.19 sigma |
+
+After the row's 400 bits the spaces of the fast sample were still rising by 3.1 mV across
+the read window and sat 11.4 mV under -T, which gave 3.73 sigma; the 1000 bits bring them to
+-16.0 mV, still rising by 1.4 mV. The nominal corners of the eye row drift by at most
+1.0 mV over their read window, and 1000 bits there would lengthen CI by several minutes.
+Without the offset loop the same target read 3.22 sigma at fast (25.1 dB, out - mir
+-112 mV).
 
 Every bit of every run is read at the worst phase.
 
 The trips come from a slow ramp at the end of the same run, as the slicer input at which
 dout rises and falls. The ripple is in the run, so the eye already contains it (10 mV
 at the supply gives about 0.6 mV at the slicer at 190 kHz, from the psrr bench's supply
-gain). The hysteresis is the difference of the two trips, 0.6 to 1.4 mV.
+gain). The hysteresis is the difference of the two trips, 1.2 to 1.5 mV in the eye runs.
 
 The threshold bench drives bias, coupling, gainstage and comparator from two sources with
 the preamp's output resistance and pole capacitance, ramps out - mir slowly through both
@@ -275,16 +325,13 @@ the rest level is only -5.2 to -6.2 mV, because gate leakage lifts both coupling
 The gainstage pair is W 10 um, L 1 um in nine fingers (10 um^2). A larger pair would
 match better, but at 90 um^2 its gate capacitance cuts the coupling ratio to 0.72 to 0.79
 and its gate leakage grows to 16 to 47 pA against a few pA of vpr unit current, so the
-pair stays small and its 3 mV at 3 sigma is budgeted. With the noise at 2.05 to 2.29 mV rms,
+pair stays small and its 3 mV at 3 sigma is budgeted. With the noise at 2.08 to 2.19 mV rms,
 the eye rows ask for 4 sigma, and the threshold error of up to 2.5 mV over 60 samples
 comes out of the margin above that.
 
-The trip does not scale with the chain's gain. Over the psrr bench's 20 samples the gain
-from det - rep to the slicer spreads from 25.8 to 34.1 dB at fast and from 31.8 to
-34.7 dB at tt, because an offset at the preamp output pushes its mirror out of
-saturation (design review D2 and G1). A threshold that follows the gain would need the
-mark level at the slicer, which the coupling does not hold, so the fix is left to the
-preamp's output window.
+The trip does not scale with the chain's gain. With the offset loop the gain spreads by
+at most 0.5 dB over the samples of a corner, within the 1.5 dB that a fixed threshold
+allows, so the threshold stays fixed (design review D2, E2 and G1).
 
 ### Power-up and brown-out
 
@@ -300,21 +347,25 @@ under vss, and it comes back up with the supply, so the gates are held again.
 
 The coupling nodes also start far below their returns. If dout comes up high, the strong
 paths are open, and after a dropout outn came back about 40 mV under vthr, which kept dout
-high for over 10 ms. The coupling therefore has a hold of its own, four times as slow
-(2 pF and six 0.5/20 um units), and its switch drive spaceon is NAND(dout, holdb), so both
-strong paths return their nodes while that hold is high, whatever dout reads. Marks are
+high for over 10 ms. The coupling therefore has a hold of its own, slower than the
+detectors' (2 pF and six 0.5/20 um units, with a thick-oxide inverter whose gate draws no
+current from hold), and its switch drive spaceon is NAND(dout, holdb), so both strong
+paths return their nodes while that hold is high, whatever dout reads. Marks are
 read through the hold, because the strong paths' corner (88 to 158 Hz) hardly moves a
 10 us mark. With dout held high outn's ten strong units, whose source at vthr gives each
 exp(T/(n UT)) = 1.32 to 1.41 more current than outp's twelve, also bring the slicer down.
 
 `make powerup` runs the receiver at baseband through a 20 us supply ramp, a dip to 0.5 V
 and a dropout to 0 V for 200 us, with dout held high by a bench device until after the
-supply is back and a -50 dBm mark every 100 us. In the run of 2026-12-25 (extracted core)
-the first mark from which every mark is read comes at 0.8 to 1.3 ms after power-up, 0.1 to
-0.5 ms after the brown-out and 1.5 to 2.3 ms after the dropout, against the 5 ms of rows
-`powerup_first_mark`, `brownout_first_mark` and `dropout_first_mark`
-(`signoff/long/powerup.toml`). The run takes about 12 minutes on four processes, too long
-for CI, and its table is kept in `doc/design_review.rst` (finding D7). A brown-out that
+supply is back and a -50 dBm mark every 100 us. In the run of 2026-12-26 (extracted core,
+reltol 1e-5) the first mark from which every mark is read comes at 0.7 to 2.6 ms after
+power-up, 0.2 to 1.8 ms after the brown-out and 1.1 to 1.8 ms after the dropout, against
+the 5 ms of rows `powerup_first_mark`, `brownout_first_mark` and `dropout_first_mark`
+(`signoff/long/powerup.toml`). The run takes about 20 minutes on three processes, too long
+for CI, and its table is kept in `doc/design_review.rst` (finding D7). The offset loop's
+held nodes are tied to out and mir while the coupling's hold is high, and from power-up on
+a mismatch sample (seed 8 at fast, seed 19 at slow, one run each with the loop sensing)
+out - mir settles at +7.4 mV within 60 ms and at +0.7 mV within 50 ms. A brown-out that
 outlasts the bias (1 ms or more at 0.4 to 0.6 V) re-arms hold only weakly and was not run
 (design review H2).
 
@@ -329,7 +380,11 @@ same solution under their own names (`nodesets_core.sp`, `nodesets_blocks.sp`). 
 Newton finds the true point only by continuation: the script walks from the typical
 solution through slow models at 27 C and 1.2 V, down in supply and then in temperature.
 The rx, preamp, offset, headroom and envdet benches print det, and the rows det_rest, rx_det_rest, offset_det_rest,
-headroom_det_rest and envdet_det_rest fail on a false point.
+headroom_det_rest and envdet_det_rest fail on a false point. The offset loop adds another
+false point, with both held nodes about 0.3 V under out and mir; the script's first solve
+starts from the designed bias levels and the loop's held nodes at out, and the psrr bench
+prints each sample's larger gap between a held node and its sense node (row
+loop_held_gap, 50 mV).
 
 ### Supply rejection
 
@@ -501,7 +556,7 @@ the coil by its 22.9 ohm series resistance. Design failures met on the way are k
 
 The core is drawn, and `signoff/instar.toml` lists it with its layout in place of envdet
 and preamp, so every bench that instantiates core (rx, noise, psrr, preamp, offset, power,
-envdet_rf, match_ac, accouple_ac, clamp, burst and eye) simulates its extracted netlist,
+envdet_rf, match_ac, accouple_ac, clamp, burst, offsetloop and eye) simulates its extracted netlist,
 and fails if the layout is missing. These benches probe the core at its ports, and at the
 detector gate under its extracted name. headroom and preamp_ro read the preamp's devices,
 which the extraction renumbers, so they instantiate the detector and preamp schematics
@@ -513,7 +568,7 @@ failures too:
 | target | what it runs | record |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
-| `make eye-sample` | the eye bench on the lowest-gain mismatch sample of the psrr bench at tt, slow and fast | `doc/eye_sample.txt` |
+| `make eye-sample` | the eye bench on the lowest-gain mismatch sample of the psrr bench at tt, slow and fast, with 1000 bits of data before the read | `doc/eye_sample.txt` |
 | `make powerup` | power-up, brown-out to 0.5 V and dropout to 0 V with dout held high | `doc/design_review.rst`, D7 |
 | `make halving` | the RF benches' detector step at a halved step and a tighter reltol, and the twin-carrier bench | `doc/design_review.rst`, G2 |
 
@@ -522,4 +577,7 @@ which is 0.1444 V at ss, 1.08 V, 0 C with bcs passives and 0.2704 V at ff, 1.32 
 wcs passives, against 0.15 to 0.25 V. det follows the rhigh level resistor against the
 rppd resistor that sets the bias current, and three other level networks did no better
 (`doc/failures.md`, Crossings); the rows stand in `signoff/pending`. The coupling corner is
-177 Hz at ff, 1.08 V, 70 C, the highest of the crossings.
+177 Hz at ff, 1.08 V, 70 C, the highest of the crossings. The run was repeated on 2026-12-26
+with the offset loop and its own bench: the rows stand as before, the preamp's gain at
+1 kHz is 32.8 dB at ff, 1.08 V, 70 C, and the loop starts sensing 0.205 ms after the last
+mark there, the shortest of the crossings against the row's 0.2 ms.

@@ -16,15 +16,18 @@ specification's ranges, outside CI, and is held to the limit of its row in signo
 | row | limit | ss_cold_high | ff_hot_low | ff_cold_high | ss_bcs | ff_wcs | status |
 |---|---|---|---|---|---|---|---|
 | startup | at most 100 | 24.79 us | 16.88 us | 16.8 us | 19.36 us | 21.74 us | met on the schematic |
-| envdet_det_rest | at least 0.15 and at most 0.25 | 0.2155 V | 0.1738 V | 0.1803 V | 0.1444 V | 0.2704 V | missed on the schematic |
+| envdet_det_rest | at least 0.15 and at most 0.25 | 0.2155 V | 0.1738 V | 0.1803 V | 0.1445 V | 0.2704 V | missed on the schematic |
 | envdet_step | at least 0.5 | 0.8765 mV | 0.7215 mV | 0.9191 mV | 0.9044 mV | 0.6472 mV | met on the schematic |
 | envdet_gate | at least 9 | 11.04 mV | 11.51 mV | 11.4 mV | 11.35 mV | 10.73 mV | met on the schematic |
 | match_resonance | at least 825 and at most 911 | 844.6 MHz | 892.5 MHz | 896.2 MHz | 898 MHz | 840.6 MHz | met on the schematic |
-| match_det_rest | at least 0.15 and at most 0.25 | 0.2155 V | 0.1738 V | 0.1803 V | 0.1445 V | 0.2704 V | missed on the schematic |
-| preamp_gain | at least 30 | 35.33 dB | 33.73 dB | 34.4 dB | 34.92 dB | 34.35 dB | met on the schematic |
+| match_det_rest | at least 0.15 and at most 0.25 | 0.2155 V | 0.1738 V | 0.1803 V | 0.1444 V | 0.2704 V | missed on the schematic |
+| preamp_gain | at least 30 | 34.98 dB | 32.78 dB | 33.96 dB | 34.62 dB | 33.96 dB | met on the schematic |
 | det_rest | at least 0.15 and at most 0.25 | 0.2155 V | 0.1738 V | 0.1802 V | 0.1444 V | 0.2704 V | missed on the schematic |
 | coupling_ratio | at least 0.8 | 0.9742 | 0.9522 | 0.964 | 0.9599 | 0.9685 | met on the schematic |
-| coupling_corner | at most 200 | 56.16 Hz | 177.2 Hz | 91.59 Hz | 141.5 Hz | 108.7 Hz | met on the schematic |
+| coupling_corner | at most 200 | 56.16 Hz | 177.2 Hz | 91.6 Hz | 141.5 Hz | 108.8 Hz | met on the schematic |
 | coupling_det_rest | at least 0.15 and at most 0.25 | 0.2155 V | 0.1738 V | 0.1802 V | 0.1444 V | 0.2704 V | missed on the schematic |
+| loop_held_drift | at least -20 and at most 20 | 0.2353 uV | 0.3546 uV | 6.172 uV | 1.496 uV | 8.137 uV | met on the schematic |
+| loop_idle_data | at most 0.1 | 0.0001131 V | 0.0001597 V | 0.0001722 V | 0.0001121 V | 0.0001491 V | met on the schematic |
+| loop_idle_delay | at least 0.2 and at most 5 | 1.32 ms | 0.2052 ms | 0.3523 ms | 0.7799 ms | 0.3542 ms | met on the schematic |
 
 Verdict of the run: `SIGNOFF OPEN crossings (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`

@@ -465,5 +465,76 @@ and the marks only 3.8 mV over the falling trip. The decision-directed coupling 
 spaces at their return whatever the gain, so the whole loss falls on the mark side, where
 S at the slicer (about 13 mV) is little more than T (9.6 mV). The first run of the target
 read 7.7 sigma on that corner's weakest sample only because the eye's RF step then read
-25% high. Fix: not built; a threshold that follows the chain's gain, or a slow offset loop
-that keeps the preamp in its window (pending eye_gain_tracking).
+25% high. Fix: the offset loop (section Offset loop below) keeps the preamp in its window,
+and the least sample gain at fast is now 33.2 dB.
+
+**Weakest sample read before its coupling had settled.** With the offset loop in place,
+`make eye-sample` read 3.73 sigma on fast sample 8 (33.2 dB), every bit right. Its spaces
+sat 11.4 mV under -T and were still rising by 3.1 mV across the 500 bits read, because the
+decision-directed coupling settles in data at about half its corner, and 400 bits of data
+before the read were not enough for this sample. Fix: the target runs 1000 bits before the
+read (EYE_SETTLE_BITS, read by scripts/eye.py), and reads 5.19 sigma there, with the spaces
+at -16.0 mV and still rising by 1.4 mV. The eye row keeps 400 bits, over which the nominal
+corners drift by at most 1.0 mV, to stay within the CI time.
+
+## Offset loop
+
+**Held nodes pumped in every space.** The first cut of the offset loop (ip/offsetloop.sp)
+sensed out and mir through a switch at out, closed whenever spaceon was high. The switch
+opens only once the comparator has read a mark, so in those microseconds the end of the
+stack charged to the mark level, and that charge then went to the held node. In the burst
+bench at fast the held difference rose by 60 uV during one 16-mark burst, and the droop
+went from 1.08 to 1.18 mV (`signoff sim signoff/instar.toml burst clamp accouple_ac
+--corner fast` of 2026-12-26, extracted core). In random data the same charge, a few aC a
+mark against 28 GOhm, would carry the held nodes toward the mark level. Fix: the loop
+senses only after about 0.24 to 1.2 ms without a mark (node quiet and its inverter), and the
+switch sits after the second unit of each stack. The burst droop at fast is then 1.05 mV
+against 1.08 mV without the loop, and the held difference moves by at most 1.8 uV through
+the offsetloop bench's data (`signoff run -j 5 signoff/instar.toml` of 2026-12-26).
+
+**Thin-oxide gate leakage into the idle timer.** With a 0.3/10 um sg13_lv_nmos as the
+idle inverter's input, quiet fell from 1.32 to 0.69 V within the eight spaces of PRBS-9
+data at fast, and the switches' gate rose to 0.19 V mid-burst (offsetloop bench at fast of
+2026-12-26). A dc run of that device at ff, 70 C and VGS 1.32 V gives 15.5 nA of gate
+current, ten times the timer's sink. Fix: the inverter and the pull-up are sg13_hv devices,
+whose thick oxide leaks nothing; the gate then stays under 0.2 mV through the data. The
+coupling's own hold inverter (xholdn, sg13_lv_nmos 0.3/10 um) has the same leak into its
+hold node, so its hold time at fast is set by that leakage rather than by its sink; the
+power-up, brown-out and dropout rows hold with it as it is.
+
+**Stack wells moved off vgb.** A run from power-up on fast sample 8 with dout held high
+showed heldo - out falling by about 3 mV/ms, which was read as the held-side p+ junctions,
+70 mV above their wells on vgb at fast (vgb 0.262 V, out 0.335 V), leaking into vgb. The
+wells were moved to out and mir, and then to the held nodes. Both were worse: on out, every
+mark coupled into the stack through the well junctions and the held difference moved by
+68 uV over the offsetloop bench's data at fast; on the held nodes, each unit's gate-to-well
+current (gate on vpr 86 mV under the well) drained the held nodes at about 0.8 mV/ms, and
+the difference by 34 uV (`signoff sim signoff/instar.toml offsetloop --corner tt,slow,fast`
+of 2026-12-26). The 3 mV/ms of the first run had been out moving, not the held node: det -
+rep was still settling on the detector gates' 45 ms stacks, and heldo - out followed out.
+Fix: the wells are back on vgb, where that gate-to-well current flows between two driven
+nets; the held difference moves by 0.3 to 3.8 uV over the bench's data.
+
+**Pair gate leakage through the stack at slow.** With a 4/2 um correction pair the held
+out node of slow sample 19 sat 80 mV above out and the held mir node 30 mV above mir, so
+out - mir rested at -56 mV over the 20 psrr samples at slow (-25 to +27 mV at tt and fast).
+The pair's gate current flows through the stack, whose resistance rises about e-fold for
+every 30 mV that its node falls against vpr, so the low side drops more. Fix: a 2/1 um pair,
+a quarter of the gate area at the same IC; slow then spans -23 to +26 mV (`signoff sim
+signoff/instar.toml psrr --samples 20` of 2026-12-26, extracted core).
+
+**Power-up with the held nodes at vss.** Both held nodes start at vss, where the pair's
+gates sit 0.34 V under its drains and the pair runs in triode from tail to out and mir,
+shunting out to mir; the end units of each stack are then off, so only their leakage lifts
+the held nodes. A fresh reading of the loop found the gain from det - rep to out - mir at
+3 to 14 dB at power-up and 25 ms (fast) to 0.4 s (slow) before the held nodes pass 0.1 V.
+Fix: two switches tie each held node to its sense node while the coupling's hold is high
+after power-up or a dropout.
+
+**Newton at the comparator's flip after a brown-out.** With the coupling's hold inverter
+thick-oxide, its hold lasts its designed time at fast, and the comparator then flips while
+the hold still closes both space paths. In `make powerup` of 2026-12-26 the brown-out and
+dropout runs at fast stopped there at reltol 1e-4 (timestep too small on dout, at 0.52 and
+1.35 ms). The same brown-out deck ran through at reltol 1e-5, and also at 1e-4 with either
+the coupling's or the loop's thick-oxide inverter put back to thin oxide, so the stop is
+Newton's, not the circuit's. Fix: signoff/long/powerup.toml runs at reltol 1e-5.
