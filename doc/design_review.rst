@@ -591,9 +591,9 @@ without mismatch).
      - An RF eye run would take hours a corner.
      - minor
      - The eye runs at baseband with a stand-in step, about 6 minutes a corner; rx keeps
-       one mark, about 6 minutes a corner. The whole ``signoff run`` of
-       ``signoff/instar.toml`` took 21 minutes on eight ngspice processes, and one whole
-       ``bash .ci/run`` on a clean clone 22 min 46 s on 8 cores (2026-12-26).
+       one mark, about 6 minutes a corner. One whole ``bash .ci/run`` on a clean clone took
+       22 min 46 s on 8 cores before the offset loop and 26 min 10 s with it (both
+       2026-12-26), against the 30 minutes of the budget.
      - README, Verification.
    * - G6
      - The slow power-up "lock" was an abort at a sharp release, not the circuit.

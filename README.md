@@ -52,9 +52,10 @@ coupling, offset loop, gainstage and comparator as schematics, and "schematic" i
 block from its netlist. Each bench runs at tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, high
 resistance and capacitance) and fast (ff, 1.32 V, 70 C), with 20 fixed-seed mismatch samples
 where the row asks for them. Unmet rows stand in `signoff/pending` with their best figures
-and attempts. One whole `bash .ci/run` on a clean clone took 22 min 46 s on 8 cores before
-the offset loop (2026-12-26, signoff/instar.toml SIGNOFF OPEN with 27 of 44 rows met and
-every other on the pending list, signoff/core.toml SIGNOFF PASS).
+and attempts. One whole `bash .ci/run` on a clean clone of commit 7e93979 took 26 min 10 s
+on 8 cores (2026-12-26: signoff/instar.toml SIGNOFF OPEN with 32 of 48 items met and every
+other on the pending list, signoff/core.toml SIGNOFF PASS), and its figures equal those of
+the run above in every row and corner.
 
 Rows of the specification:
 
@@ -127,8 +128,9 @@ caught.
 
 The rx bench took 4 min 53 s at tt on one core (one ngspice thread; `signoff sim
 signoff/instar.toml rx --corner tt` of 2026-12-25, first cut on the schematic); on the
-extracted core it took about 5 minutes a corner in the run above. Its waveforms at tt,
-from that run (extracted core):
+extracted core with the offset loop it took about 7.6 minutes a corner in the CI run of
+commit 7e93979, beside seven other processes. Its waveforms at tt, from that run (extracted
+core):
 
 ![det - rep, out - mir, outp - outn, the comparator inputs gout and gmir, and dout at tt](doc/rx_tt.png)
 
