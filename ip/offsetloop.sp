@@ -43,10 +43,10 @@ xpm7 pm6 vpr pm7 vgb sg13_lv_pmos w=1u l=10u ng=1 $ matched to xpo7
 xpm8 pm7 vpr heldm vgb sg13_lv_pmos w=1u l=10u ng=1 $ matched to xpo8
 
 * Power-on precharge
-* Both held nodes start at vss, where the pair runs in triode and shunts out to mir (the
-* gain falls to 3 to 14 dB), and the end units of each stack are off, so the stack alone
-* takes 25 ms (fast) to 0.4 s (slow) to lift them. While the coupling's hold is high after
-* power-up or a dropout, these switches tie each held node to its sense node.
+* Both held nodes start at vss, where the pair runs in triode and shunts out to mir, and
+* the end units of each stack are off, so the stacks alone would take tens of ms or more to
+* lift them. While the coupling's hold is high after power-up or a dropout, these switches
+* tie each held node to its sense node.
 xpro out hold heldo vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ on at VGS near 0.8 V while hold is high; off at VGS -0.34 V once hold is at vss
 xprm mir hold heldm vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ matched to xpro
 
