@@ -531,6 +531,14 @@ the held nodes. A fresh reading of the loop found the gain from det - rep to out
 Fix: two switches tie each held node to its sense node while the coupling's hold is high
 after power-up or a dropout.
 
+**First operating point lost with the loop in place.** Once the loop had its idle gate,
+`scripts/nodesets.py` found no sane operating point at tt from zero: every option set fell
+to ngspice's transient fallback with vpr near 0.68 V, where the bias has not started and
+the detector gates and held nodes float. Fix: the first solve starts from the designed
+levels of the bias nets, det, rep, out and mir, the held nodes at out and the idle gate
+open; from there Newton finds the true point at tt, and the walk to slow and 1.32 V is as
+before.
+
 **Newton at the comparator's flip after a brown-out.** With the coupling's hold inverter
 thick-oxide, its hold lasts its designed time at fast, and the comparator then flips while
 the hold still closes both space paths. In `make powerup` of 2026-12-26 the brown-out and
