@@ -1,0 +1,761 @@
+"""Front-end model parameters from block runs"""
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from eyemeasure import MeasureError, read_columns
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "instar_afe.va"
+BENCHES = ROOT / "benches"
+
+# Names of the bench controls as the benches give them, and as the model takes them.
+# force is a Verilog keyword, so the model calls that parameter forced.
+CONTROLS = {"tshift": "tshift", "force": "forced", "forced": "forced", "vdd0": "vdd0"}
+
+# Pseudo-resistor units of the coupling, as in ip/accouple.sp
+STRONG_P = 12
+STRONG_N = 10
+
+# Comparator loop gain g h of the model
+LOOP = 20.0
+
+# Sweep of one pseudo-resistor unit against its return
+UNIT_SPAN = 0.06
+UNIT_STEP = 0.002
+
+# Gainstage sweep about its trip, at the slicer
+STAGE_SPAN = 0.03
+STAGE_STEP = 5e-5
+
+# Comparator ramp and step about its trip
+RAMP_SPAN = 0.08
+RAMP_TIME = 600e-6
+STEP_SIZE = 0.1
+
+# Detector run: the carrier is on from 2 us to 4.5 us, then off to 6 us
+CARRIER_ON = 2.0e-6
+CARRIER_OFF = 4.5e-6
+RF_STOP = 6.0e-6
+CARRIER_PERIOD = 1 / 868e6
+WINDOW = 10 * CARRIER_PERIOD
+WINDOWS = 40
+
+RF_DECK = """* Detector step, gate amplitude, rise and fall at -50 dBm
+.include {header}
+.include {netlist}
+.include {root}/benches/parts/rfsource.sp
+.include {root}/benches/parts/coil.sp
+.include {root}/benches/parts/pad.sp
+
+xsource source 0 rfsource prf_dbm=-50 tsettle=0.5u tspace=1.5u tmark=2.5u
+xcoil source rfin coil
+xpad rfin 0 pad
+xcm rfin 0 cap_cmim w=12.7u l=12.7u
+cwrf rfin 0 15f
+vdd vdd 0 {{vdd}}
+xcore rfin det rep out mir vgb vbn vbp vpr vdd 0 core
+xbias vbn vbp vgb vref vthr vpr vdd 0 bias
+.include {root}/benches/nodesets_core.sp
+.options itl1=5000
+
+.control
+set num_threads=1
+save v(det) v(rep) v(xcore.xdet_gate)
+
+* Settings of envdet_rf, so that both benches read the same step
+option method=trap reltol=1e-6 vntol=1e-5 trtol=1000 itl1=20000
+tran 20p {stop} 0 20p
+let diff = v(det) - v(rep)
+meas tran space_v avg diff from=1.5u to=2u
+meas tran mark_v avg diff from=4u to=4.5u
+meas tran after_v avg diff from={after_from} to={stop}
+meas tran gate_hi max v(xcore.xdet_gate) from=4.3u to=4.5u
+meas tran gate_lo min v(xcore.xdet_gate) from=4.3u to=4.5u
+let step_mv = 1000*(mark_v - space_v)
+let gate_mv = 500*(gate_hi - gate_lo)
+let after_mv = 1000*(after_v - space_v)
+print step_mv gate_mv after_mv
+
+* Average whole carrier periods after each edge
+let index = 0
+while index < {windows}
+  let rise_from = {on} + index*{window}
+  let rise_to = rise_from + {window}
+  let fall_from = {off} + index*{window}
+  let fall_to = fall_from + {window}
+  meas tran rise_avg avg diff from=$&rise_from to=$&rise_to
+  meas tran fall_avg avg diff from=$&fall_from to=$&fall_to
+  echo rise_window_$&index = $&rise_avg
+  echo fall_window_$&index = $&fall_avg
+  let index = index + 1
+end
+.endc
+.end
+"""
+
+PREAMP_DECK = """* Preamplifier gain and supply gain with its loads in place
+.include {header}
+.include {netlist}
+.include {root}/benches/parts/pad.sp
+
+* Baseband drive at rfin through the source and the coil's series resistance
+vsup vdd 0 dc {{vdd}} ac 0
+vsig open 0 dc 0 ac 1
+rsig open src 50
+rcoil src rfin 22.9
+xpad rfin 0 pad
+xcm rfin 0 cap_cmim w=12.7u l=12.7u
+cwrf rfin 0 15f
+
+* Core, bias, offset loop, coupling and gainstage as in the receiver
+* dout is held low by vdout, so the strong space paths are closed.
+vdout dout 0 0
+xbias vbn vbp vgb vref vthr vpr vdd 0 bias
+xcore rfin det rep out mir vgb vbn vbp vpr vdd 0 core
+xacc out mir outp outn vref vthr vpr vbn dout spaceon hold vdd 0 accouple
+xloop out mir spaceon hold vgb vpr vbn vbp vdd 0 offsetloop
+xgain outp outn gout gmir vbp vdd 0 gainstage
+cwout out 0 3f
+cwmir mir 0 3f
+cwoutp outp 0 3f
+cwoutn outn 0 3f
+cwgout gout 0 3f
+cwgmir gmir 0 3f
+.include guesses.sp
+.options itl1=5000
+
+.control
+set num_threads=1
+op
+let vdd_v = v(vdd)
+let det_v = v(det)
+let out_mv = 1000*(v(out) - v(mir))
+print vdd_v det_v out_mv
+
+* Gain from det - rep to out - mir
+ac dec 10 1k 300k
+let gain = (v(out) - v(mir))/(v(det) - v(rep))
+let share = v(out)/(v(out) - v(mir))
+let gain_re = real(gain)
+let gain_im = imag(gain)
+let share_re = real(share)
+set wr_singlescale
+set wr_vecnames
+wrdata preamp_gain.txt gain_re gain_im share_re
+
+* Supply to out - mir
+alter vsig ac = 0
+alter vsup ac = 1
+ac dec 10 10k 200k
+let supply = mag(v(out) - v(mir))
+wrdata preamp_supply.txt supply
+.endc
+.end
+"""
+
+SLICER_DECK = """* Pseudo-resistor unit, coupling capacitor, gainstage and comparator
+.include {header}
+.include {netlist}
+
+vsup vdd 0 {{vdd}}
+vdig vddd 0 {{vdd}}
+xbias vbn vbp vgb vref vthr vpr vdd 0 bias
+cwvref vref 0 10f
+cwvthr vthr 0 10f
+cwvpr vpr 0 10f
+
+* One vpr unit against each return
+vunit sweep 0 dc 0
+bunitp unitp 0 v=v(vref)+v(sweep)
+bunitn unitn 0 v=v(vthr)+v(sweep)
+vsensep unitp drainp 0
+vsensen unitn drainn 0
+xunitp drainp vpr vref vdd sg13_lv_pmos w=1u l=10u ng=1
+xunitn drainn vpr vthr vdd sg13_lv_pmos w=1u l=10u ng=1
+
+* Coupling capacitor alone
+vcap plate 0 dc 0 ac 1
+xcap plate 0 cap_cmim w=35u l=35u
+
+* Gainstage with the comparator and the correlator input as its load
+* The inputs rest at vref and vthr as the coupling holds them in a space; vstage adds
+* the slicer offset, and the AC drive is split between the two inputs.
+einp inpref 0 vref 0 1
+einn innref 0 vthr 0 1
+vstage inpsrc inpref dc 0 ac 0.5
+vstagen innsrc innref dc 0 ac 0.5 180
+vleakp inpsrc inp 0
+vleakn innsrc inn 0
+xgain inp inn gout gmir vbp vdd 0 gainstage
+xcmp gout gmir dout vbp vdd 0 comparator
+xload dbuf dout vddd 0 sg13g2_buf_1
+cwoutp inp 0 3f
+cwoutn inn 0 3f
+cwgout gout 0 3f
+cwgmir gmir 0 3f
+cwdout dout 0 20f
+
+* Comparator alone, its inn at the gainstage's gmir
+emirror cmpinn 0 gmir 0 1
+bdrive cmpinp 0 v=v(gmir)+v(ramp)
+vramp ramp 0 pwl({ramp})
+xcmpalone cmpinp cmpinn cmpout vbp vdd 0 comparator
+xloadalone cmpbuf cmpout vddd 0 sg13g2_buf_1
+cwcmp cmpout 0 20f
+
+.include guesses.sp
+.nodeset v(dout)=0 v(cmpout)=0
+.options itl1=5000 chgtol=1e-18 abstol=1e-14
+
+.control
+set num_threads=1
+
+* Rest in a space
+op
+let vdd_v = v(vdd)
+let t_mv = 1000*(v(vthr) - v(vref))
+let leakp_pa = 1e12*i(vleakp)
+let leakn_pa = 1e12*i(vleakn)
+let stage_rest_mv = 1000*(v(gout) - v(gmir))
+print vdd_v t_mv leakp_pa leakn_pa stage_rest_mv
+let from_v = v(vthr) - v(vref) - {stage_span}
+let to_v = v(vthr) - v(vref) + {stage_span}
+set stage_from = "$&from_v"
+set stage_to = "$&to_v"
+set wr_singlescale
+set wr_vecnames
+
+* Sweep one unit
+dc vunit -{unit_span} {unit_span} {unit_step}
+let unitp = i(vsensep)
+let unitn = i(vsensen)
+wrdata slicer_unit.txt unitp unitn
+
+* Capacitor at 10 kHz
+ac lin 1 10k 10k
+let cap_pf = 1e12*abs(imag(i(vcap)))/(2*pi*10e3)
+print cap_pf
+
+* Gainstage transfer about its trip
+dc vstage $stage_from $stage_to {stage_step}
+let slicer = v(inp) - v(inn)
+let stage = v(gout) - v(gmir)
+wrdata slicer_stage.txt slicer stage
+meas dc stage_trip_v when stage=0 cross=1
+alter vstage dc = $&stage_trip_v
+op
+let stage_trip_mv = 1000*(v(inp) - v(inn))
+let stage_mv = 1000*(v(gout) - v(gmir))
+print stage_trip_mv stage_mv
+
+* Gain, pole and input capacitance at the trip
+ac dec 10 100 10meg
+let stage_re = real(v(gout) - v(gmir))
+let stage_im = imag(v(gout) - v(gmir))
+let input_p = imag(i(vleakp))
+let input_n = imag(i(vleakn))
+wrdata slicer_stage_ac.txt stage_re stage_im input_p input_n
+
+* Comparator trips on a slow ramp and its delay on steps
+save v(cmpinp) v(cmpinn) v(cmpout) v(vdd)
+tran 0.2u {ramp_stop} 0 0.2u
+let input = v(cmpinp) - v(cmpinn)
+let output = v(cmpout)
+let supply = v(vdd)
+wrdata slicer_comparator.txt input output supply
+.endc
+.end
+"""
+
+
+def run_deck(deck, name, folder):
+    """Run one deck in folder and return its `name = value` figures"""
+    path = Path(folder) / name
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=1800)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"ngspice did not run {name}: {error}") from error
+    log = done.stdout + done.stderr
+    (Path(folder) / (path.stem + ".log")).write_text(log)
+    if done.returncode != 0 or ngspice_failed(log):
+        raise MeasureError(f"ngspice failed on {name}; see {path.stem}.log")
+    return figures(done.stdout)
+
+
+def ngspice_failed(log):
+    return bool(re.search(r"(?m)^\s*Error|simulation interrupted|Transient op started|"
+                          r"timestep too small|no such vector|measure.*failed", log, re.I))
+
+
+def figures(text):
+    """Numeric `name = value` lines of ngspice output"""
+    values = {}
+    for match in re.finditer(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", text):
+        try:
+            values[match[1]] = float(match[2])
+        except ValueError:
+            continue
+    return values
+
+
+def need(values, names, deck):
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise MeasureError(f"{deck} printed no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def plausible(name, value, low, high):
+    if not low <= value <= high:
+        raise MeasureError(f"{name} = {value:.6g} is outside {low:g} to {high:g}")
+    return value
+
+
+def guesses(names, prefixes=("xbias.",)):
+    """Receiver guesses for the bias and core nets that a block deck holds"""
+    lines = []
+    for line in (BENCHES / "nodesets_core.sp").read_text().splitlines():
+        match = re.match(r"\.nodeset v\(([^)]+)\)", line)
+        if match and (match[1] in names or match[1].startswith(prefixes)):
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# ---- Detector -------------------------------------------------------------------
+
+def window_means(tau, starts, window, edge):
+    """Mean over each window of 1 - exp(-(t - edge)/tau), zero before edge"""
+    result = []
+    for start in starts:
+        begin = max(start, edge)
+        end = start + window
+        if end <= begin:
+            result.append(0.0)
+            continue
+        integral = (end - begin) - tau * (math.exp(-(begin - edge) / tau) - math.exp(-(end - edge) / tau))
+        result.append(integral / window)
+    return np.array(result)
+
+
+def settle_time(starts, means, window, edge):
+    """Time constant of a unit exponential settling from window means of its normalised step"""
+    starts = np.asarray(starts, dtype=float)
+    means = np.asarray(means, dtype=float)
+    if len(starts) != len(means) or len(means) < 5 or not np.all(np.isfinite(means)):
+        raise MeasureError("detector windows are missing or not finite")
+    if not 0.5 < float(np.mean(means[-5:])) < 1.5:
+        raise MeasureError(f"detector did not settle near its step (last windows {means[-5:]})")
+    fit = least_squares(lambda log_tau: window_means(math.exp(log_tau[0]), starts, window, edge) - means,
+                        [math.log(50e-9)], bounds=([math.log(1e-10)], [math.log(1e-5)]))
+    if not fit.success:
+        raise MeasureError(f"detector settling fit failed: {fit.message}")
+    return math.exp(fit.x[0])
+
+
+def detector(header, netlist, folder):
+    """Match gain, square-law factor and time constants from one RF run"""
+    on = CARRIER_ON + 15e-9
+    off = CARRIER_OFF - 15e-9
+    deck = RF_DECK.format(header=header, netlist=netlist, root=ROOT, stop=f"{RF_STOP:.9g}",
+                          after_from=f"{RF_STOP - 0.5e-6:.9g}", windows=WINDOWS, window=f"{WINDOW:.9g}",
+                          on=f"{on:.9g}", off=f"{off:.9g}")
+    values = run_deck(deck, "model_rf.sp", folder)
+    step_mv, gate_mv, after_mv = need(values, ["step_mv", "gate_mv", "after_mv"], "model_rf.sp")
+    plausible("detector step (mV)", step_mv, 0.05, 10)
+    plausible("gate amplitude (mV)", gate_mv, 1, 100)
+    plausible("level after the carrier (mV)", after_mv, -0.2 * step_mv, 0.2 * step_mv)
+    names = [f"rise_window_{index}" for index in range(WINDOWS)]
+    rise = np.array(need(values, names, "model_rf.sp")) * 1e3 / step_mv
+    names = [f"fall_window_{index}" for index in range(WINDOWS)]
+    fall = 1 - np.array(need(values, names, "model_rf.sp")) * 1e3 / step_mv
+    starts = np.arange(WINDOWS) * WINDOW
+    tau_rise = settle_time(starts, rise, WINDOW, 15e-9)
+    tau_fall = settle_time(starts, fall, WINDOW, 15e-9)
+    source_mv = 1e3 * math.sqrt(8 * 50 * 1e-3 * 10 ** (-50 / 10))
+    return {
+        "gmatch": gate_mv / source_mv,
+        "kdet": (step_mv * 1e-3) / (gate_mv * 1e-3) ** 2,
+        "tau_rise": tau_rise,
+        "tau_fall": tau_fall,
+    }
+
+
+# ---- Preamplifier ---------------------------------------------------------------
+
+def single_pole(frequency, response):
+    """Gain and pole frequency of a / (1 + j f / fp) fitted to complex points"""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if len(frequency) < 3 or np.any(response == 0) or not np.all(np.isfinite(response)):
+        raise MeasureError("too few or broken points for a single-pole fit")
+    inverse = 1 / response
+    gain = 1 / float(np.mean(inverse.real))
+    slope = float(np.sum(frequency * inverse.imag) / np.sum(frequency ** 2))
+    if not gain > 0 or not slope > 0:
+        raise MeasureError(f"response is no low-pass single pole (gain {gain:.4g}, slope {slope:.4g})")
+    return gain, 1 / (gain * slope)
+
+
+def preamp(header, netlist, folder):
+    names = ["vbn", "vbp", "vgb", "vref", "vthr", "vpr", "det", "rep", "out", "mir"]
+    (Path(folder) / "guesses.sp").write_text(guesses(names, ("xbias.", "xcore.")))
+    deck = PREAMP_DECK.format(header=header, netlist=netlist, root=ROOT)
+    values = run_deck(deck, "model_preamp.sp", folder)
+    vdd, det_v, out_mv = need(values, ["vdd_v", "det_v", "out_mv"], "model_preamp.sp")
+    plausible("det at rest (V)", det_v, 0.1, 0.35)
+    plausible("out - mir at rest (mV)", out_mv, -100, 100)
+    gain = read_columns(Path(folder) / "preamp_gain.txt", ["frequency", "gain_re", "gain_im", "share_re"])
+    response = gain["gain_re"] + 1j * gain["gain_im"]
+    a1, f1 = single_pole(gain["frequency"], response)
+    plausible("preamp gain", a1, 10, 300)
+    plausible("preamp pole (Hz)", f1, 10e3, 2e6)
+    low = gain["frequency"] <= 2e3
+    share = float(np.mean(gain["share_re"][low]))
+    plausible("share of out - mir on out", share, 0.5, 1.2)
+    supply = read_columns(Path(folder) / "preamp_supply.txt", ["frequency", "supply"])
+    model = np.abs(a1 / (1 + 1j * supply["frequency"] / f1))
+    psr = float(np.max(supply["supply"] / model))
+    plausible("supply gain referred to det - rep", psr, 0, 0.1)
+    return {"a1": a1, "f1": f1, "share": share, "psr": psr, "vdd0": vdd}
+
+
+# ---- Coupling, gainstage and comparator ------------------------------------------
+
+def unit_fit(voltage, current, offset=0.0):
+    """Fit i0 (exp((v + offset)/vt) - exp(offset/vt)) + ioff to one unit's sweep
+
+    v is the node against its return and offset the return against vref. ioff is the
+    current that the unit draws from the node at v = 0, mostly through its gate.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(voltage) < 5 or len(voltage) != len(current) or not np.all(np.isfinite(current)):
+        raise MeasureError("unit sweep is missing or not finite")
+    if not np.any(voltage < -0.02) or not np.any(voltage > 0.02):
+        raise MeasureError("unit sweep does not reach 20 mV on both sides of its return")
+    if not (current[voltage < -0.01] < 0).all() or not (current[voltage > 0.01] > 0).all():
+        raise MeasureError("unit current does not follow the sign of its voltage")
+    scale = float(np.max(np.abs(current)))
+
+    def model(parameters):
+        level, slope, leak = math.exp(parameters[0]), parameters[1], parameters[2]
+        return level * (np.exp((voltage + offset) / slope) - math.exp(offset / slope)) + leak
+
+    def residual(parameters):
+        return (model(parameters) - current) / (np.abs(current) + 0.01 * scale)
+
+    negative = -float(np.min(current))
+    start = [math.log(negative * math.exp(-offset / 0.026)), 0.026, 0.0]
+    fit = least_squares(residual, start, bounds=([start[0] - 15, 0.005, -0.5 * scale], [start[0] + 15, 0.2, 0.5 * scale]))
+    if not fit.success:
+        raise MeasureError(f"unit fit failed: {fit.message}")
+    return math.exp(fit.x[0]), float(fit.x[1]), float(fit.x[2]), float(np.max(np.abs(fit.fun)))
+
+
+def stage_shape(u, shape):
+    """Gainstage output for u = a2 (x - x0): slope 1 at 0, a bend to each limit and a logarithmic tail"""
+    u = np.asarray(u, dtype=float)
+    high = u > 0
+    bend = np.where(high, shape["lhi"], shape["llo"])
+    sharp = np.where(high, shape["qhi"], shape["qlo"])
+    tail = np.where(high, shape["khi"], shape["klo"])
+    z = np.abs(u) / bend
+    return np.sign(u) * bend * (z / (1 + z ** sharp) ** (1 / sharp) + tail * np.log1p(z)) / (1 + tail)
+
+
+def stage_inverse(y, shape):
+    """u at which stage_shape reaches y"""
+    low, high = -1e3, 1e3
+    if not float(stage_shape(low, shape)) < y < float(stage_shape(high, shape)):
+        raise MeasureError(f"level {y:.4g} V lies beyond the gainstage's range")
+    for _ in range(200):
+        middle = (low + high) / 2
+        if float(stage_shape(middle, shape)) < y:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+SHAPE = ["x0", "lhi", "llo", "qhi", "qlo", "khi", "klo"]
+
+
+def stage_fit(slicer, stage, gain):
+    """Offset, bends and tails of the gainstage transfer, at the AC gain"""
+    slicer = np.asarray(slicer, dtype=float)
+    stage = np.asarray(stage, dtype=float)
+    if len(slicer) < 20 or len(slicer) != len(stage) or not np.all(np.isfinite(stage)):
+        raise MeasureError("gainstage sweep is missing or not finite")
+    high, low = float(np.max(stage)), -float(np.min(stage))
+    if not high > 0 or not low > 0:
+        raise MeasureError("gainstage output does not cross gout = gmir in its sweep")
+    offset = crossing(slicer, stage)
+
+    def residual(parameters):
+        shape = dict(zip(SHAPE, parameters))
+        return stage_shape(gain * (slicer - shape["x0"]), shape) - stage
+
+    start = [offset, high / 1.5, low / 1.5, 3.0, 3.0, 0.5, 0.5]
+    fit = least_squares(residual, start,
+                        bounds=([offset - 0.002, high / 10, low / 10, 0.3, 0.3, 0, 0],
+                                [offset + 0.002, high * 2, low * 2, 20, 20, 10, 10]))
+    if not fit.success:
+        raise MeasureError(f"gainstage fit failed: {fit.message}")
+    return dict(zip(SHAPE, (float(value) for value in fit.x))), float(np.max(np.abs(fit.fun)))
+
+
+def crossing(sweep, values, level=0.0):
+    """Sweep value where values cross level, interpolated; exactly one crossing is allowed"""
+    sweep = np.asarray(sweep, dtype=float)
+    values = np.asarray(values, dtype=float) - level
+    if len(sweep) != len(values) or len(sweep) < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("sweep is missing or not finite")
+    if np.any(np.diff(sweep) <= 0):
+        raise MeasureError("sweep does not rise")
+    exact = np.nonzero(values == 0)[0]
+    signs = np.sign(values)
+    changes = np.nonzero(signs[:-1] * signs[1:] < 0)[0]
+    found = len(changes) + len(exact)
+    if found != 1:
+        raise MeasureError(f"sweep crosses {level:g} {found} times, not once")
+    if len(exact):
+        return float(sweep[exact[0]])
+    index = changes[0]
+    fraction = values[index] / (values[index] - values[index + 1])
+    return float(sweep[index] + fraction * (sweep[index + 1] - sweep[index]))
+
+
+def corner_frequency(frequency, magnitude):
+    """Frequency where magnitude falls to 1/sqrt(2) of its first point"""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    level = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if not len(below) or below[0] == 0:
+        raise MeasureError("gain does not fall 3 dB within the sweep")
+    index = below[0]
+    span = np.log(frequency[index - 1:index + 1])
+    fraction = (magnitude[index - 1] - level) / (magnitude[index - 1] - magnitude[index])
+    return float(math.exp(span[0] + fraction * (span[1] - span[0])))
+
+
+def comparator_ramp(ramp_span, ramp_time, step, step_time, settle):
+    """PWL points of the comparator drive: slow ramp up and down, then a step up and down"""
+    points = [(0, -ramp_span), (settle, -ramp_span), (settle + ramp_time, ramp_span),
+              (settle + 2 * ramp_time, -ramp_span), (settle + 2 * ramp_time + step_time, -step),
+              (settle + 2 * ramp_time + 2 * step_time, -step),
+              (settle + 2 * ramp_time + 2 * step_time + 10e-9, step),
+              (settle + 2 * ramp_time + 3 * step_time, step),
+              (settle + 2 * ramp_time + 3 * step_time + 10e-9, -step),
+              (settle + 2 * ramp_time + 4 * step_time, -step)]
+    return points
+
+
+def edge_times(time, values, level):
+    """Rising and falling crossings of level, interpolated"""
+    above = values > level
+    result = {}
+    for rising in (True, False):
+        index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+        fraction = (level - values[index]) / (values[index + 1] - values[index])
+        result[rising] = time[index] + fraction * (time[index + 1] - time[index])
+    return result[True], result[False]
+
+
+def comparator_figures(time, drive, output, supply, points):
+    """Trips on the ramp and delays on the steps of the comparator drive"""
+    half = float(np.mean(supply)) / 2
+    rises, falls = edge_times(time, output, half)
+    ramp_end = points[3][0]
+    step_up, step_down = points[6][0], points[8][0]
+    ramp_rises = rises[rises < ramp_end]
+    ramp_falls = falls[falls < ramp_end]
+    if len(ramp_rises) != 1 or len(ramp_falls) != 1:
+        raise MeasureError(f"comparator output crossed {len(ramp_rises)} and {len(ramp_falls)} times on the ramp")
+    trip_rise = float(np.interp(ramp_rises[0], time, drive))
+    trip_fall = float(np.interp(ramp_falls[0], time, drive))
+    after_up = rises[rises > step_up]
+    after_down = falls[falls > step_down]
+    if not len(after_up) or not len(after_down):
+        raise MeasureError("comparator output did not follow the steps")
+    return trip_rise, trip_fall, float(after_up[0] - step_up), float(after_down[0] - step_down)
+
+
+def decision_delay(hyst, step, loop=LOOP, tau=1.0, steps=20000):
+    """Time from a step of the model comparator's input to its output crossing zero"""
+    fold = math.sqrt(1 - 1 / loop)
+    feedback = 0.5 * hyst / (fold - math.atanh(fold) / loop)
+    gain = loop / feedback
+    state = -1.0
+    for _ in range(200):
+        state = math.tanh(gain * (-step + feedback * state))
+    dt = 10 * tau / steps
+    time = 0.0
+    for _ in range(steps):
+        def slope(value):
+            return (math.tanh(gain * (step + feedback * value)) - value) / tau
+        k1 = slope(state)
+        k2 = slope(state + dt * k1 / 2)
+        k3 = slope(state + dt * k2 / 2)
+        k4 = slope(state + dt * k3)
+        new = state + dt * (k1 + 2 * k2 + 2 * k3 + k4) / 6
+        if new >= 0:
+            return time + dt * (-state) / (new - state)
+        state = new
+        time += dt
+    raise MeasureError("model comparator did not switch")
+
+
+def slicer_blocks(header, netlist, folder):
+    folder = Path(folder)
+    names = ["vbn", "vbp", "vgb", "vref", "vthr", "vpr"]
+    (folder / "guesses.sp").write_text(guesses(names))
+    settle = 50e-6
+    step_time = 20e-6
+    points = comparator_ramp(RAMP_SPAN, RAMP_TIME, STEP_SIZE, step_time, settle)
+    ramp = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+    deck = SLICER_DECK.format(header=header, netlist=netlist, ramp=ramp, unit_span=UNIT_SPAN,
+                              unit_step=UNIT_STEP, stage_span=STAGE_SPAN, stage_step=STAGE_STEP,
+                              ramp_stop=f"{points[-1][0]:.9g}")
+    values = run_deck(deck, "model_slicer.sp", folder)
+    vdd, t_mv, leakp, leakn, cap_pf, stage_trip_mv, stage_mv = need(
+        values, ["vdd_v", "t_mv", "leakp_pa", "leakn_pa", "cap_pf", "stage_trip_mv", "stage_mv"],
+        "model_slicer.sp")
+    plausible("threshold T (mV)", t_mv, 2, 30)
+    plausible("coupling capacitor (pF)", cap_pf, 1.2, 2.5)
+    plausible("gainstage leakage into inp (pA)", leakp, -100, 100)
+    plausible("gainstage leakage into inn (pA)", leakn, -100, 100)
+
+    # Fit the unit against both returns
+    unit = read_columns(folder / "slicer_unit.txt", ["v-sweep", "unitp", "unitn"])
+    i0, vt, ioff, _ = unit_fit(unit["v-sweep"], unit["unitp"] * 1e12)
+    i0n, vtn, ioffn, _ = unit_fit(unit["v-sweep"], unit["unitn"] * 1e12, t_mv * 1e-3)
+    plausible("unit current at vref (pA)", i0, 1e-4, 100)
+    plausible("unit slope (V)", vt, 0.01, 0.1)
+
+    # Gain, pole and input capacitance at the gainstage trip
+    ac = read_columns(folder / "slicer_stage_ac.txt", ["frequency", "stage_re", "stage_im", "input_p", "input_n"])
+    magnitude = np.abs(ac["stage_re"] + 1j * ac["stage_im"])
+    a2 = float(magnitude[0])
+    f2 = corner_frequency(ac["frequency"], magnitude)
+    plausible("gainstage gain", a2, 10, 2000)
+    plausible("gainstage pole (Hz)", f2, 1e3, 1e8)
+    at = int(np.argmin(np.abs(ac["frequency"] - 10e3)))
+    cin = float(np.mean(np.abs([ac["input_p"][at], ac["input_n"][at]]))) / (2 * math.pi * ac["frequency"][at] * 0.5)
+    cin_pf = plausible("gainstage input capacitance (pF)", cin * 1e12 + 0.003, 0.01, 2)
+
+    # Transfer about the trip
+    stage = read_columns(folder / "slicer_stage.txt", ["v-sweep", "slicer", "stage"])
+    shape, _ = stage_fit(stage["slicer"], stage["stage"], a2)
+
+    # Comparator trips and delay
+    wave = read_columns(folder / "slicer_comparator.txt", ["time", "input", "output", "supply"])
+    trip_rise, trip_fall, delay_up, delay_down = comparator_figures(
+        wave["time"], wave["input"], wave["output"], wave["supply"], points)
+    hyst = plausible("comparator hysteresis (V)", trip_rise - trip_fall, 0.002, 0.2)
+    vth = (trip_rise + trip_fall) / 2
+    delay = (delay_up + delay_down) / 2
+    plausible("comparator delay (s)", delay, 1e-9, 50e-6)
+    tau_cmp = delay / decision_delay(hyst, STEP_SIZE - abs(vth))
+
+    params = {
+        "cc": cap_pf, "cin": cin_pf, "t": t_mv * 1e-3, "i0": i0, "vt": vt, "ioff": ioff,
+        "i0n": i0n, "vtn": vtn, "ioffn": ioffn,
+        "nstrongp": STRONG_P, "nstrongn": STRONG_N, "ileakp": -leakp, "ileakn": -leakn,
+        "a2": a2, "f2": f2, "vth": vth, "hyst": hyst, "loop": LOOP, "tau_cmp": tau_cmp, "vdd0": vdd,
+    }
+    params.update(shape)
+    return params
+
+
+def slicer_threshold(params):
+    """Threshold above the space return at the slicer: T plus the centre of the slicer's trips"""
+    trips = []
+    for level in (params["vth"] + params["hyst"] / 2, params["vth"] - params["hyst"] / 2):
+        trips.append(params["x0"] + stage_inverse(level, params) / params["a2"])
+    return params["t"] + sum(trips) / 2
+
+
+def block_params(header, netlist, folder, corner):
+    """Model parameters from the block runs at this corner"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"modelparams: detector RF run at {corner}", file=sys.stderr, flush=True)
+    params = detector(header, netlist, folder)
+    print(f"modelparams: preamplifier at {corner}", file=sys.stderr, flush=True)
+    params.update(preamp(header, netlist, folder))
+    print(f"modelparams: coupling unit, gainstage and comparator at {corner}", file=sys.stderr, flush=True)
+    slicer = slicer_blocks(header, netlist, folder)
+    params.update(slicer)
+    return params
+
+
+# ---- Model in a deck --------------------------------------------------------------
+
+def model_parameters():
+    """Parameter names that model/instar_afe.va declares"""
+    text = SOURCE.read_text()
+    return set(re.findall(r"parameter\s+(?:real|integer)\s+(\w+)", text))
+
+
+def compile_model(folder):
+    """Compile the model into folder with OpenVAF and return the .osdi path"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "instar_afe.osdi"
+    try:
+        done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True,
+                              timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"openvaf did not run: {error}") from error
+    (folder / "openvaf.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not target.is_file():
+        raise MeasureError(f"openvaf failed on {SOURCE.name}; see {folder / 'openvaf.log'}")
+    return target.resolve()
+
+
+def osdi_line(path):
+    """The .control line that loads the compiled model"""
+    return f"pre_osdi {Path(path).resolve()}"
+
+
+def model_lines(params, name="xmodel", nodes="level noise vdd det slicer comp dout", **overrides):
+    """ngspice lines for one model instance: its .model card, a subcircuit and the instance"""
+    known = model_parameters()
+    values = {}
+    for key, value in list(params.items()) + list(overrides.items()):
+        key = CONTROLS.get(key, key)
+        if key not in known:
+            raise MeasureError(f"the model has no parameter {key}")
+        values[key] = value
+    if len(nodes.split()) != 7:
+        raise MeasureError(f"the model has seven ports, not {nodes!r}")
+    if not re.fullmatch(r"x\w*", name, re.I):
+        raise MeasureError(f"instance name {name!r} must start with x")
+    card = f"{name}_card"
+    text = " ".join(f"{key}={format_value(value)}" for key, value in sorted(values.items()))
+    return (f".model {card} instar_afe {text}\n"
+            f".subckt {name}_wrap level noise vdd det slicer comp dout\n"
+            f"n{name} level noise vdd det slicer comp dout {card}\n"
+            f".ends {name}_wrap\n"
+            f"{name} {nodes} {name}_wrap\n")
+
+
+def format_value(value):
+    if isinstance(value, (bool, np.bool_)):
+        raise MeasureError("a model parameter cannot be a truth value")
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if not math.isfinite(float(value)):
+        raise MeasureError(f"model parameter value {value} is not finite")
+    return f"{float(value):.9g}"
