@@ -6,7 +6,7 @@ CONFIG := signoff/instar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RXRUN := build/signoff/instar.sim.rx/spec/rx/tt
 
-.PHONY: all deps sizing size nodesets layout extract rules layout-plot rx crossings eye-sample powerup halving unit signoff pending test clean
+.PHONY: all deps sizing size nodesets layout extract rules layout-plot rx model crossings eye-sample powerup halving unit signoff pending test clean
 
 all: rx
 
@@ -46,6 +46,11 @@ layout-plot: layout
 rx: sizing nodesets layout
 	signoff sim $(CONFIG) rx --corner tt
 	$(PYTHON) scripts/plot_rx.py $(RXRUN)/rx_wave.txt doc/rx_tt.png
+
+# Compile the front-end model
+model:
+	mkdir -p build/model
+	openvaf model/instar_afe.va -o build/model/instar_afe.osdi
 
 # Run each block's shortest bench at the crossings, outside CI
 crossings: sizing nodesets layout

@@ -39,8 +39,12 @@ module instar_afe(level, noise, vdd, det, slicer, comp, dout);
     parameter real ioffn = 0.0;
     parameter integer nstrongp = 12 from [0:inf);
     parameter integer nstrongn = 10 from [0:inf);
-    parameter real ileakp = 1.9;
-    parameter real ileakn = 1.7;
+    parameter real ileakp = 1.78;
+    parameter real ileakn = 1.78;
+    parameter real dleakp = -0.26;
+    parameter real dleakn = 0.37;
+    parameter real wleakp = 0.02 from (0:inf);
+    parameter real wleakn = 0.02 from (0:inf);
 
     // Gainstage
     parameter real a2 = 109.0 from (0:inf);
@@ -65,7 +69,7 @@ module instar_afe(level, noise, vdd, det, slicer, comp, dout);
     parameter integer forced = -1 from [-1:1];
 
     real power_ratio, target, rate, sense, x, u, z, bend, sharp, tail, shaped;
-    real strong, ireturnp, ireturnn, fold, h, g;
+    real strong, ireturnp, ireturnn, leakp, leakn, fold, h, g;
 
     analog begin
         // Square-law step, calibrated by the gate amplitude at the source's open-circuit peak
@@ -96,12 +100,16 @@ module instar_afe(level, noise, vdd, det, slicer, comp, dout);
         ireturnp = i0 * (limexp(V(outp) / vt) - 1.0) + ioff;
         ireturnn = i0n * (limexp(V(outn) / vtn) - limexp((t + tshift) / vtn)) + ioffn;
 
+        // Gainstage gate leakage, which the pair's steering moves with the slicer
+        x = V(outp) - V(outn);
+        leakp = ileakp + dleakp * tanh(x / wleakp);
+        leakn = ileakn + dleakn * tanh(x / wleakn);
+
         // Coupling nodes
         I(outp) <+ cc * ddt(V(outp) - share * V(pre)) + cin * ddt(V(outp))
-                   + (nstrongp * strong + 1.0) * ireturnp - ileakp;
+                   + (nstrongp * strong + 1.0) * ireturnp - leakp;
         I(outn) <+ cc * ddt(V(outn) + (1.0 - share) * V(pre)) + cin * ddt(V(outn))
-                   + (nstrongn * strong + 1.0) * ireturnn - ileakn;
-        x = V(outp) - V(outn);
+                   + (nstrongn * strong + 1.0) * ireturnn - leakn;
         V(slicer) <+ x;
 
         // Gainstage transfer with its clamp

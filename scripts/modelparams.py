@@ -40,13 +40,18 @@ RAMP_SPAN = 0.08
 RAMP_TIME = 600e-6
 STEP_SIZE = 0.1
 
-# Detector run: the carrier is on from 2 us to 4.5 us, then off to 6 us
-CARRIER_ON = 2.0e-6
-CARRIER_OFF = 4.5e-6
-RF_STOP = 6.0e-6
+# Detector run: the carrier is on from 50 ns to 550 ns and off to 750 ns. The step is the
+# level that a fit of the rise's carrier-period means settles to, since the detector
+# still rises by about 3% after half a microsecond, and every microsecond of this run
+# costs minutes at 20 ps.
+CARRIER_ON = 50e-9
+CARRIER_OFF = 550e-9
+RF_STOP = 750e-9
 CARRIER_PERIOD = 1 / 868e6
 WINDOW = 10 * CARRIER_PERIOD
-WINDOWS = 40
+RISE_WINDOWS = 43
+FALL_WINDOWS = 19
+EDGE = 30e-9
 
 RF_DECK = """* Detector step, gate amplitude, rise and fall at -50 dBm
 .include {header}
@@ -55,7 +60,7 @@ RF_DECK = """* Detector step, gate amplitude, rise and fall at -50 dBm
 .include {root}/benches/parts/coil.sp
 .include {root}/benches/parts/pad.sp
 
-xsource source 0 rfsource prf_dbm=-50 tsettle=0.5u tspace=1.5u tmark=2.5u
+xsource source 0 rfsource prf_dbm=-50 tsettle={on} tspace=0 tmark={mark} tedge={edge}
 xcoil source rfin coil
 xpad rfin 0 pad
 xcm rfin 0 cap_cmim w=12.7u l=12.7u
@@ -70,31 +75,35 @@ xbias vbn vbp vgb vref vthr vpr vdd 0 bias
 set num_threads=1
 save v(det) v(rep) v(xcore.xdet_gate)
 
-* Settings of envdet_rf, so that both benches read the same step
+* Settings of envdet_rf and the eye's RF run
 option method=trap reltol=1e-6 vntol=1e-5 trtol=1000 itl1=20000
 tran 20p {stop} 0 20p
 let diff = v(det) - v(rep)
-meas tran space_v avg diff from=1.5u to=2u
-meas tran mark_v avg diff from=4u to=4.5u
-meas tran after_v avg diff from={after_from} to={stop}
-meas tran gate_hi max v(xcore.xdet_gate) from=4.3u to=4.5u
-meas tran gate_lo min v(xcore.xdet_gate) from=4.3u to=4.5u
+meas tran space_v avg diff from=0 to={on}
+meas tran mark_v avg diff from={mark_from} to={off}
+meas tran gate_hi max v(xcore.xdet_gate) from={gate_from} to={off}
+meas tran gate_lo min v(xcore.xdet_gate) from={gate_from} to={off}
 let step_mv = 1000*(mark_v - space_v)
 let gate_mv = 500*(gate_hi - gate_lo)
-let after_mv = 1000*(after_v - space_v)
-print step_mv gate_mv after_mv
+print step_mv gate_mv
 
 * Average whole carrier periods after each edge
 let index = 0
-while index < {windows}
-  let rise_from = {on} + index*{window}
-  let rise_to = rise_from + {window}
-  let fall_from = {off} + index*{window}
-  let fall_to = fall_from + {window}
-  meas tran rise_avg avg diff from=$&rise_from to=$&rise_to
-  meas tran fall_avg avg diff from=$&fall_from to=$&fall_to
-  echo rise_window_$&index = $&rise_avg
-  echo fall_window_$&index = $&fall_avg
+while index < {rise_windows}
+  let window_from = {on} + index*{window}
+  let window_to = window_from + {window}
+  meas tran window_avg avg diff from=$&window_from to=$&window_to
+  let window_mv = 1000*(window_avg - space_v)
+  echo rise_window_$&index = $&window_mv
+  let index = index + 1
+end
+let index = 0
+while index < {fall_windows}
+  let window_from = {fall} + index*{window}
+  let window_to = window_from + {window}
+  meas tran window_avg avg diff from=$&window_from to=$&window_to
+  let window_mv = 1000*(window_avg - space_v)
+  echo fall_window_$&index = $&window_mv
   let index = index + 1
 end
 .endc
@@ -104,6 +113,7 @@ end
 PREAMP_DECK = """* Preamplifier gain and supply gain with its loads in place
 .include {header}
 .include {netlist}
+.include chain.sp
 .include {root}/benches/parts/pad.sp
 
 * Baseband drive at rfin through the source and the coil's series resistance
@@ -112,38 +122,29 @@ vsig open 0 dc 0 ac 1
 rsig open src 50
 rcoil src rfin 22.9
 xpad rfin 0 pad
-xcm rfin 0 cap_cmim w=12.7u l=12.7u
-cwrf rfin 0 15f
 
-* Core, bias, offset loop, coupling and gainstage as in the receiver
-* dout is held low by vdout, so the strong space paths are closed.
+* Receiver with dout held low, so the strong space paths are closed
+vdig vddd 0 {{vdd}}
 vdout dout 0 0
-xbias vbn vbp vgb vref vthr vpr vdd 0 bias
-xcore rfin det rep out mir vgb vbn vbp vpr vdd 0 core
-xacc out mir outp outn vref vthr vpr vbn dout spaceon hold vdd 0 accouple
-xloop out mir spaceon hold vgb vpr vbn vbp vdd 0 offsetloop
-xgain outp outn gout gmir vbp vdd 0 gainstage
-cwout out 0 3f
-cwmir mir 0 3f
-cwoutp outp 0 3f
-cwoutn outn 0 3f
-cwgout gout 0 3f
-cwgmir gmir 0 3f
+xdut rfin vdd 0 dout cmpout vthr vref vthr instar_chain
+xload cmpbuf cmpout vddd 0 sg13g2_buf_1
+cwcmp cmpout 0 20f
 .include guesses.sp
+.nodeset v(cmpout)=0
 .options itl1=5000
 
 .control
 set num_threads=1
 op
 let vdd_v = v(vdd)
-let det_v = v(det)
-let out_mv = 1000*(v(out) - v(mir))
+let det_v = v(xdut.det)
+let out_mv = 1000*(v(xdut.out) - v(xdut.mir))
 print vdd_v det_v out_mv
 
 * Gain from det - rep to out - mir
 ac dec 10 1k 300k
-let gain = (v(out) - v(mir))/(v(det) - v(rep))
-let share = v(out)/(v(out) - v(mir))
+let gain = (v(xdut.out) - v(xdut.mir))/(v(xdut.det) - v(xdut.rep))
+let share = v(xdut.out)/(v(xdut.out) - v(xdut.mir))
 let gain_re = real(gain)
 let gain_im = imag(gain)
 let share_re = real(share)
@@ -155,7 +156,7 @@ wrdata preamp_gain.txt gain_re gain_im share_re
 alter vsig ac = 0
 alter vsup ac = 1
 ac dec 10 10k 200k
-let supply = mag(v(out) - v(mir))
+let supply = mag(v(xdut.out) - v(xdut.mir))
 wrdata preamp_supply.txt supply
 .endc
 .end
@@ -211,7 +212,7 @@ xcmpalone cmpinp cmpinn cmpout vbp vdd 0 comparator
 xloadalone cmpbuf cmpout vddd 0 sg13g2_buf_1
 cwcmp cmpout 0 20f
 
-.include guesses.sp
+.include guesses_slicer.sp
 .nodeset v(dout)=0 v(cmpout)=0
 .options itl1=5000 chgtol=1e-18 abstol=1e-14
 
@@ -248,7 +249,9 @@ print cap_pf
 dc vstage $stage_from $stage_to {stage_step}
 let slicer = v(inp) - v(inn)
 let stage = v(gout) - v(gmir)
-wrdata slicer_stage.txt slicer stage
+let leakp = -1e12*i(vleakp)
+let leakn = -1e12*i(vleakn)
+wrdata slicer_stage.txt slicer stage leakp leakn
 meas dc stage_trip_v when stage=0 cross=1
 alter vstage dc = $&stage_trip_v
 op
@@ -276,8 +279,100 @@ wrdata slicer_comparator.txt input output supply
 """
 
 
-def run_deck(deck, name, folder):
-    """Run one deck in folder and return its `name = value` figures"""
+CHAIN_SWEEP_DECK = """* Transistor chain: outn return swept through the gainstage trip
+.include {header}
+.include {netlist}
+.include chain.sp
+.include {root}/benches/parts/pad.sp
+
+vsup vdd 0 {{vdd}}
+vdig vddd 0 {{vdd}}
+rsig rfin 0 72.9
+xpad rfin 0 pad
+
+* dout held low by vdout, so the strong space paths are closed; vreturn moves the outn
+* return about vref
+vdout dout 0 0
+ereturn returnref 0 vref 0 1
+vreturn vret returnref dc {start}
+xdut rfin vdd 0 dout cmpout vret vref vthr instar_chain
+xload cmpbuf cmpout vddd 0 sg13g2_buf_1
+cwcmp cmpout 0 20f
+.include guesses.sp
+.nodeset v(cmpout)=0
+.options itl1=5000
+
+* Sweep down from vthr, where the guesses hold, toward the trip
+* The comparator flips a fraction of a millivolt past the trip, where Newton needs
+* gmin or source stepping, or the transient fallback, to reach its other state, and
+* can stop on a false point on the way. Only the points before the flip are read.
+.control
+set num_threads=1
+dc vreturn {start} {stop} -{step}
+set filetype=ascii
+write chain_sweep.raw
+let t_mv = 1000*(v(vthr)[0] - v(vref)[0])
+print t_mv
+let stage = v(xdut.gout) - v(xdut.gmir)
+set wr_singlescale
+set wr_vecnames
+wrdata chain_sweep.txt stage
+.endc
+.end
+"""
+
+CHAIN_AC_DECK = """* Transistor chain: gain from det - rep to the comparator inputs at the gainstage trip
+.include {header}
+.include {netlist}
+.include chain.sp
+.include {root}/benches/parts/pad.sp
+
+vsup vdd 0 {{vdd}}
+vdig vddd 0 {{vdd}}
+
+* Baseband drive at rfin through the source and the coil's series resistance
+vsig open 0 dc 0 ac 1
+rsig open src 50
+rcoil src rfin 22.9
+xpad rfin 0 pad
+
+vdout dout 0 0
+ereturn returnref 0 vref 0 1
+vreturn vret returnref dc {shift}
+xdut rfin vdd 0 dout cmpout vret vref vthr instar_chain
+xload cmpbuf cmpout vddd 0 sg13g2_buf_1
+cwcmp cmpout 0 20f
+.include guesses_trip.sp
+.nodeset v(cmpout)=0
+.options itl1=5000
+
+.control
+set num_threads=1
+op
+let t_mv = 1000*(v(vthr) - v(vref))
+let stage_mv = 1000*(v(xdut.gout) - v(xdut.gmir))
+let slicer_mv = 1000*(v(xdut.outp) - v(xdut.outn))
+print t_mv stage_mv slicer_mv
+ac lin 1 1k 1k
+let chain_1k = mag((v(xdut.gout) - v(xdut.gmir))/(v(xdut.det) - v(xdut.rep)))
+print chain_1k
+ac lin 1 10k 10k
+let chain_10k = mag((v(xdut.gout) - v(xdut.gmir))/(v(xdut.det) - v(xdut.rep)))
+print chain_10k
+ac lin 1 50k 50k
+let chain_50k = mag((v(xdut.gout) - v(xdut.gmir))/(v(xdut.det) - v(xdut.rep)))
+print chain_50k
+.endc
+.end
+"""
+
+
+def run_deck(deck, name, folder, fallback=False):
+    """Run one deck in folder and return its `name = value` figures
+
+    fallback allows ngspice's transient operating point, which a DC sweep needs where a
+    latch flips.
+    """
     path = Path(folder) / name
     path.write_text(deck)
     try:
@@ -287,14 +382,16 @@ def run_deck(deck, name, folder):
         raise MeasureError(f"ngspice did not run {name}: {error}") from error
     log = done.stdout + done.stderr
     (Path(folder) / (path.stem + ".log")).write_text(log)
-    if done.returncode != 0 or ngspice_failed(log):
+    if done.returncode != 0 or ngspice_failed(log, fallback):
         raise MeasureError(f"ngspice failed on {name}; see {path.stem}.log")
     return figures(done.stdout)
 
 
-def ngspice_failed(log):
-    return bool(re.search(r"(?m)^\s*Error|simulation interrupted|Transient op started|"
-                          r"timestep too small|no such vector|measure.*failed", log, re.I))
+def ngspice_failed(log, fallback=False):
+    if not fallback and "Transient op started" in log:
+        return True
+    return bool(re.search(r"(?m)^\s*Error|simulation interrupted|timestep too small|no such vector|"
+                          r"measure.*failed|can't find|not found|is not available|Please check line", log, re.I))
 
 
 def figures(text):
@@ -315,6 +412,28 @@ def need(values, names, deck):
     return [values[name] for name in names]
 
 
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, in any order of its scale"""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)} (header {header})")
+    if len(rows) < 3:
+        raise MeasureError(f"{path} holds only {len(rows)} rows")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} has a garbled row: {error}") from error
+    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} rows do not match its {len(header)} columns or are not finite")
+    return {name: table[:, header.index(name)] for name in names}
+
+
 def plausible(name, value, low, high):
     if not low <= value <= high:
         raise MeasureError(f"{name} = {value:.6g} is outside {low:g} to {high:g}")
@@ -329,6 +448,80 @@ def guesses(names, prefixes=("xbias.",)):
         if match and (match[1] in names or match[1].startswith(prefixes)):
             lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+# Edits that turn the receiver into the chain of the gain runs: vref and vthr become
+# ports, the coupling's outn return becomes port vret, and the comparator drives cmpout,
+# so that a bench source can hold dout and with it the strong paths.
+CHAIN_EDITS = [
+    (".subckt instar_afe rfin vdd vss dout", ".subckt instar_chain rfin vdd vss dout cmpout vret vref vthr"),
+    ("xacc out mir outp outn vref vthr vpr vbn dout spaceon hold vdd vss accouple",
+     "xacc out mir outp outn vref vret vpr vbn dout spaceon hold vdd vss accouple"),
+    ("xcmp gout gmir dout vbp vdd vss comparator", "xcmp gout gmir cmpout vbp vdd vss comparator"),
+    (".ends instar_afe", ".ends instar_chain"),
+]
+
+
+def chain_netlist(text):
+    """The receiver's netlist as the chain subcircuit"""
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    text = "\n".join(lines) + "\n"
+    for old, new in CHAIN_EDITS:
+        if text.count(old) != 1:
+            raise MeasureError(f"ip/instar_afe.sp holds {text.count(old)} lines {old!r}, not one")
+        text = text.replace(old, new)
+    return text
+
+
+def chain_guesses(text):
+    """Receiver guesses with vref and vthr at the top level, where the chain brings them out"""
+    text = text.replace("v(xdut.vref)", "v(vref)").replace("v(xdut.vthr)", "v(vthr)")
+    return text
+
+
+def read_raw(path):
+    """Vectors of a real ASCII raw file that ngspice wrote"""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values = lines.index("Values:") + 1
+        numbers = [float(line.split()[-1]) for line in lines[values:] if line.strip()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{path} is no real ASCII raw file: {error}") from error
+    if len(numbers) != count * points or points < 1:
+        raise MeasureError(f"{path} holds {len(numbers)} values, not {count} by {points}")
+    table = np.array(numbers).reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def solution_guesses(vectors, sweep, at):
+    """.nodeset lines for every node voltage of a sweep, interpolated at one sweep value"""
+    if sweep not in vectors:
+        raise MeasureError(f"the sweep holds no vector {sweep}")
+    order = np.argsort(vectors[sweep])
+    lines = []
+    for name, values in vectors.items():
+        if name == sweep or "#" in name or not name.startswith("v("):
+            continue
+        node = name[2:-1]
+        value = float(np.interp(at, vectors[sweep][order], values[order]))
+        lines.append(f".nodeset v({node})={value:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def write_chain(folder, guesses_text=None):
+    """Chain netlist and guesses, those of the receiver at rest or those given"""
+    folder = Path(folder)
+    (folder / "chain.sp").write_text(chain_netlist((ROOT / "ip" / "instar_afe.sp").read_text()))
+    (folder / "guesses.sp").write_text(chain_guesses((BENCHES / "nodesets.sp").read_text()))
+    if guesses_text is not None:
+        (folder / "guesses_trip.sp").write_text(guesses_text)
 
 
 # ---- Detector -------------------------------------------------------------------
@@ -347,40 +540,58 @@ def window_means(tau, starts, window, edge):
     return np.array(result)
 
 
-def settle_time(starts, means, window, edge):
-    """Time constant of a unit exponential settling from window means of its normalised step"""
+def settle_fit(starts, means, window, level=None):
+    """Final level, time constant and start of an exponential settling, from window means
+
+    level fixes the final level where it is known.
+    """
     starts = np.asarray(starts, dtype=float)
     means = np.asarray(means, dtype=float)
-    if len(starts) != len(means) or len(means) < 5 or not np.all(np.isfinite(means)):
+    if len(starts) != len(means) or len(means) < 8 or not np.all(np.isfinite(means)):
         raise MeasureError("detector windows are missing or not finite")
-    if not 0.5 < float(np.mean(means[-5:])) < 1.5:
-        raise MeasureError(f"detector did not settle near its step (last windows {means[-5:]})")
-    fit = least_squares(lambda log_tau: window_means(math.exp(log_tau[0]), starts, window, edge) - means,
-                        [math.log(50e-9)], bounds=([math.log(1e-10)], [math.log(1e-5)]))
+    last = float(np.mean(means[-3:]))
+    if not last > 0:
+        raise MeasureError(f"detector windows do not settle to a positive level (last {last:.4g})")
+    span = starts[-1] + window
+
+    def residual(parameters):
+        final = level if level is not None else parameters[2]
+        return (final * window_means(parameters[0], starts, window, parameters[1]) - means) / last
+
+    start = [span / 5, 0.0] + ([] if level is not None else [last])
+    low = [span / 200, -window] + ([] if level is not None else [0.5 * last])
+    high = [span, span / 4] + ([] if level is not None else [2 * last])
+    fit = least_squares(residual, start, bounds=(low, high))
     if not fit.success:
         raise MeasureError(f"detector settling fit failed: {fit.message}")
-    return math.exp(fit.x[0])
+    tau, edge = float(fit.x[0]), float(fit.x[1])
+    final = level if level is not None else float(fit.x[2])
+    if tau > span / 1.5:
+        raise MeasureError(f"detector time constant {tau:.3g} s is too long for its run")
+    return final, tau, edge
 
 
 def detector(header, netlist, folder):
     """Match gain, square-law factor and time constants from one RF run"""
-    on = CARRIER_ON + 15e-9
-    off = CARRIER_OFF - 15e-9
-    deck = RF_DECK.format(header=header, netlist=netlist, root=ROOT, stop=f"{RF_STOP:.9g}",
-                          after_from=f"{RF_STOP - 0.5e-6:.9g}", windows=WINDOWS, window=f"{WINDOW:.9g}",
-                          on=f"{on:.9g}", off=f"{off:.9g}")
+    fall = CARRIER_OFF - EDGE
+    deck = RF_DECK.format(header=header, netlist=netlist, root=ROOT, on=f"{CARRIER_ON:.9g}",
+                          mark=f"{CARRIER_OFF - CARRIER_ON:.9g}", off=f"{CARRIER_OFF:.9g}",
+                          edge=f"{EDGE:.9g}", stop=f"{RF_STOP:.9g}", mark_from=f"{CARRIER_OFF - 100e-9:.9g}",
+                          gate_from=f"{CARRIER_OFF - 50e-9:.9g}", fall=f"{fall:.9g}",
+                          rise_windows=RISE_WINDOWS, fall_windows=FALL_WINDOWS, window=f"{WINDOW:.9g}")
     values = run_deck(deck, "model_rf.sp", folder)
-    step_mv, gate_mv, after_mv = need(values, ["step_mv", "gate_mv", "after_mv"], "model_rf.sp")
-    plausible("detector step (mV)", step_mv, 0.05, 10)
+    gate_mv, end_mv = need(values, ["gate_mv", "step_mv"], "model_rf.sp")
     plausible("gate amplitude (mV)", gate_mv, 1, 100)
-    plausible("level after the carrier (mV)", after_mv, -0.2 * step_mv, 0.2 * step_mv)
-    names = [f"rise_window_{index}" for index in range(WINDOWS)]
-    rise = np.array(need(values, names, "model_rf.sp")) * 1e3 / step_mv
-    names = [f"fall_window_{index}" for index in range(WINDOWS)]
-    fall = 1 - np.array(need(values, names, "model_rf.sp")) * 1e3 / step_mv
-    starts = np.arange(WINDOWS) * WINDOW
-    tau_rise = settle_time(starts, rise, WINDOW, 15e-9)
-    tau_fall = settle_time(starts, fall, WINDOW, 15e-9)
+    rise = np.array(need(values, [f"rise_window_{index}" for index in range(RISE_WINDOWS)], "model_rf.sp"))
+    fall_levels = np.array(need(values, [f"fall_window_{index}" for index in range(FALL_WINDOWS)], "model_rf.sp"))
+    step_mv, tau_rise, _ = settle_fit(np.arange(RISE_WINDOWS) * WINDOW, rise, WINDOW)
+    plausible("detector step (mV)", step_mv, 0.05, 10)
+    plausible("detector step over the level at the carrier's end", step_mv / end_mv, 1.0, 1.2)
+    _, tau_fall, _ = settle_fit(np.arange(FALL_WINDOWS) * WINDOW, fall_levels[0] - fall_levels, WINDOW,
+                                fall_levels[0])
+    print(f"modelparams: detector step {step_mv:.4g} mV ({end_mv:.4g} mV at the carrier's end), "
+          f"gate {gate_mv:.4g} mV, rise {tau_rise * 1e9:.3g} ns, fall {tau_fall * 1e9:.3g} ns",
+          file=sys.stderr, flush=True)
     source_mv = 1e3 * math.sqrt(8 * 50 * 1e-3 * 10 ** (-50 / 10))
     return {
         "gmatch": gate_mv / source_mv,
@@ -393,22 +604,29 @@ def detector(header, netlist, folder):
 # ---- Preamplifier ---------------------------------------------------------------
 
 def single_pole(frequency, response):
-    """Gain and pole frequency of a / (1 + j f / fp) fitted to complex points"""
+    """Gain and pole frequency of a / (1 + j f / fp), fitted to complex points in log magnitude and phase"""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
-    if len(frequency) < 3 or np.any(response == 0) or not np.all(np.isfinite(response)):
+    if len(frequency) < 3 or len(frequency) != len(response) or not np.all(np.isfinite(response)) \
+            or np.any(response == 0):
         raise MeasureError("too few or broken points for a single-pole fit")
-    inverse = 1 / response
-    gain = 1 / float(np.mean(inverse.real))
-    slope = float(np.sum(frequency * inverse.imag) / np.sum(frequency ** 2))
-    if not gain > 0 or not slope > 0:
-        raise MeasureError(f"response is no low-pass single pole (gain {gain:.4g}, slope {slope:.4g})")
-    return gain, 1 / (gain * slope)
+    if abs(float(np.angle(response[0]))) > 0.5 or float(np.angle(response[-1])) > 0.1:
+        raise MeasureError("response is no low-pass single pole")
+
+    def residual(parameters):
+        gain, pole = math.exp(parameters[0]), math.exp(parameters[1])
+        error = np.log(gain / (1 + 1j * frequency / pole) / response)
+        return np.concatenate([error.real, error.imag])
+
+    start = [math.log(abs(response[0])), math.log(frequency[-1])]
+    fit = least_squares(residual, start)
+    if not fit.success:
+        raise MeasureError(f"single-pole fit failed: {fit.message}")
+    return math.exp(fit.x[0]), math.exp(fit.x[1])
 
 
 def preamp(header, netlist, folder):
-    names = ["vbn", "vbp", "vgb", "vref", "vthr", "vpr", "det", "rep", "out", "mir"]
-    (Path(folder) / "guesses.sp").write_text(guesses(names, ("xbias.", "xcore.")))
+    write_chain(folder)
     deck = PREAMP_DECK.format(header=header, netlist=netlist, root=ROOT)
     values = run_deck(deck, "model_preamp.sp", folder)
     vdd, det_v, out_mv = need(values, ["vdd_v", "det_v", "out_mv"], "model_preamp.sp")
@@ -416,7 +634,8 @@ def preamp(header, netlist, folder):
     plausible("out - mir at rest (mV)", out_mv, -100, 100)
     gain = read_columns(Path(folder) / "preamp_gain.txt", ["frequency", "gain_re", "gain_im", "share_re"])
     response = gain["gain_re"] + 1j * gain["gain_im"]
-    a1, f1 = single_pole(gain["frequency"], response)
+    band = gain["frequency"] <= 120e3
+    a1, f1 = single_pole(gain["frequency"][band], response[band])
     plausible("preamp gain", a1, 10, 300)
     plausible("preamp pole (Hz)", f1, 10e3, 2e6)
     low = gain["frequency"] <= 2e3
@@ -512,6 +731,25 @@ def stage_fit(slicer, stage, gain):
     if not fit.success:
         raise MeasureError(f"gainstage fit failed: {fit.message}")
     return dict(zip(SHAPE, (float(value) for value in fit.x))), float(np.max(np.abs(fit.fun)))
+
+
+def leak_fit(slicer, leak):
+    """Gate leakage into one input against the slicer: base + swing tanh(slicer / width)"""
+    slicer = np.asarray(slicer, dtype=float)
+    leak = np.asarray(leak, dtype=float)
+    if len(slicer) < 10 or len(slicer) != len(leak) or not np.all(np.isfinite(leak)):
+        raise MeasureError("gainstage leakage sweep is missing or not finite")
+    scale = float(np.max(np.abs(leak)))
+
+    def residual(parameters):
+        return parameters[0] + parameters[1] * np.tanh(slicer / parameters[2]) - leak
+
+    slope = float(np.polyfit(slicer, leak, 1)[0])
+    start = [float(np.interp(0.0, slicer, leak)), slope * 0.05, 0.05]
+    fit = least_squares(residual, start, bounds=([-10 * scale, -10 * scale, 0.005], [10 * scale, 10 * scale, 1.0]))
+    if not fit.success:
+        raise MeasureError(f"gainstage leakage fit failed: {fit.message}")
+    return float(fit.x[0]), float(fit.x[1]), float(fit.x[2]), float(np.max(np.abs(fit.fun)))
 
 
 def crossing(sweep, values, level=0.0):
@@ -619,7 +857,7 @@ def decision_delay(hyst, step, loop=LOOP, tau=1.0, steps=20000):
 def slicer_blocks(header, netlist, folder):
     folder = Path(folder)
     names = ["vbn", "vbp", "vgb", "vref", "vthr", "vpr"]
-    (folder / "guesses.sp").write_text(guesses(names))
+    (folder / "guesses_slicer.sp").write_text(guesses(names))
     settle = 50e-6
     step_time = 20e-6
     points = comparator_ramp(RAMP_SPAN, RAMP_TIME, STEP_SIZE, step_time, settle)
@@ -628,13 +866,10 @@ def slicer_blocks(header, netlist, folder):
                               unit_step=UNIT_STEP, stage_span=STAGE_SPAN, stage_step=STAGE_STEP,
                               ramp_stop=f"{points[-1][0]:.9g}")
     values = run_deck(deck, "model_slicer.sp", folder)
-    vdd, t_mv, leakp, leakn, cap_pf, stage_trip_mv, stage_mv = need(
-        values, ["vdd_v", "t_mv", "leakp_pa", "leakn_pa", "cap_pf", "stage_trip_mv", "stage_mv"],
-        "model_slicer.sp")
+    vdd, t_mv, cap_pf, stage_trip_mv, stage_mv = need(
+        values, ["vdd_v", "t_mv", "cap_pf", "stage_trip_mv", "stage_mv"], "model_slicer.sp")
     plausible("threshold T (mV)", t_mv, 2, 30)
     plausible("coupling capacitor (pF)", cap_pf, 1.2, 2.5)
-    plausible("gainstage leakage into inp (pA)", leakp, -100, 100)
-    plausible("gainstage leakage into inn (pA)", leakn, -100, 100)
 
     # Fit the unit against both returns
     unit = read_columns(folder / "slicer_unit.txt", ["v-sweep", "unitp", "unitn"])
@@ -655,8 +890,14 @@ def slicer_blocks(header, netlist, folder):
     cin_pf = plausible("gainstage input capacitance (pF)", cin * 1e12 + 0.003, 0.01, 2)
 
     # Transfer about the trip
-    stage = read_columns(folder / "slicer_stage.txt", ["v-sweep", "slicer", "stage"])
+    stage = read_columns(folder / "slicer_stage.txt", ["v-sweep", "slicer", "stage", "leakp", "leakn"])
     shape, _ = stage_fit(stage["slicer"], stage["stage"], a2)
+
+    # Gate leakage into each input against the slicer
+    leakp, swingp, widthp, _ = leak_fit(stage["slicer"], stage["leakp"])
+    leakn, swingn, widthn, _ = leak_fit(stage["slicer"], stage["leakn"])
+    plausible("gainstage leakage into inp (pA)", leakp, -100, 100)
+    plausible("gainstage leakage into inn (pA)", leakn, -100, 100)
 
     # Comparator trips and delay
     wave = read_columns(folder / "slicer_comparator.txt", ["time", "input", "output", "supply"])
@@ -671,7 +912,8 @@ def slicer_blocks(header, netlist, folder):
     params = {
         "cc": cap_pf, "cin": cin_pf, "t": t_mv * 1e-3, "i0": i0, "vt": vt, "ioff": ioff,
         "i0n": i0n, "vtn": vtn, "ioffn": ioffn,
-        "nstrongp": STRONG_P, "nstrongn": STRONG_N, "ileakp": -leakp, "ileakn": -leakn,
+        "nstrongp": STRONG_P, "nstrongn": STRONG_N,
+        "ileakp": leakp, "ileakn": leakn, "dleakp": swingp, "dleakn": swingn, "wleakp": widthp, "wleakn": widthn,
         "a2": a2, "f2": f2, "vth": vth, "hyst": hyst, "loop": LOOP, "tau_cmp": tau_cmp, "vdd0": vdd,
     }
     params.update(shape)
