@@ -11,8 +11,9 @@ module instar_afe(level, noise, vdd, det, slicer, comp, dout);
     // States
     // env, pre, stage and decision carry their signal in volts on a 1 S node, so every
     // current there is of order the signal. outp and outn are the coupling nodes relative
-    // to vref, with their currents in pA to keep the pseudo-resistor currents far above abstol.
-    electrical env, pre, outp, outn, stage, decision;
+    // to vref, with their currents in pA to keep the pseudo-resistor currents far above abstol,
+    // and innerp and innern the strong paths' nodes between switch and units.
+    electrical env, pre, outp, outn, innerp, innern, stage, decision;
 
     // Detector
     parameter real gmatch = 5.75 from (0:inf);
@@ -37,6 +38,8 @@ module instar_afe(level, noise, vdd, det, slicer, comp, dout);
     parameter real vtn = 0.026 from (0:inf);
     parameter real ioff = 0.0;
     parameter real ioffn = 0.0;
+    parameter real cunit = 0.6e-3 from [0:inf);
+    parameter real gswitch = 1e6 from (0:inf);
     parameter integer nstrongp = 12 from [0:inf);
     parameter integer nstrongn = 10 from [0:inf);
     parameter real ileakp = 1.78;
@@ -69,7 +72,7 @@ module instar_afe(level, noise, vdd, det, slicer, comp, dout);
     parameter integer forced = -1 from [-1:1];
 
     real power_ratio, target, rate, sense, x, u, z, bend, sharp, tail, shaped;
-    real strong, ireturnp, ireturnn, leakp, leakn, fold, h, g;
+    real strong, leakp, leakn, fold, h, g;
 
     analog begin
         // Square-law step, calibrated by the gate amplitude at the source's open-circuit peak
@@ -96,20 +99,25 @@ module instar_afe(level, noise, vdd, det, slicer, comp, dout);
         else
             strong = 0.5 * (1.0 - tanh(8.0 * V(decision)));
 
-        // Pseudo-resistor returns
-        ireturnp = i0 * (limexp(V(outp) / vt) - 1.0) + ioff;
-        ireturnn = i0n * (limexp(V(outn) / vtn) - limexp((t + tshift) / vtn)) + ioffn;
-
         // Gainstage gate leakage, which the pair's steering moves with the slicer
         x = V(outp) - V(outn);
         leakp = ileakp + dleakp * tanh(x / wleakp);
         leakn = ileakn + dleakn * tanh(x / wleakn);
 
-        // Coupling nodes
+        // Weak paths and coupling nodes
         I(outp) <+ cc * ddt(V(outp) - share * V(pre)) + cin * ddt(V(outp))
-                   + (nstrongp * strong + 1.0) * ireturnp - leakp;
+                   + i0 * (limexp(V(outp) / vt) - 1.0) + ioff - leakp;
         I(outn) <+ cc * ddt(V(outn) + (1.0 - share) * V(pre)) + cin * ddt(V(outn))
-                   + (nstrongn * strong + 1.0) * ireturnn - leakn;
+                   + i0n * (limexp(V(outn) / vtn) - limexp((t + tshift) / vtn)) + ioffn - leakn;
+
+        // Strong paths behind their switches
+        // The node between switch and units holds its charge while the switch is open and
+        // shares it with the coupling node when the switch closes.
+        I(innerp) <+ nstrongp * (cunit * ddt(V(innerp)) + i0 * (limexp(V(innerp) / vt) - 1.0) + ioff);
+        I(innern) <+ nstrongn * (cunit * ddt(V(innern)) + i0n * (limexp(V(innern) / vtn)
+                                 - limexp((t + tshift) / vtn)) + ioffn);
+        I(outp, innerp) <+ gswitch * strong * V(outp, innerp);
+        I(outn, innern) <+ gswitch * strong * V(outn, innern);
         V(slicer) <+ x;
 
         // Gainstage transfer with its clamp

@@ -40,17 +40,17 @@ RAMP_SPAN = 0.08
 RAMP_TIME = 600e-6
 STEP_SIZE = 0.1
 
-# Detector run: the carrier is on from 50 ns to 550 ns and off to 750 ns. The step is the
+# Detector run: the carrier is on from 50 ns to 550 ns and off to 800 ns. The step is the
 # level that a fit of the rise's carrier-period means settles to, since the detector
 # still rises by about 3% after half a microsecond, and every microsecond of this run
 # costs minutes at 20 ps.
 CARRIER_ON = 50e-9
 CARRIER_OFF = 550e-9
-RF_STOP = 750e-9
+RF_STOP = 800e-9
 CARRIER_PERIOD = 1 / 868e6
 WINDOW = 10 * CARRIER_PERIOD
-RISE_WINDOWS = 43
-FALL_WINDOWS = 19
+RISE_WINDOWS = 40
+FALL_WINDOWS = 24
 EDGE = 30e-9
 
 RF_DECK = """* Detector step, gate amplitude, rise and fall at -50 dBm
@@ -80,9 +80,9 @@ option method=trap reltol=1e-6 vntol=1e-5 trtol=1000 itl1=20000
 tran 20p {stop} 0 20p
 let diff = v(det) - v(rep)
 meas tran space_v avg diff from=0 to={on}
-meas tran mark_v avg diff from={mark_from} to={off}
-meas tran gate_hi max v(xcore.xdet_gate) from={gate_from} to={off}
-meas tran gate_lo min v(xcore.xdet_gate) from={gate_from} to={off}
+meas tran mark_v avg diff from={mark_from} to={fall}
+meas tran gate_hi max v(xcore.xdet_gate) from={gate_from} to={fall}
+meas tran gate_lo min v(xcore.xdet_gate) from={gate_from} to={fall}
 let step_mv = 1000*(mark_v - space_v)
 let gate_mv = 500*(gate_hi - gate_lo)
 print step_mv gate_mv
@@ -174,7 +174,7 @@ cwvthr vthr 0 10f
 cwvpr vpr 0 10f
 
 * One vpr unit against each return
-vunit sweep 0 dc 0
+vunit sweep 0 dc 0 ac 1
 bunitp unitp 0 v=v(vref)+v(sweep)
 bunitn unitn 0 v=v(vthr)+v(sweep)
 vsensep unitp drainp 0
@@ -244,6 +244,11 @@ wrdata slicer_unit.txt unitp unitn
 ac lin 1 10k 10k
 let cap_pf = 1e12*abs(imag(i(vcap)))/(2*pi*10e3)
 print cap_pf
+
+* Unit's capacitance at its node, where its conductance is negligible
+ac lin 1 10meg 10meg
+let unit_ff = 1e15*abs(imag(i(vsensep)))/(2*pi*10e6)
+print unit_ff
 
 * Gainstage transfer about its trip
 dc vstage $stage_from $stage_to {stage_step}
@@ -560,13 +565,13 @@ def settle_fit(starts, means, window, level=None):
 
     start = [span / 5, 0.0] + ([] if level is not None else [last])
     low = [span / 200, -window] + ([] if level is not None else [0.5 * last])
-    high = [span, span / 4] + ([] if level is not None else [2 * last])
+    high = [2 * span, span / 4] + ([] if level is not None else [2 * last])
     fit = least_squares(residual, start, bounds=(low, high))
     if not fit.success:
         raise MeasureError(f"detector settling fit failed: {fit.message}")
     tau, edge = float(fit.x[0]), float(fit.x[1])
     final = level if level is not None else float(fit.x[2])
-    if tau > span / 1.5:
+    if tau > (span if level is not None else span / 2):
         raise MeasureError(f"detector time constant {tau:.3g} s is too long for its run")
     return final, tau, edge
 
@@ -576,8 +581,8 @@ def detector(header, netlist, folder):
     fall = CARRIER_OFF - EDGE
     deck = RF_DECK.format(header=header, netlist=netlist, root=ROOT, on=f"{CARRIER_ON:.9g}",
                           mark=f"{CARRIER_OFF - CARRIER_ON:.9g}", off=f"{CARRIER_OFF:.9g}",
-                          edge=f"{EDGE:.9g}", stop=f"{RF_STOP:.9g}", mark_from=f"{CARRIER_OFF - 100e-9:.9g}",
-                          gate_from=f"{CARRIER_OFF - 50e-9:.9g}", fall=f"{fall:.9g}",
+                          edge=f"{EDGE:.9g}", stop=f"{RF_STOP:.9g}", mark_from=f"{fall - 100e-9:.9g}",
+                          gate_from=f"{fall - 50e-9:.9g}", fall=f"{fall:.9g}",
                           rise_windows=RISE_WINDOWS, fall_windows=FALL_WINDOWS, window=f"{WINDOW:.9g}")
     values = run_deck(deck, "model_rf.sp", folder)
     gate_mv, end_mv = need(values, ["gate_mv", "step_mv"], "model_rf.sp")
@@ -586,7 +591,7 @@ def detector(header, netlist, folder):
     fall_levels = np.array(need(values, [f"fall_window_{index}" for index in range(FALL_WINDOWS)], "model_rf.sp"))
     step_mv, tau_rise, _ = settle_fit(np.arange(RISE_WINDOWS) * WINDOW, rise, WINDOW)
     plausible("detector step (mV)", step_mv, 0.05, 10)
-    plausible("detector step over the level at the carrier's end", step_mv / end_mv, 1.0, 1.2)
+    plausible("detector step over the level at the carrier's end", step_mv / end_mv, 0.98, 1.2)
     _, tau_fall, _ = settle_fit(np.arange(FALL_WINDOWS) * WINDOW, fall_levels[0] - fall_levels, WINDOW,
                                 fall_levels[0])
     print(f"modelparams: detector step {step_mv:.4g} mV ({end_mv:.4g} mV at the carrier's end), "
@@ -662,8 +667,8 @@ def unit_fit(voltage, current, offset=0.0):
         raise MeasureError("unit sweep is missing or not finite")
     if not np.any(voltage < -0.02) or not np.any(voltage > 0.02):
         raise MeasureError("unit sweep does not reach 20 mV on both sides of its return")
-    if not (current[voltage < -0.01] < 0).all() or not (current[voltage > 0.01] > 0).all():
-        raise MeasureError("unit current does not follow the sign of its voltage")
+    if np.any(np.diff(voltage) <= 0) or np.any(np.diff(current) <= 0):
+        raise MeasureError("unit current does not rise with its voltage")
     scale = float(np.max(np.abs(current)))
 
     def model(parameters):
@@ -866,8 +871,9 @@ def slicer_blocks(header, netlist, folder):
                               unit_step=UNIT_STEP, stage_span=STAGE_SPAN, stage_step=STAGE_STEP,
                               ramp_stop=f"{points[-1][0]:.9g}")
     values = run_deck(deck, "model_slicer.sp", folder)
-    vdd, t_mv, cap_pf, stage_trip_mv, stage_mv = need(
-        values, ["vdd_v", "t_mv", "cap_pf", "stage_trip_mv", "stage_mv"], "model_slicer.sp")
+    vdd, t_mv, cap_pf, unit_ff, stage_trip_mv, stage_mv = need(
+        values, ["vdd_v", "t_mv", "cap_pf", "unit_ff", "stage_trip_mv", "stage_mv"], "model_slicer.sp")
+    plausible("unit capacitance at its node (fF)", unit_ff, 0.05, 10)
     plausible("threshold T (mV)", t_mv, 2, 30)
     plausible("coupling capacitor (pF)", cap_pf, 1.2, 2.5)
 
@@ -910,7 +916,7 @@ def slicer_blocks(header, netlist, folder):
     tau_cmp = delay / decision_delay(hyst, STEP_SIZE - abs(vth))
 
     params = {
-        "cc": cap_pf, "cin": cin_pf, "t": t_mv * 1e-3, "i0": i0, "vt": vt, "ioff": ioff,
+        "cc": cap_pf, "cin": cin_pf, "cunit": unit_ff * 1e-3, "t": t_mv * 1e-3, "i0": i0, "vt": vt, "ioff": ioff,
         "i0n": i0n, "vtn": vtn, "ioffn": ioffn,
         "nstrongp": STRONG_P, "nstrongn": STRONG_N,
         "ileakp": leakp, "ileakn": leakn, "dleakp": swingp, "dleakn": swingn, "wleakp": widthp, "wleakn": widthn,

@@ -20,8 +20,9 @@ PARAMS = {
     "vt": 0.026, "ioff": 0.058, "i0n": 1.98, "vtn": 0.026, "ioffn": 0.061, "nstrongp": 12, "nstrongn": 10,
     "ileakp": 1.77, "ileakn": 1.84, "dleakp": -1.34, "dleakn": 0.77, "wleakp": 0.10, "wleakn": 0.05,
     "a2": 109.3, "f2": 136e3, "vth": 0.0, "hyst": 0.045, "loop": 20.0, "tau_cmp": 77e-9, "x0": 0.0,
-    "lhi": 0.2, "llo": 0.12, "qhi": 3.7, "qlo": 3.3, "khi": 0.48, "klo": 0.52,
+    "lhi": 0.2, "llo": 0.12, "qhi": 3.7, "qlo": 3.3, "khi": 0.48, "klo": 0.52, "cunit": 0.6e-3,
 }
+QUIET = dict(ileakp=0, ileakn=0, dleakp=0, dleakn=0, ioff=0, ioffn=0)
 
 
 # Gain comparison
@@ -149,9 +150,6 @@ def test_model_rest_sits_at_threshold(osdi, tmp_path):
     values = run_model(osdi, tmp_path, body, force=0, tshift=-0.002, **QUIET)
     assert values["slicer_mv"] == pytest.approx(-8.6, abs=1e-3)
     assert abs(values["det_uv"]) < 1e-3
-
-
-QUIET = dict(ileakp=0, ileakn=0, dleakp=0, dleakn=0, ioff=0, ioffn=0)
 
 
 def test_model_gain_at_50k(osdi, tmp_path):

@@ -43,6 +43,13 @@ def test_unit_fit_tells_double_current():
     assert level == pytest.approx(4.0, rel=1e-3)
 
 
+def test_unit_fit_with_leakage_out_of_the_unit():
+    voltage = np.arange(-0.06, 0.0601, 0.002)
+    level, slope, leak, _ = mp.unit_fit(voltage, unit_current(voltage, 3.0, 0.029, -1.34))
+    assert level == pytest.approx(3.0, rel=1e-3)
+    assert leak == pytest.approx(-1.34, rel=1e-3)
+
+
 def test_unit_fit_swapped_sign_fails():
     voltage = np.arange(-0.06, 0.0601, 0.002)
     with pytest.raises(MeasureError):
@@ -244,6 +251,91 @@ def test_decision_delay_large_step():
         state = math.tanh(gain * (-100 + feedback * state))
     assert state < low
     assert mp.decision_delay(0.045, 100.0) == pytest.approx(math.log(1 - state), rel=1e-3)
+
+
+# Gainstage leakage
+
+def test_leak_fit_known():
+    slicer = np.arange(-0.03, 0.03, 5e-5)
+    leak = 1.78 - 1.3 * np.tanh(slicer / 0.1)
+    base, swing, width, worst = mp.leak_fit(slicer, leak)
+    assert base == pytest.approx(1.78, rel=1e-4)
+    assert swing == pytest.approx(-1.3, rel=1e-3)
+    assert width == pytest.approx(0.1, rel=1e-3)
+    assert worst < 1e-6
+
+
+def test_leak_fit_sign_of_swing():
+    slicer = np.arange(-0.03, 0.03, 5e-5)
+    _, swing, _, _ = mp.leak_fit(slicer, 1.84 + 0.77 * np.tanh(slicer / 0.05))
+    assert swing == pytest.approx(0.77, rel=1e-3)
+
+
+def test_leak_fit_garbled_fails():
+    slicer = np.arange(-0.03, 0.03, 5e-5)
+    leak = 1.78 + 0 * slicer
+    leak[7] = np.inf
+    with pytest.raises(MeasureError):
+        mp.leak_fit(slicer, leak)
+
+
+# Raw files and guesses
+
+RAW = """Title: * chain
+Date: today
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 4
+No. Points: 3
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\tv(xdut.outn)\tvoltage
+\t2\ti(vsup)\tcurrent
+\t3\tv(n.xdut.x1.nsg13_lv_nmos#gp)\tvoltage
+Values:
+ 0\t2.0e-3
+\t0.430
+\t-1e-6
+\t0.1
+
+ 1\t1.0e-3
+\t0.429
+\t-1e-6
+\t0.1
+
+ 2\t0.0
+\t0.428
+\t-1e-6
+\t0.1
+"""
+
+
+def test_read_raw_and_guesses(tmp_path):
+    path = tmp_path / "sweep.raw"
+    path.write_text(RAW)
+    vectors = mp.read_raw(path)
+    assert list(vectors["v(xdut.outn)"]) == [0.430, 0.429, 0.428]
+    text = mp.solution_guesses(vectors, "v(v-sweep)", 0.5e-3)
+    assert text.strip() == ".nodeset v(xdut.outn)=0.4285"
+
+
+def test_read_raw_short_fails(tmp_path):
+    path = tmp_path / "sweep.raw"
+    path.write_text(RAW.rsplit(" 2\t", 1)[0])
+    with pytest.raises(MeasureError):
+        mp.read_raw(path)
+
+
+def test_read_raw_garbled_fails(tmp_path):
+    path = tmp_path / "sweep.raw"
+    path.write_text(RAW.replace("0.429", "0.4x9"))
+    with pytest.raises(MeasureError):
+        mp.read_raw(path)
+
+
+def test_guesses_without_sweep_fails():
+    with pytest.raises(MeasureError):
+        mp.solution_guesses({"v(xdut.outn)": np.zeros(3)}, "v(v-sweep)", 0.0)
 
 
 # Sweeps and ngspice output
