@@ -6,7 +6,7 @@ CONFIG := signoff/instar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RXRUN := build/signoff/instar.sim.rx/spec/rx/tt
 
-.PHONY: all deps sizing size nodesets layout extract rules layout-plot rx crossings eye-sample powerup halving unit signoff pending test clean
+.PHONY: all deps sizing size nodesets layout extract rules layout-plot rx crossings eye-sample powerup halving reset flow wake-stand-in unit signoff pending test clean
 
 all: rx
 
@@ -63,6 +63,19 @@ powerup: nodesets
 # detectors on one carrier; too long for CI
 halving: nodesets
 	HALVING_JOBS=2 signoff sim signoff/long/halving.toml halving envdet_twin --corner tt,slow,fast -j 3 --out build/halving
+
+# Run the correlator's reset test in Icarus
+reset:
+	$(PYTHON) scripts/reset.py
+
+# Run the correlator through the stock OpenROAD flow into build/flow
+flow:
+	$(PYTHON) flow/run.py
+
+# Check the wake bench's harness on a digital stand-in for the receiver
+wake-stand-in:
+	mkdir -p build/wake-stand-in
+	SIGNOFF_DIR=build/wake-stand-in $(PYTHON) scripts/wake.py --stand-in
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -216,6 +216,9 @@ eprvcd clk rst_n din wake > {vcd}
 """
 
 MODEL_DECK = """* Correlator on the receiver model
+.control
+pre_osdi {osdi}
+.endc
 .include {header}
 .include {netlist}
 
@@ -330,8 +333,104 @@ def check_group(group_cases, text, stop):
     return failures, checks
 
 
-def widening_for(tshift_target, folder):
-    raise NotImplementedError
+WIDENING_DECK = """* Mark widening of the receiver model
+.control
+pre_osdi {osdi}
+.endc
+.include {header}
+.include {netlist}
+
+vlevel level 0 pwl({level})
+vnoise noise 0 0
+vdd vdd 0 {vdd}
+{model}
+xload dbuf dout vdd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save v(dout)
+tran {step} {stop} 0 {step}
+meas tran dout_rise when v(dout)={half} rise=last
+meas tran dout_fall when v(dout)={half} fall=last
+print dout_rise dout_fall
+.endc
+.end
+"""
+
+# Single marks for the widening runs: a few spaced marks bring the coupling to its data
+# state, and the last one is read
+WIDENING_MARKS = [(20e-6 + index * 40e-6, 30e-6 + index * 40e-6) for index in range(4)]
+WIDENING_STOP = WIDENING_MARKS[-1][1] + 30e-6
+TSHIFT_LOW = -0.02
+TSHIFT_STEPS = 8
+WIDENING_TOLERANCE = 0.1e-6
+
+
+def widening_of(folder, modelparams, params, tshift, common):
+    """dout's mark width less the carrier's on the last of the widening marks"""
+    case = Case("widening", "nominal", WIDENING_MARKS, WIDENING_STOP)
+    model = modelparams.model_lines(params, name="xafe", nodes=["level", "noise", "vdd", "det", "slicer", "comp",
+                                                                 "dout"], tshift=tshift)
+    name = f"wake_widening_{abs(tshift) * 1e6:.0f}uv"
+    deck = WIDENING_DECK.format(level=level_source([case]), model=model, step=f"{CLOCK_PERIOD / 50:g}",
+                                stop=f"{WIDENING_STOP:.9g}", **common)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1200)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*Error|simulation interrupted|failed", log, re.I):
+        raise MeasureError(f"ngspice failed on {name}.sp; see {name}.log")
+    values = dict(re.findall(r"(?m)^(dout_rise|dout_fall)\s*=\s*(\S+)", done.stdout))
+    if set(values) != {"dout_rise", "dout_fall"}:
+        raise MeasureError(f"{name}.sp found no dout edges")
+    rise, fall = float(values["dout_rise"]), float(values["dout_fall"])
+    start, end = WIDENING_MARKS[-1]
+    if not start < rise < end < fall < WIDENING_STOP:
+        raise MeasureError(f"{name}.sp: dout edges at {rise * 1e6:.3f} and {fall * 1e6:.3f} us miss the last mark")
+    return (fall - rise) - (end - start)
+
+
+def widening_shift(folder, modelparams, params, target, common):
+    """Threshold shift that widens marks by target, by bisection; returns (tshift, widening, nominal)"""
+    nominal = widening_of(folder, modelparams, params, 0.0, common)
+    print(f"wake: model widening {nominal * 1e6:.3f} us at tshift 0", file=sys.stderr, flush=True)
+    if nominal >= target:
+        return 0.0, nominal, nominal
+    low, high = TSHIFT_LOW, 0.0
+    widest = widening_of(folder, modelparams, params, low, common)
+    if widest < target:
+        raise MeasureError(f"tshift {low} V widens marks by only {widest * 1e6:.3f} us, "
+                           f"short of {target * 1e6:.3f} us")
+    shift, widening = low, widest
+    for _ in range(TSHIFT_STEPS):
+        middle = (low + high) / 2
+        value = widening_of(folder, modelparams, params, middle, common)
+        print(f"wake: widening {value * 1e6:.3f} us at tshift {middle * 1e3:.3f} mV", file=sys.stderr, flush=True)
+        if value >= target:
+            low, shift, widening = middle, middle, value
+        else:
+            high = middle
+        if abs(widening - target) < WIDENING_TOLERANCE:
+            break
+    return shift, widening, nominal
+
+
+def receiver_model(folder):
+    """Model parameters from block runs at this corner, and the compiled model"""
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise MeasureError(f"{error.args[0]} is not set") from None
+    import modelparams
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    print(f"wake: block runs for the model at {corner}", file=sys.stderr, flush=True)
+    params = modelparams.block_params(header, netlist, folder, corner)
+    osdi = modelparams.compile_model(folder)
+    common = {"osdi": osdi, "header": header, "netlist": netlist, "vdd": vdd, "half": vdd / 2}
+    return modelparams, params, common
 
 
 def main():
@@ -351,6 +450,15 @@ def main():
         if options.rtl:
             sources = [Path(name).resolve() for name in options.rtl] + [ROOT / "benches" / "correlator_cosim.sv"]
         image = compile_image(folder, sources)
+        figures = {}
+        if options.stand_in:
+            shifts = {"nominal": 0.0, "widened": RX_WIDENING}
+        else:
+            modelparams, params, common = receiver_model(folder)
+            tshift, widening, nominal = widening_shift(folder, modelparams, params, RX_WIDENING, common)
+            shifts = {"nominal": 0.0, "widened": tshift}
+            figures.update(widening_us=widening * 1e6, widening_nominal_us=nominal * 1e6,
+                           widening_target_us=RX_WIDENING * 1e6, tshift_mv=tshift * 1e3)
         decks = {}
         stops = {}
         for name, group_cases in groups.items():
@@ -359,14 +467,18 @@ def main():
             control = folder / f"wake_{name}_control.txt"
             control.write_text(control_file(group_cases, stop))
             if options.stand_in:
-                widening = 0.0 if name == "nominal" else RX_WIDENING
                 din = folder / f"wake_{name}_din.txt"
-                din.write_text(stand_in_file(group_cases, widening))
+                din.write_text(stand_in_file(group_cases, shifts[name]))
                 decks[name] = STAND_IN_DECK.format(pattern_nodes=PATTERN_NODES, control=control.name, din=din.name,
                                                    image=image, step=f"{CLOCK_PERIOD / 10:g}", stop=f"{stop:.9g}",
                                                    vcd=f"wake_{name}.vcd")
             else:
-                raise MeasureError("the receiver model is not built yet; run with --stand-in")
+                model = modelparams.model_lines(params, name="xafe", nodes=["level", "noise", "vdd", "det", "slicer",
+                                                                             "comp", "dout"], tshift=shifts[name])
+                decks[name] = MODEL_DECK.format(level=level_source(group_cases), model=model, threshold=common["half"],
+                                                pattern_nodes=PATTERN_NODES, control=control.name, image=image,
+                                                step=f"{CLOCK_PERIOD / 50:g}", stop=f"{stop:.9g}",
+                                                vcd=f"wake_{name}.vcd", **common)
         print(f"wake: running {len(listed)} cases in {len(decks)} runs", file=sys.stderr)
         with ThreadPoolExecutor(max_workers=2) as pool:
             texts = dict(zip(decks, pool.map(lambda name: run_deck(folder, f"wake_{name}", decks[name]), decks)))
@@ -379,6 +491,8 @@ def main():
     except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"wake: {error}")
 
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     for line in failures:
         print(f"failed: {line}")
     print(f"cases = {len(listed)}")
