@@ -11,8 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from wakemeasure import (CLOCK_PERIOD, LATENCY, MeasureError, clock_edges, expected_wakes, match_rises, pulses,
-                         read_vcd, samples, wake_edges)
+from wakemeasure import (CLOCK_PERIOD, MeasureError, clock_edges, decided_wakes, match_rises, read_vcd, samples,
+                         time_reversals, undecided_edges, wake_edges)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -195,6 +195,7 @@ def level_source(group_cases):
     return " ".join(f"{time:.12g} {value:g}" for time, value in points)
 
 
+MODEL_NODES = "level noise vdd det slicer comp dout"
 PATTERN_NODES = " ".join(f"p{j}" for j in range(15, -1, -1))
 
 STAND_IN_DECK = """* Correlator on a stand-in receiver
@@ -260,26 +261,34 @@ def compile_image(folder, sources=None):
 
 
 def run_deck(folder, name, deck):
+    """Run one deck; return its VCD and its log"""
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    # Time reversals of the co-simulator are logged as errors and handled by the checks
+    cleaned = re.sub(r"Error: time reversal \([-+0-9.eE]+->[-+0-9.eE]+\) in Icarus Shim VPI!", "", log)
     if done.returncode != 0 or re.search(r"(?m)^\s*Error|simulation interrupted|doAnalyses: TRAN|mismatched|"
-                                         r"Unable to open|not read successfully", log, re.I):
+                                         r"Unable to open|not read successfully", cleaned, re.I):
         raise MeasureError(f"ngspice failed on {name}.sp; see {name}.log")
     vcd = folder / f"{name}.vcd"
     if not vcd.exists():
         raise MeasureError(f"{name}.sp wrote no VCD")
-    return vcd.read_text()
+    return vcd.read_text(), log
 
 
-def check_group(group_cases, text, stop):
-    """Failed checks of one group's run, and the number of checks made"""
+def check_group(group_cases, text, log, stop):
+    """Failed checks of one group's run, the number of checks made and of time reversals"""
     signals = read_vcd(text, ["clk", "rst_n", "din", "wake"])
     edges = clock_edges(signals["clk"], FIRST_EDGE)
     edges = [edge for edge in edges if edge < stop - CLOCK_PERIOD]
     values = samples(signals["din"], edges)
+
+    # A step that ngspice rejects after Icarus has run past a clock edge leaves that
+    # edge's din sample undecided, so a case is checked against both values.
+    reversals = time_reversals(log)
+    undecided = undecided_edges(reversals, edges)
 
     # Reset clears the register, so samples before release count as 0
     released = next(index for index, edge in enumerate(edges) if edge > RESET_RELEASE)
@@ -301,11 +310,15 @@ def check_group(group_cases, text, stop):
             high = int((group_cases[number + 1].start - LEAD) / CLOCK_PERIOD)
         else:
             high = len(edges)
-        expected = [edge for edge in expected_wakes(values[:high], case.pattern, low) if edge < high]
+        expected = decided_wakes(values, case.pattern, low, high, undecided)
         found = [edge for edge in wakes if low <= edge < high]
-        rises = [rise for rise in match_rises(values[:high], case.pattern, low)]
+        rises = match_rises(values[:high], case.pattern, low)
 
         checks += 1
+        if expected is None:
+            failures.append(f"{case.name}: undecided, a co-simulation time reversal spans a clock edge that "
+                            f"decides the wake")
+            continue
         if found != expected:
             failures.append(f"{case.name}: wake at clocks {found}, the sampled din gives {expected}")
         checks += 1
@@ -330,7 +343,7 @@ def check_group(group_cases, text, stop):
     stray = [edge for edge in wakes if edge < first_case]
     if stray:
         failures.append(f"wake at clocks {stray} before the first case")
-    return failures, checks
+    return failures, checks, len(reversals)
 
 
 WIDENING_DECK = """* Mark widening of the receiver model
@@ -369,8 +382,7 @@ WIDENING_TOLERANCE = 0.1e-6
 def widening_of(folder, modelparams, params, tshift, common):
     """dout's mark width less the carrier's on the last of the widening marks"""
     case = Case("widening", "nominal", WIDENING_MARKS, WIDENING_STOP)
-    model = modelparams.model_lines(params, name="xafe", nodes=["level", "noise", "vdd", "det", "slicer", "comp",
-                                                                 "dout"], tshift=tshift)
+    model = modelparams.model_lines(params, name="xafe", nodes=MODEL_NODES, tshift=tshift)
     name = f"wake_widening_{abs(tshift) * 1e6:.0f}uv"
     deck = WIDENING_DECK.format(level=level_source([case]), model=model, step=f"{CLOCK_PERIOD / 50:g}",
                                 stop=f"{WIDENING_STOP:.9g}", **common)
@@ -473,8 +485,7 @@ def main():
                                                    image=image, step=f"{CLOCK_PERIOD / 10:g}", stop=f"{stop:.9g}",
                                                    vcd=f"wake_{name}.vcd")
             else:
-                model = modelparams.model_lines(params, name="xafe", nodes=["level", "noise", "vdd", "det", "slicer",
-                                                                             "comp", "dout"], tshift=shifts[name])
+                model = modelparams.model_lines(params, name="xafe", nodes=MODEL_NODES, tshift=shifts[name])
                 decks[name] = MODEL_DECK.format(level=level_source(group_cases), model=model, threshold=common["half"],
                                                 pattern_nodes=PATTERN_NODES, control=control.name, image=image,
                                                 step=f"{CLOCK_PERIOD / 50:g}", stop=f"{stop:.9g}",
@@ -484,10 +495,12 @@ def main():
             texts = dict(zip(decks, pool.map(lambda name: run_deck(folder, f"wake_{name}", decks[name]), decks)))
         failures = []
         checks = 0
+        reversals = 0
         for name, group_cases in groups.items():
-            found, counted = check_group(group_cases, texts[name], stops[name])
+            found, counted, reversed_steps = check_group(group_cases, *texts[name], stops[name])
             failures += found
             checks += counted
+            reversals += reversed_steps
     except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"wake: {error}")
 
@@ -498,6 +511,7 @@ def main():
     print(f"cases = {len(listed)}")
     print(f"cases_widened = {len(groups['widened'])}")
     print(f"checks = {checks}")
+    print(f"time_reversals = {reversals}")
     print(f"failures = {len(failures)}")
 
 

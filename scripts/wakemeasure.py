@@ -184,3 +184,40 @@ def wake_edges(wake, edges, period=CLOCK_PERIOD, slack=0.1):
             raise MeasureError(f"wake at {rise * 1e6:.6f} us lasted {width}, not one clock")
         found.append(index)
     return found
+
+
+def time_reversals(log):
+    """(from, to) times of the co-simulator's time reversals that ngspice logged"""
+    found = []
+    for first, second in re.findall(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\)", log):
+        found.append((float(first), float(second)))
+    if log.count("time reversal") != len(found):
+        raise MeasureError("a time reversal line in the ngspice log is garbled")
+    return found
+
+
+def undecided_edges(reversals, edges):
+    """Clock edges that fall inside a time reversal, where Icarus and the event record can disagree on din"""
+    indices = set()
+    for later, earlier in reversals:
+        for index, stamp in enumerate(edges):
+            # The log gives the times to about a picosecond
+            if earlier - 1e-12 <= stamp <= later + 1e-12:
+                indices.add(index)
+    return indices
+
+
+def decided_wakes(values, pattern, start, high, undecided, most=4):
+    """Expected wake edges below high whatever the undecided samples hold, or None if they decide it"""
+    near = sorted(index for index in undecided if start - WINDOW - LATENCY <= index < high)
+    if len(near) > most:
+        return None
+    results = set()
+    for choice in range(1 << len(near)):
+        trial = list(values[:high])
+        for bit, index in enumerate(near):
+            trial[index] = (choice >> bit) & 1
+        results.add(tuple(edge for edge in expected_wakes(trial, pattern, start) if edge < high))
+    if len(results) != 1:
+        return None
+    return list(results.pop())

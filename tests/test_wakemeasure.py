@@ -134,3 +134,24 @@ def test_one_wrong_sample_is_outvoted():
 def test_pattern_out_of_range_fails():
     with pytest.raises(wm.MeasureError):
         wm.pattern_bits(1 << 16)
+
+
+def test_time_reversals_known_answer():
+    log = ("Reference value : 4.1e-03Error: time reversal (0.00422375->0.004223739217) in Icarus Shim VPI!\n"
+           "Error: time reversal (0.00422375->0.004223743603) in Icarus Shim VPI!\n")
+    reversals = wm.time_reversals(log)
+    assert reversals == [(0.00422375, 0.004223739217), (0.00422375, 0.004223743603)]
+    edges = [1.25e-6 + index * PERIOD for index in range(1700)]
+    assert wm.undecided_edges(reversals, edges) == {1689}
+    with pytest.raises(wm.MeasureError):
+        wm.time_reversals(log + "Error: time reversal (0.0042->) in Icarus Shim VPI!\n")
+
+
+def test_undecided_sample_that_moves_the_wake_is_refused():
+    values = stream([PATTERN], 10)
+    high = len(values)
+    # Inside a bit the majority outvotes either value, so the wake stands
+    assert wm.decided_wakes(values, PATTERN, 0, high, {10 + 4 * 3 + 2}) == [75]
+    # The second sample of a bit decides whether the earliest window matches
+    assert wm.decided_wakes(values, PATTERN, 0, high, {10 + 4 * 6 + 1}) is None
+    assert wm.decided_wakes(values, PATTERN, 0, high, set()) == [75]
