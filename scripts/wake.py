@@ -31,15 +31,16 @@ LEAD = 12 * CLOCK_PERIOD
 GAP = 100 * CLOCK_PERIOD
 
 # Mark widening at tt
-# rx at tt (signoff sim signoff/instar.toml rx --corner tt, extracted core): dout rose
-# RX_RISE after the carrier began and fell RX_FALL after it ended.
-RX_RISE = 1.1e-6
-RX_FALL = 4.2e-6
+# In rx at tt (signoff sim signoff/instar.toml rx --corner tt of 2026-12-26, extracted
+# core) dout rose RX_RISE after the carrier began and fell RX_FALL after it ended.
+RX_RISE = 1.231e-6
+RX_FALL = 3.395e-6
 RX_WIDENING = RX_FALL - RX_RISE
 
 # Stand-in for the receiver in the harness check: dout follows the carrier after
 # STAND_IN_DELAY, and marks end later by the group's widening
 STAND_IN_DELAY = 1.1e-6
+STAND_IN_WIDENING = 0.0
 
 # Wake window after the end of the last bit sent, in clocks
 WAKE_EARLY = 2
@@ -374,7 +375,9 @@ print dout_rise dout_fall
 # state, and the last one is read
 WIDENING_MARKS = [(20e-6 + index * 40e-6, 30e-6 + index * 40e-6) for index in range(4)]
 WIDENING_STOP = WIDENING_MARKS[-1][1] + 30e-6
-TSHIFT_LOW = -0.02
+# At -10 mV the model's dout no longer returned low after a mark
+TSHIFT_LOW = -0.008
+TSHIFT_HIGH = 0.008
 TSHIFT_STEPS = 8
 WIDENING_TOLERANCE = 0.1e-6
 
@@ -404,28 +407,42 @@ def widening_of(folder, modelparams, params, tshift, common):
 
 
 def widening_shift(folder, modelparams, params, target, common):
-    """Threshold shift that widens marks by target, by bisection; returns (tshift, widening, nominal)"""
-    nominal = widening_of(folder, modelparams, params, 0.0, common)
-    print(f"wake: model widening {nominal * 1e6:.3f} us at tshift 0", file=sys.stderr, flush=True)
-    if nominal >= target:
-        return 0.0, nominal, nominal
-    low, high = TSHIFT_LOW, 0.0
-    widest = widening_of(folder, modelparams, params, low, common)
-    if widest < target:
-        raise MeasureError(f"tshift {low} V widens marks by only {widest * 1e6:.3f} us, "
-                           f"short of {target * 1e6:.3f} us")
-    shift, widening = low, widest
+    """Threshold shift that widens marks by target, by bisection; returns (tshift, widening, own widening)"""
+    own = widening_of(folder, modelparams, params, 0.0, common)
+    print(f"wake: model widening {own * 1e6:.3f} us at tshift 0", file=sys.stderr, flush=True)
+    if abs(own - target) < WIDENING_TOLERANCE:
+        return 0.0, own, own
+
+    # Bracket the target from the model's own threshold, wider toward negative shifts
+    if own < target:
+        wide, narrow = TSHIFT_LOW, 0.0
+        bound = widening_of(folder, modelparams, params, wide, common)
+        if bound < target:
+            raise MeasureError(f"tshift {wide * 1e3:g} mV widens marks by only {bound * 1e6:.3f} us, "
+                               f"short of {target * 1e6:.3f} us")
+    else:
+        wide, narrow = 0.0, TSHIFT_HIGH
+        bound = widening_of(folder, modelparams, params, narrow, common)
+        if bound > target:
+            raise MeasureError(f"tshift {narrow * 1e3:g} mV still widens marks by {bound * 1e6:.3f} us, "
+                               f"past {target * 1e6:.3f} us")
+
+    # Keep the shift whose widening is nearest the target
+    best = (abs(own - target), 0.0, own)
     for _ in range(TSHIFT_STEPS):
-        middle = (low + high) / 2
+        middle = (wide + narrow) / 2
         value = widening_of(folder, modelparams, params, middle, common)
         print(f"wake: widening {value * 1e6:.3f} us at tshift {middle * 1e3:.3f} mV", file=sys.stderr, flush=True)
+        best = min(best, (abs(value - target), middle, value))
         if value >= target:
-            low, shift, widening = middle, middle, value
+            wide = middle
         else:
-            high = middle
-        if abs(widening - target) < WIDENING_TOLERANCE:
+            narrow = middle
+        if best[0] < WIDENING_TOLERANCE:
             break
-    return shift, widening, nominal
+    if best[0] >= WIDENING_TOLERANCE:
+        raise MeasureError(f"no tshift within {TSHIFT_STEPS} steps gave {target * 1e6:.3f} us of widening")
+    return best[1], best[2], own
 
 
 def receiver_model(folder):
@@ -464,12 +481,12 @@ def main():
         image = compile_image(folder, sources)
         figures = {}
         if options.stand_in:
-            shifts = {"nominal": 0.0, "widened": RX_WIDENING}
+            shifts = {"nominal": STAND_IN_WIDENING, "widened": RX_WIDENING}
         else:
             modelparams, params, common = receiver_model(folder)
-            tshift, widening, nominal = widening_shift(folder, modelparams, params, RX_WIDENING, common)
+            tshift, widening, own = widening_shift(folder, modelparams, params, RX_WIDENING, common)
             shifts = {"nominal": 0.0, "widened": tshift}
-            figures.update(widening_us=widening * 1e6, widening_nominal_us=nominal * 1e6,
+            figures.update(widening_us=widening * 1e6, widening_own_us=own * 1e6,
                            widening_target_us=RX_WIDENING * 1e6, tshift_mv=tshift * 1e3)
         decks = {}
         stops = {}
