@@ -57,7 +57,9 @@ def main():
         sys.exit(f"flow: {error}")
 
     print(f"route_violations = {violations}")
-    print(f"derate_pct = {derate:.4f}")
+    # Round the derate to 0.01 %. The arrivals carry six decimals of a nanosecond, so an
+    # applied 5 % reads 5.00 rather than 4.9999.
+    print(f"derate_pct = {derate:.2f}")
     for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
         print(f"{name} = {slacks[name]:.4f}")
     print(f"flow_minutes = {minutes:.2f}")
