@@ -95,8 +95,8 @@ def cut(marks, start, end):
 def cases():
     """Every case, in the order each group runs them"""
     listed = []
-    for group in ("nominal", "widened"):
-        prefix = "" if group == "nominal" else "widened_"
+    for group in ("own", "rx"):
+        prefix = "" if group == "own" else "rx_"
 
         # Pattern 0 at reset release
         listed.append(Case(f"{prefix}reset_pattern0", group, [], 80 * CLOCK_PERIOD, pattern=0, wakes=0))
@@ -115,12 +115,12 @@ def cases():
     # Carrier off for one sample in the middle of the isolated mark (bits 5 to 7 are 0 1 0)
     marks, end = runs([BIT_TIME] * 16, word(PATTERN), CLOCK_PERIOD / 8)
     middle = CLOCK_PERIOD / 8 + 6.5 * BIT_TIME
-    listed.append(Case("dropout", "nominal", cut(marks, middle - CLOCK_PERIOD / 2, middle + CLOCK_PERIOD / 2), end,
+    listed.append(Case("dropout", "own", cut(marks, middle - CLOCK_PERIOD / 2, middle + CLOCK_PERIOD / 2), end,
                        ends=[end]))
 
     # One bit wrong
     marks, end = runs([BIT_TIME] * 16, word(WRONG), CLOCK_PERIOD / 8)
-    listed.append(Case("wrong_pattern", "nominal", marks, end, wakes=0))
+    listed.append(Case("wrong_pattern", "own", marks, end, wakes=0))
 
     # Two patterns whose matches rise 63, 64 and 65 samples apart
     # The first pattern's last bit (a space) is one sample short or long.
@@ -129,11 +129,11 @@ def cases():
         marks, end = runs(durations, word(PATTERN) + word(PATTERN), CLOCK_PERIOD / 8)
         first_end = CLOCK_PERIOD / 8 + sum(durations[:16])
         wakes = 2 if spacing > 64 else 1
-        listed.append(Case(f"repeat{spacing}", "nominal", marks, end, wakes=wakes,
+        listed.append(Case(f"repeat{spacing}", "own", marks, end, wakes=wakes,
                            ends=[first_end, end][:wakes], spacing=spacing))
 
     # A long carrier against the constant pattern
-    listed.append(Case("constant_ones", "nominal", [(CLOCK_PERIOD / 8, CLOCK_PERIOD / 8 + 16 * BIT_TIME)],
+    listed.append(Case("constant_ones", "own", [(CLOCK_PERIOD / 8, CLOCK_PERIOD / 8 + 16 * BIT_TIME)],
                        16 * BIT_TIME, pattern=0xFFFF, wakes=0))
     return listed
 
@@ -384,9 +384,9 @@ WIDENING_TOLERANCE = 0.1e-6
 
 def widening_of(folder, modelparams, params, tshift, common):
     """dout's mark width less the carrier's on the last of the widening marks"""
-    case = Case("widening", "nominal", WIDENING_MARKS, WIDENING_STOP)
+    case = Case("widening", "own", WIDENING_MARKS, WIDENING_STOP)
     model = modelparams.model_lines(params, name="xafe", nodes=MODEL_NODES, tshift=tshift)
-    name = f"wake_widening_{abs(tshift) * 1e6:.0f}uv"
+    name = f"wake_widening_{tshift * 1e6:+.0f}uv"
     deck = WIDENING_DECK.format(level=level_source([case]), model=model, step=f"{CLOCK_PERIOD / 50:g}",
                                 stop=f"{WIDENING_STOP:.9g}", **common)
     path = folder / f"{name}.sp"
@@ -472,8 +472,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     listed = cases()
-    groups = {"nominal": [case for case in listed if case.group == "nominal"],
-              "widened": [case for case in listed if case.group == "widened"]}
+    groups = {"own": [case for case in listed if case.group == "own"],
+              "rx": [case for case in listed if case.group == "rx"]}
     try:
         sources = None
         if options.rtl:
@@ -481,11 +481,11 @@ def main():
         image = compile_image(folder, sources)
         figures = {}
         if options.stand_in:
-            shifts = {"nominal": STAND_IN_WIDENING, "widened": RX_WIDENING}
+            shifts = {"own": STAND_IN_WIDENING, "rx": RX_WIDENING}
         else:
             modelparams, params, common = receiver_model(folder)
             tshift, widening, own = widening_shift(folder, modelparams, params, RX_WIDENING, common)
-            shifts = {"nominal": 0.0, "widened": tshift}
+            shifts = {"own": 0.0, "rx": tshift}
             figures.update(widening_us=widening * 1e6, widening_own_us=own * 1e6,
                            widening_target_us=RX_WIDENING * 1e6, tshift_mv=tshift * 1e3)
         decks = {}
@@ -526,7 +526,7 @@ def main():
     for line in failures:
         print(f"failed: {line}")
     print(f"cases = {len(listed)}")
-    print(f"cases_widened = {len(groups['widened'])}")
+    print(f"cases_rx = {len(groups['rx'])}")
     print(f"checks = {checks}")
     print(f"time_reversals = {reversals}")
     print(f"failures = {len(failures)}")
