@@ -24,10 +24,11 @@ module correlator (
   logic rise;
 
   // Vote each bit
-  // Bit j holds samples 4j to 4j+3, sample 0 the newest, and votes on 4j+1 to 4j+3.
-  // Because the match is tested on every clock, the choice of the left-out sample only
-  // moves the wake by one clock. Leaving out the newest keeps all 64 stored samples in
-  // the window, and sample 0 then acts as a pipeline stage behind the synchroniser.
+  // Bit j holds samples 4j to 4j+3, sample 0 the newest, so pattern[15] is sent first.
+  // Each bit votes on 4j+1 to 4j+3. Because the match is tested on every clock, the
+  // choice of the left-out sample only moves the wake by one clock. Leaving out the
+  // newest keeps all 64 stored samples in the window, and sample 0 then acts as a
+  // pipeline stage behind the synchroniser.
   always_comb begin
     for (int j = 0; j < Bits; j++) begin
       bits[j] = (samples[SamplesPerBit*j+1] & samples[SamplesPerBit*j+2])
