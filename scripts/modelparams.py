@@ -934,12 +934,15 @@ def slicer_threshold(params):
     return params["t"] + sum(trips) / 2
 
 
-def block_params(header, netlist, folder, corner):
-    """Model parameters from the block runs at this corner"""
+def block_params(header, netlist, folder, corner, carrier=True):
+    """Model parameters from the block runs at this corner; without a carrier the detector's
+    RF run is left out and its parameters keep the model's defaults"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    print(f"modelparams: detector RF run at {corner}", file=sys.stderr, flush=True)
-    params = detector(header, netlist, folder)
+    params = {}
+    if carrier:
+        print(f"modelparams: detector RF run at {corner}", file=sys.stderr, flush=True)
+        params.update(detector(header, netlist, folder))
     print(f"modelparams: preamplifier at {corner}", file=sys.stderr, flush=True)
     params.update(preamp(header, netlist, folder))
     print(f"modelparams: coupling unit, gainstage and comparator at {corner}", file=sys.stderr, flush=True)
