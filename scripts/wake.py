@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from eyemeasure import MeasureError as ModelError
 from wakemeasure import (CLOCK_PERIOD, MeasureError, clock_edges, decided_wakes, match_rises, read_vcd, samples,
                          time_reversals, undecided_edges, wake_edges)
 
@@ -518,7 +519,7 @@ def main():
             failures += found
             checks += counted
             reversals += reversed_steps
-    except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
+    except (MeasureError, ModelError, OSError, subprocess.TimeoutExpired) as error:
         sys.exit(f"wake: {error}")
 
     for name, value in figures.items():
