@@ -546,3 +546,34 @@ dropout runs at fast stopped there at reltol 1e-4 (timestep too small on dout, a
 1.35 ms). The same brown-out deck ran through at reltol 1e-5, and also at 1e-4 with either
 the coupling's or the loop's thick-oxide inverter put back to thin oxide, so the stop is
 Newton's, not the circuit's. Fix: signoff/long/powerup.toml runs at reltol 1e-5.
+
+## Correlator and its benches
+
+**Unknown registers after reset.** The first reset test started with rst_n low, so the
+asynchronous reset saw no falling edge and every register stayed x until the first clock.
+Fix: the testbench starts released and then asserts rst_n, and the test counts x or z on
+wake from there on (bench reset).
+
+**d_source refused its control file.** The reset release and the pattern changes, computed
+in floating point, fell within a rounding error of clock edges, and ngspice's d_source
+stopped on the out-of-order lines. Fix: the wake bench writes whole picoseconds and releases
+reset at 8.25 clocks, away from any edge.
+
+**d_cosim ran with no image and ngspice exited 0.** A relative path to the Icarus image was
+not found from ngspice's folder, the co-simulation never started, and ngspice still
+returned 0. Fix: the path is absolute, and the bench fails on "mismatched", "Unable to
+open" and "not read successfully" in the log.
+
+**Co-simulation time reversals.** When dout crosses inside the analog step that ends at a
+clock edge, ngspice cuts the step back after Icarus has already passed the edge, and logs
+a time reversal; that edge's sample of din is then not known. Fix: the wake bench checks
+each case with both values of such a sample and fails the case if they give different
+wakes. Each run of the bench had 13 reversals at tt and none decided a wake.
+
+**Derate printed at the limit.** A derate of exactly 5% printed as 4.9999 would miss row
+flow_derate. Fix: derate_pct is the ratio of one register-to-register path timed with and
+without the derate (2.169 against 2.066 ns), printed to 0.01%.
+
+**Widening search past the model's range.** With the model's threshold moved by -10 mV,
+dout never returned low after a mark. Fix: the wake bench brackets its threshold shift
+within +-8 mV and searches from the model's own widening toward the target either way.
