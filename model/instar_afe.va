@@ -13,7 +13,7 @@ module instar_afe(level, noise, vdd, det, slicer, comp, dout);
     // current there is of order the signal. outp and outn are the coupling nodes relative
     // to vref, with their currents in pA to keep the pseudo-resistor currents far above abstol,
     // and innerp and innern the strong paths' nodes between switch and units.
-    electrical env, pre, outp, outn, innerp, innern, stage, decision;
+    electrical env, pre, held, outp, outn, innerp, innern, stage, decision;
 
     // Detector
     parameter real gmatch = 5.75 from (0:inf);
@@ -26,6 +26,7 @@ module instar_afe(level, noise, vdd, det, slicer, comp, dout);
     parameter real f1 = 110e3 from (0:inf);
     parameter real share = 0.9 from [0:1];
     parameter real psr = 0.005 from [0:inf);
+    parameter real floop = 20.0 from (0:inf);
     parameter real vdd0 = 1.2 from (0:inf);
 
     // Coupling
@@ -70,8 +71,9 @@ module instar_afe(level, noise, vdd, det, slicer, comp, dout);
     // force is a Verilog keyword, so the space-path control is named forced here.
     parameter real tshift = 0.0;
     parameter integer forced = -1 from [-1:1];
+    parameter integer sensing = 0 from [0:1];
 
-    real power_ratio, target, rate, sense, x, u, z, bend, sharp, tail, shaped;
+    real power_ratio, target, rate, sense, drive, x, u, z, bend, sharp, tail, shaped;
     real strong, leakp, leakn, fold, h, g;
 
     analog begin
@@ -91,6 +93,13 @@ module instar_afe(level, noise, vdd, det, slicer, comp, dout);
         // Preamplifier pole
         I(pre) <+ V(pre) - a1 * sense + ddt(V(pre)) / (`M_TWO_PI * f1);
 
+        // Offset loop
+        // While sensing, the loop takes the preamplifier output's slow part away through a
+        // high-pass at floop. While it holds, as through data, held keeps its operating-point
+        // value for about 1e9 time constants.
+        I(held) <+ (V(held) - V(pre)) * (sensing ? 1.0 : 1e-9) + ddt(V(held)) / (`M_TWO_PI * floop);
+        drive = V(pre) - V(held);
+
         // Space switch
         if (forced == 0)
             strong = 1.0;
@@ -105,9 +114,9 @@ module instar_afe(level, noise, vdd, det, slicer, comp, dout);
         leakn = ileakn + dleakn * tanh(x / wleakn);
 
         // Weak paths and coupling nodes
-        I(outp) <+ cc * ddt(V(outp) - share * V(pre)) + cin * ddt(V(outp))
+        I(outp) <+ cc * ddt(V(outp) - share * drive) + cin * ddt(V(outp))
                    + i0 * (limexp(V(outp) / vt) - 1.0) + ioff - leakp;
-        I(outn) <+ cc * ddt(V(outn) + (1.0 - share) * V(pre)) + cin * ddt(V(outn))
+        I(outn) <+ cc * ddt(V(outn) + (1.0 - share) * drive) + cin * ddt(V(outn))
                    + i0n * (limexp(V(outn) / vtn) - limexp((t + tshift) / vtn)) + ioffn - leakn;
 
         // Strong paths behind their switches

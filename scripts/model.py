@@ -13,19 +13,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from eyemeasure import BIT_TIME, MeasureError, edge_delay, levels, prbs9, read_columns
 from modelparams import (CHAIN_AC_DECK, CHAIN_SWEEP_DECK, ROOT, block_params, compile_model, crossing,
                          model_lines, need, osdi_line, plausible, read_raw, read_table, run_deck, slicer_threshold,
-                         solution_guesses,
-                         write_chain)
+                         solution_guesses, write_chain)
 
 FREQUENCIES = [1e3, 10e3, 50e3]
 
-# Sweeps of the outn return. The chain steps down from vthr to just past the trip that
-# the model predicts, or further if it finds none; the model sweeps coarse and then fine.
+# Sweeps of the outn return. The chain steps down from vthr toward the trip that the
+# model predicts; the model sweeps coarse and then fine.
 RETURN_STEP = 1e-4
 NEAR_END = 1.5e-4
 FAR_END = 3e-3
+SATURATED = 0.075
+SATURATED_STEP = 1e-3
+SWEEPS = 8
 FLIP_GUARD = 0.015
-RETURN_SPAN = 0.02
-MODEL_STEP = 2e-4
+RETURN_SPAN = 0.06
+MODEL_STEP = 5e-4
 FINE_SPAN = 1e-3
 FINE_STEP = 2e-5
 
@@ -98,25 +100,42 @@ def before_flip(sweep, stage, limit=FLIP_GUARD):
     return sweep[:end][::-1], stage[:end][::-1], end
 
 
+def next_stop(sweep, stage, predicted):
+    """Where the next chain sweep ends: just short of the trip that the last two points point to"""
+    if len(sweep) < 2:
+        return predicted - FAR_END
+    slope = (stage[1] - stage[0]) / (sweep[1] - sweep[0])
+    if slope >= 0 or stage[0] < -SATURATED:
+        return sweep[0] - SATURATED_STEP
+    target = sweep[0] - stage[0] / slope
+    return max(target - NEAR_END, sweep[0] - FAR_END)
+
+
 def chain_trip(header, netlist, folder, t, predicted):
-    """Return offset from vref at which the chain's gainstage sits at gout = gmir, and its node levels"""
-    for stop in (predicted - NEAR_END, predicted - FAR_END):
-        write_chain(folder)
-        deck = CHAIN_SWEEP_DECK.format(header=header, netlist=netlist, root=ROOT, start=f"{t + RETURN_STEP:.9g}",
-                                       stop=f"{stop:.9g}", step=f"{RETURN_STEP:.9g}")
+    """Return offset from vref at which the chain's gainstage sits at gout = gmir, its guesses there and T
+
+    The sweep steps down from vthr to just past the trip that the model predicts. Where
+    it finds none, the next sweep starts from the last point with its whole solution as
+    guesses, and ends short of the trip that the last points point to, so that the
+    comparator flips, if at all, only after the trip.
+    """
+    write_chain(folder)
+    start, stop, guesses = t + RETURN_STEP, predicted - NEAR_END, "guesses.sp"
+    for attempt in range(SWEEPS):
+        deck = CHAIN_SWEEP_DECK.format(header=header, netlist=netlist, root=ROOT, start=f"{start:.9g}",
+                                       stop=f"{stop:.9g}", step=f"{RETURN_STEP:.9g}", guesses=guesses)
         values = run_deck(deck, "model_chain_sweep.sp", folder, fallback=True)
         (t_mv,) = need(values, ["t_mv"], "model_chain_sweep.sp")
         wave = read_table(Path(folder) / "chain_sweep.txt", ["v-sweep", "stage"])
         sweep, stage, end = before_flip(wave["v-sweep"], wave["stage"])
+        vectors = {name: values[:end] for name, values in read_raw(Path(folder) / "chain_sweep.raw").items()}
         if np.max(stage) > 0:
-            break
-        print(f"model: no trip above {stop * 1e3:.3f} mV, sweeping further", file=sys.stderr, flush=True)
-    else:
-        raise MeasureError("the chain's gainstage does not reach gout = gmir in its sweep")
-    shift = crossing(sweep, stage)
-    vectors = read_raw(Path(folder) / "chain_sweep.raw")
-    vectors = {name: values[:end] for name, values in vectors.items()}
-    return shift, solution_guesses(vectors, "v(v-sweep)", shift), t_mv * 1e-3
+            shift = crossing(sweep, stage)
+            return shift, solution_guesses(vectors, "v(v-sweep)", shift), t_mv * 1e-3
+        print(f"model: no trip above {stop * 1e3:.3f} mV, sweeping on", file=sys.stderr, flush=True)
+        (Path(folder) / f"guesses_sweep{attempt}.sp").write_text(solution_guesses(vectors, "v(v-sweep)", sweep[0]))
+        start, stop, guesses = sweep[0], next_stop(sweep, stage, predicted), f"guesses_sweep{attempt}.sp"
+    raise MeasureError(f"the chain's gainstage does not reach gout = gmir in {SWEEPS} sweeps")
 
 
 def chain_gains(header, netlist, folder, shift, trip):
@@ -152,7 +171,7 @@ def model_gains(osdi, params, folder, shift):
         label = f"{frequency / 1e3:g}k"
         body += [f"ac lin 1 {frequency:g} {frequency:g}", f"let model_{label} = mag(v(comp)/v(det))",
                  f"print model_{label}"]
-    values = run_model(osdi, params, "\n".join(body), "model_ac.sp", folder, force=0, tshift=shift)
+    values = run_model(osdi, params, "\n".join(body), "model_ac.sp", folder, force=0, tshift=shift, sensing=1)
     stage_mv, slicer_mv, *gains = need(values, ["stage_mv", "slicer_mv", "model_1k", "model_10k", "model_50k"],
                                        "model_ac.sp")
     plausible("model gout - gmir at its trip (mV)", stage_mv, -20, 20)
@@ -195,16 +214,19 @@ def main():
 
     # Parameters from the block runs
     params = block_params(header, netlist, folder, corner)
+    print(f"thr_slicer_mv = {slicer_threshold(params) * 1e3:.6g}", flush=True)
     osdi = compile_model(folder)
 
     # Model at its own trip
+    # With dout held low for good the offset loop senses, in the chain and in the model alike.
     print("model: model at its gainstage trip", file=sys.stderr, flush=True)
     t = params["t"]
     tshift = model_trip(osdi, params, folder, t)
     model, model_slicer_mv = model_gains(osdi, params, folder, tshift)
 
     # Transistor chain at its gainstage trip
-    print(f"model: transistor chain at {corner}, dout held low (strong paths closed)", file=sys.stderr, flush=True)
+    print(f"model: transistor chain at {corner}, dout held low (strong paths closed, offset loop sensing)",
+          file=sys.stderr, flush=True)
     shift, trip, chain_t = chain_trip(header, netlist, folder, t, t + tshift)
     chain, chain_slicer_mv = chain_gains(header, netlist, folder, shift, trip)
 
@@ -214,7 +236,6 @@ def main():
 
     result = {
         "gain_err_db": worst_difference_db(chain, model),
-        "thr_slicer_mv": slicer_threshold(params) * 1e3,
         "model_space_mv": space_mv,
         "model_mark_mv": mark_mv,
         "model_delay_us": delay * 1e6,

@@ -303,7 +303,7 @@ vreturn vret returnref dc {start}
 xdut rfin vdd 0 dout cmpout vret vref vthr instar_chain
 xload cmpbuf cmpout vddd 0 sg13g2_buf_1
 cwcmp cmpout 0 20f
-.include guesses.sp
+.include {guesses}
 .nodeset v(cmpout)=0
 .options itl1=5000
 
@@ -608,26 +608,30 @@ def detector(header, netlist, folder):
 
 # ---- Preamplifier ---------------------------------------------------------------
 
-def single_pole(frequency, response):
-    """Gain and pole frequency of a / (1 + j f / fp), fitted to complex points in log magnitude and phase"""
+def preamp_fit(frequency, response):
+    """Gain, pole and loop corner of a (j f/fl) / ((1 + j f/fl)(1 + j f/fp)), fitted in log magnitude and phase"""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
-    if len(frequency) < 3 or len(frequency) != len(response) or not np.all(np.isfinite(response)) \
+    if len(frequency) < 4 or len(frequency) != len(response) or not np.all(np.isfinite(response)) \
             or np.any(response == 0):
-        raise MeasureError("too few or broken points for a single-pole fit")
-    if abs(float(np.angle(response[0]))) > 0.5 or float(np.angle(response[-1])) > 0.1:
-        raise MeasureError("response is no low-pass single pole")
+        raise MeasureError("too few or broken points for the preamplifier fit")
+    if not -2.0 < float(np.angle(response[-1])) < 0 or abs(float(np.angle(response[0]))) > 0.8:
+        raise MeasureError("preamplifier response is no low-pass")
+
+    def model(parameters, points):
+        gain, pole, loop = (math.exp(value) for value in parameters)
+        high = 1j * points / loop
+        return gain * high / (1 + high) / (1 + 1j * points / pole)
 
     def residual(parameters):
-        gain, pole = math.exp(parameters[0]), math.exp(parameters[1])
-        error = np.log(gain / (1 + 1j * frequency / pole) / response)
+        error = np.log(model(parameters, frequency) / response)
         return np.concatenate([error.real, error.imag])
 
-    start = [math.log(abs(response[0])), math.log(frequency[-1])]
+    start = [math.log(float(np.max(np.abs(response)))), math.log(frequency[-1]), math.log(frequency[0] / 10)]
     fit = least_squares(residual, start)
     if not fit.success:
-        raise MeasureError(f"single-pole fit failed: {fit.message}")
-    return math.exp(fit.x[0]), math.exp(fit.x[1])
+        raise MeasureError(f"preamplifier fit failed: {fit.message}")
+    return tuple(math.exp(value) for value in fit.x)
 
 
 def preamp(header, netlist, folder):
@@ -640,17 +644,22 @@ def preamp(header, netlist, folder):
     gain = read_columns(Path(folder) / "preamp_gain.txt", ["frequency", "gain_re", "gain_im", "share_re"])
     response = gain["gain_re"] + 1j * gain["gain_im"]
     band = gain["frequency"] <= 120e3
-    a1, f1 = single_pole(gain["frequency"][band], response[band])
+    a1, f1, floop = preamp_fit(gain["frequency"][band], response[band])
     plausible("preamp gain", a1, 10, 300)
     plausible("preamp pole (Hz)", f1, 10e3, 2e6)
+    plausible("offset loop corner (Hz)", floop, 0, 2e3)
+
+    # Raise a loop corner that the fit cannot see to 0.01 Hz, where it is just as invisible
+    floop = max(floop, 0.01)
     low = gain["frequency"] <= 2e3
     share = float(np.mean(gain["share_re"][low]))
     plausible("share of out - mir on out", share, 0.5, 1.2)
     supply = read_columns(Path(folder) / "preamp_supply.txt", ["frequency", "supply"])
-    model = np.abs(a1 / (1 + 1j * supply["frequency"] / f1))
+    high = 1j * supply["frequency"] / floop
+    model = np.abs(a1 * high / (1 + high) / (1 + 1j * supply["frequency"] / f1))
     psr = float(np.max(supply["supply"] / model))
     plausible("supply gain referred to det - rep", psr, 0, 0.1)
-    return {"a1": a1, "f1": f1, "share": share, "psr": psr, "vdd0": vdd}
+    return {"a1": a1, "f1": f1, "floop": floop, "share": share, "psr": psr, "vdd0": vdd}
 
 
 # ---- Coupling, gainstage and comparator ------------------------------------------

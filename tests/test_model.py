@@ -61,6 +61,19 @@ def test_before_flip_stops_at_the_comparator():
     assert values[0] > model.FLIP_GUARD
 
 
+def test_next_stop_short_of_the_trip():
+    sweep = np.array([0.0010, 0.0011, 0.0012])
+    stage = -100 * (sweep - 0.0005)
+    stop = model.next_stop(sweep, stage, 0.002)
+    assert stop == pytest.approx(0.0005 - model.NEAR_END)
+
+
+def test_next_stop_from_saturation():
+    sweep = np.array([0.0100, 0.0101])
+    stage = np.array([-0.2, -0.2001])
+    assert model.next_stop(sweep, stage, 0.002) == pytest.approx(0.0100 - model.SATURATED_STEP)
+
+
 def test_before_flip_upward_sweep_fails():
     with pytest.raises(MeasureError):
         model.before_flip(np.arange(0, 0.01, 0.001), np.zeros(10))

@@ -113,27 +113,40 @@ def test_settle_fit_missing_fails():
         mp.settle_fit([0, 1e-8], [0.5, 1.0], mp.WINDOW)
 
 
-# Preamplifier pole
+# Preamplifier
 
-def test_single_pole_known():
-    frequency = np.logspace(3, 5, 15)
-    gain, pole = mp.single_pole(frequency, 52.0 / (1 + 1j * frequency / 95e3))
-    assert gain == pytest.approx(52.0, rel=1e-6)
-    assert pole == pytest.approx(95e3, rel=1e-6)
+def preamp_response(frequency, gain, pole, loop):
+    high = 1j * frequency / loop
+    return gain * high / (1 + high) / (1 + 1j * frequency / pole)
 
 
-def test_single_pole_high_pass_fails():
-    frequency = np.logspace(3, 5, 15)
+def test_preamp_fit_known():
+    frequency = np.logspace(3, np.log10(120e3), 22)
+    gain, pole, loop = mp.preamp_fit(frequency, preamp_response(frequency, 48.8, 127e3, 370.0))
+    assert gain == pytest.approx(48.8, rel=1e-6)
+    assert pole == pytest.approx(127e3, rel=1e-6)
+    assert loop == pytest.approx(370.0, rel=1e-6)
+
+
+def test_preamp_fit_slow_loop():
+    frequency = np.logspace(3, np.log10(120e3), 22)
+    gain, pole, loop = mp.preamp_fit(frequency, preamp_response(frequency, 52.8, 96e3, 16.0))
+    assert gain == pytest.approx(52.8, rel=1e-4)
+    assert pole == pytest.approx(96e3, rel=1e-4)
+
+
+def test_preamp_fit_high_pass_fails():
+    frequency = np.logspace(3, np.log10(120e3), 22)
     with pytest.raises(MeasureError):
-        mp.single_pole(frequency, 52.0 / (1 - 1j * 95e3 / frequency))
+        mp.preamp_fit(frequency, 52.0 / (1 - 1j * 95e3 / frequency))
 
 
-def test_single_pole_garbled_fails():
-    frequency = np.logspace(3, 5, 15)
-    response = 52.0 / (1 + 1j * frequency / 95e3)
+def test_preamp_fit_garbled_fails():
+    frequency = np.logspace(3, np.log10(120e3), 22)
+    response = preamp_response(frequency, 52.8, 96e3, 16.0)
     response[3] = np.nan
     with pytest.raises(MeasureError):
-        mp.single_pole(frequency, response)
+        mp.preamp_fit(frequency, response)
 
 
 # Gainstage
