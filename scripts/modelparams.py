@@ -223,10 +223,7 @@ set num_threads=1
 op
 let vdd_v = v(vdd)
 let t_mv = 1000*(v(vthr) - v(vref))
-let leakp_pa = 1e12*i(vleakp)
-let leakn_pa = 1e12*i(vleakn)
-let stage_rest_mv = 1000*(v(gout) - v(gmir))
-print vdd_v t_mv leakp_pa leakn_pa stage_rest_mv
+print vdd_v t_mv
 let from_v = v(vthr) - v(vref) - {stage_span}
 let to_v = v(vthr) - v(vref) + {stage_span}
 set stage_from = "$&from_v"
