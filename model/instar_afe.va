@@ -9,10 +9,10 @@ module instar_afe(level, noise, vdd, det, slicer, comp, dout);
     electrical level, noise, vdd, det, slicer, comp, dout;
 
     // States
-    // env, pre, stage and decision carry their signal in volts on a 1 S node, so every
-    // current there is of order the signal. outp and outn are the coupling nodes relative
-    // to vref, with their currents in pA to keep the pseudo-resistor currents far above abstol,
-    // and innerp and innern the strong paths' nodes between switch and units.
+    // env, pre, held, stage and decision carry a signal in volts. outp and outn are the
+    // coupling nodes and innerp and innern the strong paths' nodes between switch and units,
+    // all relative to vref, with their currents in pA to keep the pseudo-resistor currents
+    // far above abstol.
     electrical env, pre, held, outp, outn, innerp, innern, stage, decision;
 
     // Detector
