@@ -96,10 +96,11 @@ def main():
     sigma = noise_sigma(density_nv * 1e-9, NOISE_STEP)
 
     # Model without its detector run, since no carrier reaches it
+    # With no mark for 10 ms the offset loop senses, as it does in the receiver.
     print(f"idle: block runs of the model at {corner}", file=sys.stderr)
     params = modelparams.block_params(header, netlist, folder, corner, carrier=False)
     osdi = modelparams.compile_model(folder)
-    model = modelparams.model_lines(params, name="xafe", nodes=MODEL_NODES, vdd0=vdd)
+    model = modelparams.model_lines(params, name="xafe", nodes=MODEL_NODES, vdd0=vdd, sensing=1)
 
     # Correlator listening for its pattern
     image = compile_image(folder)
