@@ -33,6 +33,12 @@ setplot noise2
 let slicer_mv = onoise_total * 1e3
 print slicer_mv
 
+* Write the slicer density for the datasheet
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise_slicer.txt onoise_spectrum
+
 * Refer the slicer-side noise to det
 * The density at the gainstage inputs is divided by the gain from det - rep to
 * that point, on a 100 Hz grid from 1 to 100 kHz.
@@ -48,5 +54,8 @@ let gain_100k_db = db(gain[990])
 let density_1k_nv = referred[0] * 1e9
 let density_100k_nv = referred[990] * 1e9
 print gain_1k_db gain_100k_db density_1k_nv density_100k_nv vin_uvrms
+
+* Write the input-referred density for the datasheet
+wrdata noise_input.txt referred gain
 .endc
 .end

@@ -44,5 +44,13 @@ let rep_share_db = db(mag(v(xdut.rep) / v(xdut.det)))[0]
 let coupling = mag((v(xdut.outp) - v(xdut.outn)) / (v(xdut.out) - v(xdut.mir)))
 let coupling_k = coupling[0]
 print rep_share_db coupling_k adm_100k_db adm_db
+
+* Write the preamp and chain gains for the datasheet
+ac dec 20 10 10meg
+let preamp = mag(v(xdut.out) / (v(xdut.det) - v(xdut.rep)))
+let chain = mag((v(xdut.outp) - v(xdut.outn)) / (v(xdut.det) - v(xdut.rep)))
+set wr_singlescale
+set wr_vecnames
+wrdata gain_curve.txt preamp chain
 .endc
 .end

@@ -54,5 +54,11 @@ let signal_gain_db = db(ac1.signal_gain[0])
 let supply_gain_10k_db = db(supply_gain[0])
 let supply_gain_200k_db = db(supply_gain[length(supply_gain) - 1])
 print signal_gain_db supply_gain_10k_db supply_gain_200k_db psrr_db
+
+* Write the rejection for the datasheet
+set wr_singlescale
+set wr_vecnames
+let signal = ac1.signal_gain
+wrdata psrr_curve.txt rejection signal supply_gain
 .endc
 .end
