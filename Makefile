@@ -5,8 +5,11 @@ JOBS ?= $(shell nproc)
 CONFIG := signoff/instar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RXRUN := build/signoff/instar.sim.rx/spec/rx/tt
+DATASHEET := build/datasheet
+# CSV of the model's bit error rate sweep (prf_dbm, corner, ber, bits); none by default
+BER ?=
 
-.PHONY: all deps sizing size nodesets layout extract rules layout-plot rx crossings eye-sample powerup halving unit signoff pending test clean
+.PHONY: all deps sizing size nodesets layout extract rules layout-plot rx crossings eye-sample powerup halving datasheet unit signoff pending test clean
 
 all: rx
 
@@ -63,6 +66,11 @@ powerup: nodesets
 # detectors on one carrier; too long for CI
 halving: nodesets
 	HALVING_JOBS=2 signoff sim signoff/long/halving.toml halving envdet_twin --corner tt,slow,fast -j 3 --out build/halving
+
+# Run the datasheet's benches at every corner on the extracted core and draw its plots
+datasheet: nodesets
+	signoff sim $(CONFIG) noise psrr preamp offset --corner tt,slow,fast -j 2 --out $(DATASHEET)
+	$(PYTHON) scripts/plot_datasheet.py --runs $(DATASHEET)/spec --out doc $(if $(BER),--ber $(BER))
 
 unit:
 	$(PYTHON) -m pytest -q tests
