@@ -247,8 +247,9 @@ def plot_psrr(specs, target):
     axis.set_ylabel("supply rejection at det (dB)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
-    count = f"{counts.pop()} " if len(counts) == 1 else ""
-    axis.set_title(f"Supply rejection, {count}mismatch samples a corner", fontsize=9)
+    if len(counts) != 1:
+        raise DataError(f"psrr runs differ in their number of samples ({sorted(counts)})")
+    axis.set_title(f"Supply rejection, {counts.pop()} mismatch samples a corner", fontsize=9)
     save(figure, target)
 
 
@@ -270,8 +271,9 @@ def plot_spread(values, row, target):
     axis.set_ylabel(label)
     axis.grid(True, axis="y", alpha=0.3)
     axis.legend(fontsize=7)
-    count = f"{counts.pop()} " if len(counts) == 1 else ""
-    axis.set_title(f"{row} over {count}mismatch samples a corner", fontsize=9)
+    if len(counts) != 1:
+        raise DataError(f"{row} has unequal numbers of samples at the corners ({sorted(counts)})")
+    axis.set_title(f"{row} over {counts.pop()} mismatch samples a corner", fontsize=9)
     save(figure, target)
 
 

@@ -269,3 +269,23 @@ def test_script_fails_on_a_garbled_sweep(tmp_path):
 def test_gain_is_in_decibels_of_amplitude():
     print("datasheet: gains of 10 and 50")
     assert plot_datasheet.decibels(np.array([10.0, 50.0])) == pytest.approx([20.0, 33.9794], abs=1e-4)
+
+
+def test_script_fails_on_a_lost_sample(tmp_path):
+    print("datasheet: offset without its third sample at slow")
+    make_runs(tmp_path / "spec")
+    values = tmp_path / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines()
+                                if not line.startswith("offset,slow sample 3,")) + "\n")
+    with pytest.raises(SystemExit) as stop:
+        plot_datasheet.main(["--runs", str(tmp_path / "spec"), "--out", str(tmp_path / "doc")])
+    assert "unequal numbers of samples" in str(stop.value.code)
+
+
+def test_script_fails_on_a_lost_psrr_run(tmp_path):
+    print("datasheet: psrr without its second run at fast")
+    make_runs(tmp_path / "spec")
+    shutil.rmtree(tmp_path / "spec" / "psrr" / "fast_sample_2")
+    with pytest.raises(SystemExit) as stop:
+        plot_datasheet.main(["--runs", str(tmp_path / "spec"), "--out", str(tmp_path / "doc")])
+    assert "differ in their number of samples" in str(stop.value.code)
