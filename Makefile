@@ -68,10 +68,11 @@ halving: nodesets
 	HALVING_JOBS=2 signoff sim signoff/long/halving.toml halving envdet_twin --corner tt,slow,fast -j 3 --out build/halving
 
 # Run the datasheet's benches at every corner on the extracted core and draw its plots
-# signoff sim exits 1 on the listed miss slicer_noise, so its status is ignored here and
-# the plot script fails on any run, curve or sample that is missing.
+# signoff sim exits 1 on the listed miss slicer_noise, so exit 1 is let through, and the
+# plot script fails on any run, curve or sample that is missing. Exit 2 is an error.
 datasheet: nodesets
-	-signoff sim $(CONFIG) noise psrr preamp offset --corner tt,slow,fast -j 2 --out $(DATASHEET)
+	rm -rf $(DATASHEET)
+	signoff sim $(CONFIG) noise psrr preamp offset --corner tt,slow,fast -j 2 --out $(DATASHEET) || test $$? -eq 1
 	$(PYTHON) scripts/plot_datasheet.py --runs $(DATASHEET)/spec --out doc $(if $(BER),--ber $(BER))
 
 unit:

@@ -254,7 +254,7 @@ def plot_psrr(specs, target):
 
 
 def plot_spread(values, row, target):
-    limits = {"offset": ("offset (mV)", OFFSET_MAX_MV, "at most"),
+    limits = {"offset": ("offset at det, magnitude (mV)", OFFSET_MAX_MV, "at most"),
               "sample_gain": ("gain from det - rep to the slicer (dB)", SAMPLE_GAIN_MIN_DB, "at least")}
     if row not in limits:
         raise DataError(f"no spread plot for row {row}")
@@ -329,7 +329,7 @@ def main(arguments=None):
             print(f"plot_datasheet: reading {options.ber}")
             plot_ber(read_ber(options.ber), options.out / "ber.png")
         else:
-            print("plot_datasheet: no bit error rate sweep given, so doc/ber.png is not drawn")
+            print(f"plot_datasheet: no bit error rate sweep given, so {options.out / 'ber.png'} is not drawn")
     except DataError as error:
         sys.exit(f"plot_datasheet: {error}")
 
