@@ -71,7 +71,8 @@ the corners with the kit's bond pad. Feed vdd from a supply that stays within 1.
 
 Drive clk with a free-running 400 kHz clock from your microcontroller. That is four
 samples per bit at 100 kb/s, and the clock needs no phase relation to the transmitter.
-The correlator synchronises dout with two flip-flops and takes each bit as the majority of
+The correlator is described here as it is planned, because its RTL is not written yet.
+It synchronises dout with two flip-flops and takes each bit as the majority of
 the middle three of its four samples. Its bench is to cover a rate offset of 1% each way
 (row wake_logic), so keep your clock within 1% of 400 kHz.
 
@@ -88,8 +89,8 @@ microcontroller.
 
 Hold rst_n low to clear every register of the correlator. Releasing reset never gives a
 wake, even with the pattern at zero. After power-up the bias starts within 27 us, and
-power-on switches hold the detector gates and the coupling nodes at their levels while
-the bias settles. The receiver reads every mark from 0.7 to 2.6 ms after the supply ramp,
+power-on switches hold the detector gates at their bias until 0.8 to 3.4 ms after it has
+settled, and the coupling nodes at their returns for longer. The receiver reads every mark from 0.7 to 2.6 ms after the supply ramp,
 so do not rely on a wake before then.
 
 Note that dout lags the carrier's edges, by 0.8 to 1.8 us on a rising edge and by 3.2 to
