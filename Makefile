@@ -5,6 +5,9 @@ JOBS ?= $(shell nproc)
 CONFIG := signoff/instar.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RXRUN := build/signoff/instar.sim.rx/spec/rx/tt
+DATASHEET := build/datasheet
+# CSV of the model's bit error rate sweep (prf_dbm, corner, ber, bits); none by default
+BER ?=
 
 .PHONY: all deps sizing size nodesets layout extract rules layout-plot rx model crossings eye-sample powerup halving reset flow wake-stand-in ber-sweep datasheet unit signoff pending test clean
 
@@ -85,6 +88,14 @@ flow:
 wake-stand-in:
 	mkdir -p build/wake-stand-in
 	SIGNOFF_DIR=build/wake-stand-in $(PYTHON) scripts/wake.py --stand-in
+
+# Run the datasheet's benches at every corner on the extracted core and draw its plots
+# signoff sim exits 1 on the listed miss slicer_noise, so exit 1 is let through, and the
+# plot script fails on any run, curve or sample that is missing. Exit 2 is an error.
+datasheet: nodesets
+	rm -rf $(DATASHEET)
+	signoff sim $(CONFIG) noise psrr preamp offset --corner tt,slow,fast -j 2 --out $(DATASHEET) || test $$? -eq 1
+	$(PYTHON) scripts/plot_datasheet.py --runs $(DATASHEET)/spec --out doc $(if $(BER),--ber $(BER))
 
 unit:
 	$(PYTHON) -m pytest -q tests
