@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from eye import run, need
-from eyemeasure import (BIT_TIME, PHASE_OFFSETS, MeasureError, decision_errors, edge_delay, levels,
-                        read_columns)
+from eyemeasure import BIT_TIME, PHASE_OFFSETS, MeasureError, decision_errors, edge_delay, read_columns
 import modelparams
+from model import model_levels
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -105,11 +105,11 @@ bsup vdd 0 v = {vdd} + {ripple}*sin(2*pi*({phase}))
 .control
 set num_threads=1
 set rndseed={seed}
-save v(dout) v(vdd) v(slicer)
+save v(dout) v(vdd)
 tran {step} {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames
-wrdata ber_wave.txt v(dout) v(vdd) v(slicer)
+wrdata ber_wave.txt v(dout) v(vdd)
 .endc
 .end
 """
@@ -247,6 +247,10 @@ def main():
     (model_noise_mv,) = need(run(deck, "ber_model_noise.sp", folder), ["model_noise_mv"], "ber_model_noise.sp")
     agrees = noise_agrees(model_noise_mv, noise_mv)
 
+    # Settled levels on the eye bench's PRBS-9, without noise or ripple
+    print("ber: model on PRBS-9 at -50 dBm for its settled levels", file=sys.stderr)
+    space_mv, mark_mv, _ = model_levels(osdi, params, folder)
+
     # Random data with the ripple stepped
     bits = data_bits(SETTLE_BITS + COUNTED_BITS, DATA_SEED)
     points = level_points(bits, START, mark_dbm)
@@ -263,13 +267,12 @@ def main():
 
     # Decide each bit as the correlator does
     print("ber: deciding the bits", file=sys.stderr)
-    wave = read_columns(folder / "ber_wave.txt", ["time", "v(dout)", "v(vdd)", "v(slicer)"])
+    wave = read_columns(folder / "ber_wave.txt", ["time", "v(dout)", "v(vdd)"])
     time, dout = wave["time"], wave["v(dout)"]
     half = vdd / 2
     delay_rise, delay_fall = edge_delay(time, dout, bits, START, half, first, last)
     delay = (delay_rise + delay_fall) / 2
     table = step_errors(time, dout, half, bits, START, delay, first, last, len(RIPPLE_STEPS))
-    space_mv, mark_mv = levels(time, wave["v(slicer)"] * 1e3, bits, START, delay, first, last)
     totals = [sum(row) for row in table]
     worst = worst_errors(totals)
 

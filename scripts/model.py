@@ -213,7 +213,9 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
     # Parameters from the block runs
-    params = block_params(header, netlist, folder, corner)
+    # Both runs below take the chain from det - rep on, so the detector's RF run is left out.
+    # The ber bench prints the model's levels on data, with its detector.
+    params = block_params(header, netlist, folder, corner, carrier=False)
     print(f"thr_slicer_mv = {slicer_threshold(params) * 1e3:.6g}", flush=True)
     osdi = compile_model(folder)
 
@@ -230,15 +232,8 @@ def main():
     shift, trip, chain_t = chain_trip(header, netlist, folder, t, t + tshift)
     chain, chain_slicer_mv = chain_gains(header, netlist, folder, shift, trip)
 
-    # Model on data
-    print("model: model on PRBS-9 at -50 dBm", file=sys.stderr, flush=True)
-    space_mv, mark_mv, delay = model_levels(osdi, params, folder)
-
     result = {
         "gain_err_db": worst_difference_db(chain, model),
-        "model_space_mv": space_mv,
-        "model_mark_mv": mark_mv,
-        "model_delay_us": delay * 1e6,
         "chain_tshift_mv": (shift - chain_t) * 1e3,
         "model_tshift_mv": tshift * 1e3,
         "chain_slicer_mv": chain_slicer_mv,
