@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "ber_sweep"
 RESULT = ROOT / "doc" / "ber_sweep.csv"
 CORNERS = "tt,slow,fast"
-POWERS = "-58,-56,-54,-52,-50,-48"
+POWERS = "-58,-56,-54,-52,-50"
 FIELDS = ["prf_dbm", "ripple_mv", "tshift_mv", "errors", "bits", "ber", "noise_ratio"]
 
 # Threshold moved by the worst threshold_error sample, both ways, at -50 dBm

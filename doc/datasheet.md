@@ -54,12 +54,11 @@ mirror image, and the preamplifier's input pair is common-centroid.
 | dout | digital out | comparator output, high during a mark, asynchronous to clk |
 | clk | digital in | 400 kHz sample clock, free-running |
 | rst_n | digital in | reset, active low |
-| pattern[15:0] | digital in | the 16-bit wake pattern |
+| pattern[15:0] | digital in | the 16-bit wake pattern, pattern[15] sent first |
 | wake | digital out | one clock cycle high when the pattern has been received |
 
-The analog front end (rfin, vdd, vss, dout) is `ip/instar_afe.sp`. The correlator is not
-built yet, so its pin names (clk, rst_n, pattern[15:0], wake) follow the design plan and
-may change with its RTL.
+The analog front end (rfin, vdd, vss, dout) is `ip/instar_afe.sp`, and the correlator
+(clk, rst_n, din from dout, pattern[15:0], wake) is `rtl/correlator.sv`.
 
 ## Using Instar
 
@@ -71,10 +70,9 @@ the corners with the kit's bond pad. Feed vdd from a supply that stays within 1.
 
 Drive clk with a free-running 400 kHz clock from your microcontroller. That is four
 samples per bit at 100 kb/s, and the clock needs no phase relation to the transmitter.
-The correlator is described here as it is planned, because its RTL is not written yet.
-It synchronises dout with two flip-flops and takes each bit as the majority of
-the middle three of its four samples. Its bench is to cover a rate offset of 1% each way
-(row wake_logic), so keep your clock within 1% of 400 kHz.
+The correlator synchronises dout with two flip-flops, keeps the last 64 samples and takes
+each bit as the majority of the three older of its four samples. Its bench covers a rate
+offset of 1% each way (row wake_logic), so keep your clock within 1% of 400 kHz.
 
 Set your 16-bit pattern on pattern[15:0]. A pattern of all zeros or all ones never wakes
 the receiver. Choose a pattern with no long run of marks, because a run of marks droops
@@ -83,8 +81,9 @@ holds at most fifteen spaces in a row (150 us), and the offset loop waits at lea
 0.24 ms after the last mark before it senses again, so it stays off through any pattern.
 
 When the last 16 bits match your pattern, wake goes high for one clock cycle (2.5 us) on
-the rising edge of the registered match. A hold-off of 64 samples (160 us) follows, in
-which no further wake is given. Use wake as an interrupt or as a wake-up input of your
+the rising edge of the registered match, three clocks after the sample that completes the
+match. A hold-off of 64 clocks (160 us) follows: a match that rises 63 or 64 clocks after
+the wake gives no wake, and one that rises 65 clocks after it wakes again. Use wake as an interrupt or as a wake-up input of your
 microcontroller.
 
 Hold rst_n low to clear every register of the correlator. Releasing reset never gives a
@@ -95,7 +94,8 @@ so do not rely on a wake before then.
 
 Note that dout lags the carrier's edges, by 0.8 to 1.8 us on a rising edge and by 3.2 to
 4.0 us on a falling edge, so a 10 us mark is 1.65 to 2.38 us wider at dout. The
-correlator's majority of three samples is to cover that widening.
+correlator's majority of three samples covers that widening: its bench runs every case
+with the model's marks widened to the figure of rx at tt as well.
 
 ## Operating conditions
 
