@@ -62,6 +62,13 @@ setplot noise2
 let noise_mv = onoise_total*1e3
 print noise_mv
 
+* Gain from det - rep to the slicer over the same band
+ac dec 20 100 10meg
+let gain_squared = mag((v(xdut.outp) - v(xdut.outn)) / (v(xdut.det) - v(xdut.rep)))^2
+set wr_singlescale
+set wr_vecnames
+wrdata ber_gain.txt gain_squared
+
 * Density at det - rep, 1 to 100 kHz
 noise v(xdut.outp, xdut.outn) vsig lin 991 1k 100k
 setplot noise3
@@ -80,9 +87,11 @@ vlevel level 0 {no_carrier}
 vnoise noise 0 dc 0 trrandom(2 {step} 0 {sigma} 0)
 vsup vdd 0 {vdd}
 
+* Seed trrandom here: set rndseed in .control comes after the sources have drawn
+.options seed={seed}
+
 .control
 set num_threads=1
-set rndseed={seed}
 tran {step} {stop} 0 {step}
 let slicer = v(slicer)
 meas tran slicer_mean avg slicer from={settle} to={stop}
@@ -101,10 +110,10 @@ alevel %v([level]) bitsource
 + timescale=1 timerelative=false amplstep=false)
 vnoise noise 0 dc 0 trrandom(2 {step} 0 {sigma} 0)
 bsup vdd 0 v = {vdd} + {ripple}*sin(2*pi*({phase}))
+.options seed={seed}
 
 .control
 set num_threads=1
-set rndseed={seed}
 save v(dout) v(vdd)
 tran {step} {stop} 0 {step}
 set wr_singlescale
@@ -169,6 +178,21 @@ def phase_cycles(time, frequencies, starts):
     return total
 
 
+def equivalent_density(noise_v, frequency, gain_squared):
+    """White density at det - rep that gives the slicer's integrated noise through the
+    chain's own gain: the density weighted by |H|^2 over the band of the integral"""
+    frequency = np.asarray(frequency, dtype=float)
+    gain_squared = np.asarray(gain_squared, dtype=float)
+    if len(frequency) < 10 or len(frequency) != len(gain_squared) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the gain curve is too short or its frequencies do not rise")
+    if not np.all(np.isfinite(gain_squared)) or np.any(gain_squared < 0) or not noise_v > 0:
+        raise MeasureError("the gain curve or the slicer noise is not usable")
+    bandwidth = float(np.sum(np.diff(frequency) * (gain_squared[1:] + gain_squared[:-1]) / 2))
+    if not bandwidth > 0:
+        raise MeasureError("the chain has no gain over the band")
+    return noise_v / math.sqrt(bandwidth)
+
+
 def noise_sigma(density, step):
     """Standard deviation of held Gaussian samples whose one-sided density at low
     frequency is density (V/sqrt(Hz)): S = 2 sigma^2 step"""
@@ -230,7 +254,9 @@ def main():
     det_rest_v, noise_mv, density_nv = need(values, ["det_rest_v", "noise_mv", "density_nv"], "ber_noise.sp")
     if not 0.1 < det_rest_v < 0.35:
         raise MeasureError(f"detector at rest {det_rest_v} V: a false operating point")
-    sigma = noise_sigma(density_nv * 1e-9, NOISE_STEP)
+    gain = read_columns(folder / "ber_gain.txt", ["frequency", "gain_squared"])
+    injected_nv = equivalent_density(noise_mv * 1e-3, gain["frequency"], gain["gain_squared"]) * 1e9
+    sigma = noise_sigma(injected_nv * 1e-9, NOISE_STEP)
 
     # Model at this corner
     print(f"ber: block runs of the model at {corner}", file=sys.stderr)
@@ -239,7 +265,7 @@ def main():
     model = osdi_lines(osdi) + modelparams.model_lines(params, vdd0=vdd, tshift=tshift)
 
     # Model noise against .noise
-    print(f"ber: model noise with {density_nv:.4g} nV/sqrt(Hz) at its input", file=sys.stderr)
+    print(f"ber: model noise with {injected_nv:.4g} nV/sqrt(Hz) at its input", file=sys.stderr)
     stop = NOISE_CHECK_SETTLE + NOISE_CHECK_TIME
     deck = MODEL_NOISE_DECK.format(model=model, no_carrier=NO_CARRIER_DBM, step=f"{NOISE_STEP:.9g}",
                                    sigma=f"{sigma:.6g}", vdd=vdd, seed=NOISE_SEED, stop=f"{stop:.9g}",
@@ -281,6 +307,7 @@ def main():
         "ripple_mv": ripple * 1e3,
         "tshift_mv": tshift * 1e3,
         "density_nv": density_nv,
+        "injected_nv": injected_nv,
         "noise_mv": noise_mv,
         "model_noise_mv": model_noise_mv,
         "noise_ratio": model_noise_mv / noise_mv,

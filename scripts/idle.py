@@ -6,9 +6,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ber import NO_CARRIER_DBM, NOISE_DECK, NOISE_STEP, RIPPLE_STEPS, noise_sigma, ripple_phase
+from ber import NO_CARRIER_DBM, NOISE_DECK, NOISE_STEP, RIPPLE_STEPS, equivalent_density, noise_sigma, ripple_phase
 from eye import need, run
-from eyemeasure import MeasureError as BlockError
+from eyemeasure import MeasureError as BlockError, read_columns
 from wake import MODEL_NODES, PATTERN, PATTERN_NODES, RESET_RELEASE, Case, compile_image, control_file, run_deck
 from wakemeasure import MeasureError, pulses, read_vcd, rising_edges
 import modelparams
@@ -31,6 +31,7 @@ pre_osdi {osdi}
 vlevel level 0 {no_carrier}
 vnoise noise 0 dc 0 trrandom(2 {step} 0 {sigma} 0)
 bsup vdd 0 v = {vdd} + {ripple}*sin(2*pi*({phase}))
+.options seed={seed}
 {model}
 
 * Correlator input buffer
@@ -45,7 +46,6 @@ adut [clk rst_n din {pattern_nodes}] [wake] correlator
 
 .control
 set num_threads=1
-set rndseed={seed}
 save v(slicer) v(dout)
 tran {step} {stop} 0 {step}
 meas tran slicer_high max v(slicer) from={release} to={stop}
@@ -93,7 +93,9 @@ def main():
     det_rest_v, noise_mv, density_nv = need(values, ["det_rest_v", "noise_mv", "density_nv"], "idle_noise.sp")
     if not 0.1 < det_rest_v < 0.35:
         raise MeasureError(f"detector at rest {det_rest_v} V: a false operating point")
-    sigma = noise_sigma(density_nv * 1e-9, NOISE_STEP)
+    gain = read_columns(folder / "ber_gain.txt", ["frequency", "gain_squared"])
+    injected_nv = equivalent_density(noise_mv * 1e-3, gain["frequency"], gain["gain_squared"]) * 1e9
+    sigma = noise_sigma(injected_nv * 1e-9, NOISE_STEP)
 
     # Model without its detector run, since no carrier reaches it
     # With no mark for 10 ms the offset loop senses, as it does in the receiver.
@@ -114,7 +116,7 @@ def main():
                             phase=ripple_phase(RIPPLE_STEPS, starts), model=model, half=vdd / 2,
                             pattern_nodes=PATTERN_NODES, control=control.name, image=image, seed=NOISE_SEED,
                             stop=f"{stop:.9g}", release=f"{RESET_RELEASE:.9g}")
-    print(f"idle: {IDLE_TIME * 1e3:g} ms with {RIPPLE_MV} mV ripple and {density_nv:.4g} nV/sqrt(Hz)",
+    print(f"idle: {IDLE_TIME * 1e3:g} ms with {RIPPLE_MV} mV ripple and {injected_nv:.4g} nV/sqrt(Hz)",
           file=sys.stderr)
     text, log = run_deck(folder, "idle", deck)
     high = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("slicer_high_mv")]
@@ -126,6 +128,7 @@ def main():
 
     figures = {
         "density_nv": density_nv,
+        "injected_nv": injected_nv,
         "noise_mv": noise_mv,
         "slicer_high_mv": high[0],
         "false_marks": marks,

@@ -107,3 +107,21 @@ def test_data_bits_are_seeded():
     assert 15 < sum(ber.data_bits(50, 7)) < 35
     with pytest.raises(MeasureError):
         ber.data_bits(0, 7)
+
+
+def test_equivalent_density_through_the_gain():
+    frequency = np.linspace(0, 1000, 101)
+    flat = np.full_like(frequency, 4.0)
+    noise = 2 * 50e-9 * math.sqrt(1000)
+    assert ber.equivalent_density(noise, frequency, flat) == pytest.approx(50e-9, rel=1e-9)
+    assert ber.equivalent_density(noise, frequency, flat / 4) == pytest.approx(100e-9, rel=1e-9)
+    half = np.where(frequency <= 500, 4.0, 0.0)
+    assert ber.equivalent_density(noise, frequency, half) == pytest.approx(50e-9 * math.sqrt(2), rel=0.02)
+    with pytest.raises(MeasureError):
+        ber.equivalent_density(noise, frequency[::-1], flat)
+    with pytest.raises(MeasureError):
+        ber.equivalent_density(noise, frequency, -flat)
+    with pytest.raises(MeasureError):
+        ber.equivalent_density(0.0, frequency, flat)
+    with pytest.raises(MeasureError):
+        ber.equivalent_density(noise, frequency[:5], flat[:5])
