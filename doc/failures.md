@@ -577,3 +577,64 @@ without the derate (2.169 against 2.066 ns), printed to 0.01%.
 **Widening search past the model's range.** With the model's threshold moved by -10 mV,
 dout never returned low after a mark. Fix: the wake bench brackets its threshold shift
 within +-8 mV and searches from the model's own widening toward the target either way.
+
+## Model and bit error rate
+
+**Detector run too long for CI.** The first parameter run of the detector took the eye
+bench's settings (6 us at 20 ps, reltol 1e-6) and ran 15 to 23 minutes on the loaded
+machine, so the ber and wake benches reached their time-outs. Fix: the carrier is on for
+0.5 us and off for 0.25 us, and the step is the level to which a fit of the rise's
+carrier-period means settles. It reads 1.5 to 1.9% under the eye's RF step (0.896 against
+0.911 mV at tt), because the detector still has a slow tail after 0.5 us. The model bench,
+which needs no carrier, leaves the run out.
+
+**force is a Verilog keyword.** OpenVAF refuses a parameter named force, the escaped form
+compiled under another name, and ngspice accepted force=0 silently with no effect. Fix:
+the parameter is forced, and `scripts/modelparams.py` maps the bench's name and rejects
+any name that the model does not declare.
+
+**Chain sweep on false points.** The comparator flips about 0.2 mV past the gainstage
+trip; Newton then fell to gmin and source stepping, about a minute a point, and once
+landed on a false point (slicer -27 mV). Fix: the model bench sweeps the outn return down
+from vthr to just past the model's predicted trip, continues from the last point's whole
+solution, reads only points before the flip, and starts the AC operating point from a full
+nodeset taken at the trip.
+
+**Leakage taken at rest.** The gainstage's gate leakage moves with the slicer (1.51 to
+2.03 pA over +-20 mV at tt); taken at the rest point only, it put the model's trip 0.33 mV
+off. Fix: a tanh fit of the leakage from the block sweep.
+
+**Spaces too high without the switch node.** Without the node between each switch and its
+strong units the model's spaces settled at -17.7 mV against -24.7 mV on transistors. That
+node charges toward the return through each mark and takes charge from the coupling node
+when the switch closes. Fix: the node, with the unit capacitance (0.8 fF) from the block run.
+
+**Offset loop in the gain comparison.** With dout held low the loop senses, and it
+high-passes the preamp at up to 383 Hz at fast, so the chain's 1 kHz gain read 0.59 dB
+under the model's. Fix: the loop's corner is fitted from the preamp run, and the model has
+it while parameter sensing is 1.
+
+**Preamp fit read 4% high.** A single-pole fit from the mean of Re(1/H) took in the second
+pole. Fix: a fit of magnitude and phase over 1 to 120 kHz.
+
+**Unit offset current changes sign.** It is +0.058 pA at tt and -1.36 pA at fast, 70 C,
+and a sign check rejected fast. Fix: the check asks that the current rise with voltage.
+
+**Missing vectors only warned.** ngspice prints "not available" for a vector that does not
+exist and goes on. Fix: the model's decks fail on that line and on "Please check line".
+
+**trrandom seeded from .control.** `set rndseed` in the control block comes after the
+sources have drawn their samples, so two runs of one ber deck gave 1.958 and 1.994 mV of
+slicer noise. Fix: `.options seed` in the netlist; two runs now agree exactly.
+
+**Model noise low against .noise.** Injected at the rms over 1 to 100 kHz of the
+input-referred density, the model's slicer noise read 0.905 (tt) and 0.933 (slow) of the
+.noise integral, close to the 10% bound, because the real density rises beyond the preamp
+pole. Fix: the white density that gives the .noise integral through the chain's own gain
+(109 against 105 nV/sqrt(Hz) at tt); the model then reads 0.955 of it at tt.
+
+**Model bench cut by its planted fault.** With the gainstage's lower output-side mirror
+device at L 1 um the model's trip at fast lay beyond the reach of the outn return, the bench
+gave no figure there, and signoff counts a run with no figure as an error, not as the row's
+failure. Fix: the planted fault draws it at L 5 um, which moves the threshold at the slicer
+to 15.5 to 20.1 mV at every corner with every measurement made.
