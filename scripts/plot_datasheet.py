@@ -59,7 +59,9 @@ def read_values(path):
         raise DataError(f"{path} is missing")
     values = {}
     with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
+        # The sweep's file opens with a comment line, and lists runs that failed and runs
+        # with the threshold moved; the curve takes the runs that ran at the own threshold.
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
         needed = {"row", "where", "value"}
         if not reader.fieldnames or not needed <= set(reader.fieldnames):
             raise DataError(f"{path} has no columns {sorted(needed)}")
@@ -97,11 +99,15 @@ def read_ber(path):
         raise DataError(f"{path} is missing")
     points = {}
     with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
+        # The sweep's file opens with a comment line, and lists runs that failed and runs
+        # with the threshold moved; the curve takes the runs that ran at the own threshold.
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
         if not reader.fieldnames or not set(BER_COLUMNS) <= {name.strip() for name in reader.fieldnames}:
             raise DataError(f"{path} has no columns {BER_COLUMNS}")
         for number, line in enumerate(reader, start=2):
             line = {key.strip(): (value or "").strip() for key, value in line.items() if key}
+            if line.get("status", "ran") != "ran" or float(line.get("tshift_mv") or 0) != 0:
+                continue
             try:
                 power, ber, bits = float(line["prf_dbm"]), float(line["ber"]), float(line["bits"])
             except ValueError:

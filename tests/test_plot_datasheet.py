@@ -289,3 +289,17 @@ def test_script_fails_on_a_lost_psrr_run(tmp_path):
     with pytest.raises(SystemExit) as stop:
         plot_datasheet.main(["--runs", str(tmp_path / "spec"), "--out", str(tmp_path / "doc")])
     assert "differ in their number of samples" in str(stop.value.code)
+
+
+def test_ber_sweep_skips_comments_failures_and_shifts(tmp_path):
+    path = tmp_path / "ber_sweep.csv"
+    path.write_text("# Written by scripts/ber_sweep.py\n"
+                    "corner,prf_dbm,ripple_mv,tshift_mv,errors,bits,ber,noise_ratio,status\n"
+                    "tt,-50,10,0,0,20000,0,0.95,ran\n"
+                    "tt,-54,10,0,9000,20000,0.45,0.95,ran\n"
+                    "tt,-50,10,1.86,3,20000,0.00015,0.95,ran\n"
+                    "tt,-58,,,,,,,failed: dout has no rising edge\n")
+    sweep = plot_datasheet.read_ber(path)
+    power, ber, bits = sweep["tt"]
+    assert list(power) == [-54, -50]
+    assert list(ber) == [0.45, 0]

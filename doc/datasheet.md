@@ -151,19 +151,21 @@ the Verilog-A model. The runs are listed under the table.
 | bias start-up | bias current within 5% after a 1 us or 1 ms supply ramp | 16.1 | 21.2 | 26.7 | us | startup | schematic | S |
 | first mark read after power-up | 20 us supply ramp, dout held high | 0.7 | | 2.6 | ms | powerup_first_mark | extracted | P |
 | idle time before the offset loop senses | after the last mark | 0.244 | 0.536 | 1.17 | ms | loop_idle_delay | extracted | S |
-| model against transistors | gain from det to the comparator input at 1, 10 and 50 kHz | | | «FIGURE:model_gain» | dB | model_gain | model | |
-| correlator bench | failed checks | | | «FIGURE:wake_logic» | | wake_logic | model and logic | |
-| correlator after reset | unknown outputs in Icarus | | | «FIGURE:reset_x» | | reset_x | logic | |
-| correlator routing | violations after detailed routing | | | «FIGURE:flow_route» | | flow_route | logic | |
-| correlator timing derate | | «FIGURE:flow_derate» | | | % | flow_derate | logic | |
-| correlator setup slack, slow | 5% derate | «FIGURE:flow_setup_slow» | | | ns | flow_setup_slow | logic | |
-| correlator hold slack, slow | 5% derate | «FIGURE:flow_hold_slow» | | | ns | flow_hold_slow | logic | |
-| correlator setup slack, fast | 5% derate | «FIGURE:flow_setup_fast» | | | ns | flow_setup_fast | logic | |
-| correlator hold slack, fast | 5% derate | «FIGURE:flow_hold_fast» | | | ns | flow_hold_fast | logic | |
+| model against transistors | largest difference in gain from det - rep to the comparator inputs at 1, 10 and 50 kHz, at the gainstage trip | 0.07 | 0.07 | 0.24 | dB | model_gain | model against extracted | S |
+| model threshold at the slicer | T less the gainstage's and comparator's own trip offset | 9.96 | 10.58 | 10.72 | mV | model_threshold | model | S |
+| correlator bench | failed checks of 64, in 20 cases | | 0 | 0 | | wake_logic | model and logic | S |
+| correlator after reset | unknown outputs in Icarus | | 0 | 0 | | reset_x | logic | S |
+| correlator routing | violations after detailed routing | | 0 | 0 | | flow_route | logic | S |
+| correlator timing derate | one path timed with and without it | 5.00 | | | % | flow_derate | logic | S |
+| correlator setup slack, slow | 5% derate | 1998.4 | | | ns | flow_setup_slow | logic | S |
+| correlator hold slack, slow | 5% derate | 0.218 | | | ns | flow_hold_slow | logic | S |
+| correlator setup slack, fast | 5% derate | 1999.2 | | | ns | flow_setup_fast | logic | S |
+| correlator hold slack, fast | 5% derate | 0.062 | | | ns | flow_hold_fast | logic | S |
 
 | run | command | date | what it ran |
 |---|---|---|---|
-| S | `signoff run -j 2 signoff/instar.toml` | 2026-12-26 | every bench at tt, slow and fast, with 20 samples where a row asks for them, in 130 minutes on two processes. It ended SIGNOFF FAIL with 30 of 48 items passed. The eye runs stopped at their 20-minute limit on the shared machine and gave no figure, and every other unmet row stands in `signoff/pending`. |
+| S | `signoff run -j 8 signoff/instar.toml` | 2026-12-26 | every bench at tt, slow and fast, with 20 samples where a row asks for them, in 74 minutes on eight processes. The eye runs reached their 40-minute time-out and gave no figure (their figures are run R's), and every unmet row stands in `signoff/pending`. |
+| C | `bash .ci/run` on a clean clone of commit 561d825 | 2026-12-26 | the whole CI: @CIDESC@ |
 | R | `signoff run -j 5 signoff/instar.toml` | 2026-12-26 | the same configuration on the same design, as recorded in the README |
 | D | `make -o nodesets datasheet`, with the guesses of `make nodesets` of the same day | 2026-12-26 | `signoff sim signoff/instar.toml noise psrr preamp offset --corner tt,slow,fast -j 2 --out build/datasheet` and the plots |
 | P | `make powerup` | 2026-12-26 | power-up, brown-out and dropout with dout held high (`signoff/long/powerup.toml`), as recorded in the README |
@@ -176,7 +178,7 @@ The drawn core is also judged on its own by `signoff run -j 8 signoff/core.toml`
 
 The curves come from run D, which runs the noise, psrr, preamp and offset benches on the
 extracted core into `build/datasheet` and draws them with `scripts/plot_datasheet.py`.
-Its figures equal those of run S in every row, corner and sample. Curves of the schematic
+Its figures equal those of run S in every row, corner and sample that both ran. Curves of the schematic
 core are not shown.
 Every receiver bench includes the operating-point guesses of `benches/nodesets.sp`, which
 name the extracted core's inner nets, so ngspice stops on them when `signoff sim
@@ -230,8 +232,6 @@ reaches.
 | ro_ratio | 0.8 to 1.25 | 5.80 at tt | The preamplifier's pMOS and nMOS output resistances are not equal, as the specification's sizing technique asks. Every sizing that met the ratio lost the offset row or the preamplifier's output window. The gain and offset figures above hold as they are. |
 | det_rest at the crossings | 0.15 to 0.25 V | 0.1444 V at ss, 1.08 V, 0 C with bcs passives and 0.2704 V at ff, 1.32 V, 70 C with wcs passives | At the crossings of the transistor and passive corners, which the three corners above do not combine, det rests outside its band because it follows the ratio of two resistor types. The other rows of those runs hold (`make crossings` of 2026-12-26). |
 | rf_halving and rf_spread | | rx's detector step moves by up to 13% when its time step is halved | The rx bench counts bit errors and keeps its own time step to fit the CI time. The detector step and eye figures come from benches that hold it within 0.61% (`make halving` of 2026-12-26). |
-| ber, ber_bits, ber_52dbm, false_wake, model_gain | | not measured | The Verilog-A model and its benches are not written yet. |
-| wake_logic, reset_x, flow rows | | not measured | The correlator, its benches and its flow are not written yet. |
 
 ## Known limits
 
