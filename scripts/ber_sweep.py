@@ -44,17 +44,31 @@ def corner_of(header_text):
     return found[1]
 
 
+def settings_of(header_text):
+    """The bench parameters that the first line of signoff's header names"""
+    first = header_text.splitlines()[0] if header_text else ""
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", first)}
+
+
+def reason_of(log_text):
+    """The bench's last line of its own, which names why it stopped"""
+    lines = [line for line in log_text.splitlines() if line.startswith("ber:")]
+    return lines[-1][4:].strip() if lines else "the bench printed nothing"
+
+
 def collect(folder):
     """One row a run folder of the ber bench; a run that printed no figures is a failure"""
     rows = []
     for run in sorted(folder.glob("spec/ber/*/")):
-        corner = corner_of((run / "header.spice").read_text())
+        header = (run / "header.spice").read_text()
+        corner = corner_of(header)
         log = run / "command.log"
         try:
             values = figures_of(log.read_text(), FIELDS)
             rows.append({"corner": corner, **values, "status": "ran"})
-        except (OSError, MeasureError) as error:
-            rows.append({"corner": corner, "status": f"failed: {error}", "run": run.name})
+        except (OSError, MeasureError):
+            reason = reason_of(log.read_text()) if log.exists() else "no log"
+            rows.append({"corner": corner, **settings_of(header), "status": f"failed: {reason}"})
     if not rows:
         raise MeasureError(f"{folder} holds no run of the ber bench")
     return rows
@@ -69,8 +83,12 @@ def sweep(out, at):
 
 
 def main():
-    rows = sweep(WORK / "power", [f"prf_dbm={POWERS}", "ripple_mv=10"])
-    rows += sweep(WORK / "shift", ["prf_dbm=-50", "ripple_mv=10", f"tshift_mv={SHIFTS}"])
+    # Read the last sweep's runs again with --collect
+    if sys.argv[1:] == ["--collect"]:
+        rows = collect(WORK / "power") + collect(WORK / "shift")
+    else:
+        rows = sweep(WORK / "power", [f"prf_dbm={POWERS}", "ripple_mv=10"])
+        rows += sweep(WORK / "shift", ["prf_dbm=-50", "ripple_mv=10", f"tshift_mv={SHIFTS}"])
     lines = [f"# Written by scripts/ber_sweep.py (make ber-sweep) on {datetime.date.today()}; "
              "Verilog-A model, noise an estimate from .noise, 20,000 bits a point",
              "corner," + ",".join(FIELDS) + ",status"]

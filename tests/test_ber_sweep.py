@@ -47,3 +47,14 @@ def test_collect_keeps_failed_runs(tmp_path):
     assert rows[1]["ber"] == 0.00015 and rows[1]["status"] == "ran"
     with pytest.raises(MeasureError):
         ber_sweep.collect(tmp_path / "empty")
+
+
+def test_failed_run_keeps_its_settings_and_reason(tmp_path):
+    run = tmp_path / "spec" / "ber" / "tt_b"
+    run.mkdir(parents=True)
+    (run / "header.spice").write_text("* tt prf_dbm=-58.0 ripple_mv=10.0\n.lib x\n")
+    (run / "command.log").write_text("ber: deciding the bits\nber: dout has no rising edge\n")
+    (row,) = ber_sweep.collect(tmp_path)
+    assert row["prf_dbm"] == -58 and row["ripple_mv"] == 10
+    assert row["status"] == "failed: dout has no rising edge"
+    assert ber_sweep.reason_of("") == "the bench printed nothing"

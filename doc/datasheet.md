@@ -214,9 +214,18 @@ recorded in the README.
 
 ![det - rep, out - mir, outp - outn, the comparator inputs and dout at tt](rx_tt.png)
 
-The bit error rate against input power comes from the model's sweep, which is not run
-yet. `make datasheet BER=FILE` draws it into `doc/ber.png` from a CSV with the columns
-prf_dbm, corner, ber and bits. «FIGURE:ber»
+The bit error rate against input power comes from the model (`make ber-sweep` of
+2026-12-26, `doc/ber_sweep.csv`), 20,000 bits a point with 10 mV of ripple stepped over 10
+to 200 kHz. A point with no error is drawn at 1/20,000. The receiver has a sharp floor,
+because its threshold is fixed: at -54 dBm the marks no longer reach the trip at tt and slow
+(about one bit in two is wrong), and at -52 dBm the slow corner reads 16 errors (8e-4). At
+-58 dBm at tt and slow dout never rose, so the bench could not place its decisions and the
+file lists those runs as failed. These power points ran before the model's injected noise
+was sized from the chain's own gain (about 4% more noise at tt), and the two points at
+-50 dBm with the threshold moved by 1.86 mV each way ran after it; none of them read an
+error.
+
+![Bit error rate against input power on the model at tt, slow and fast](ber.png)
 
 ## Rows not met
 
