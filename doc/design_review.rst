@@ -35,8 +35,8 @@ First reading of the plan
        data-settled state is bench clamp, which starts from the quiet operating point
        and runs until the data has settled the coupling. Every bit is read
        (``clamp_errors`` 0), but spaces settle 2.4 (fast) to 8.3 mV (slow) below their
-       return against 1 mV: unmet, pending. The model case waits for the model
-       (pending ``model``).
+       return against 1 mV: unmet, pending. The model case is ``make ber-sweep``
+       (threshold moved by the worst threshold_error sample, see F1 to F7 below).
    * - R2
      - The detector step and the pair's gm/ID both fall as 1/UT, so the weakest signal
        is at 70 C, not at the cold slow corner.
@@ -53,7 +53,7 @@ First reading of the plan
      - Cc is 1.5 pF against a pair Cgg of 0.28 pF (k about 0.84).
      - Bench preamp prints the coupling ratio k and the pair's cgg at every corner (row
        ``coupling_ratio``: 0.94 at fast to 0.96). The model comparison at 1, 10 and
-       50 kHz waits for the model.
+       50 kHz is row ``model_gain`` (bench model, F3 below).
    * - R4
      - An 84 um^2 detector at L 0.5 um fills the 0.4 pF tank and halves the step.
      - serious
@@ -81,9 +81,10 @@ First reading of the plan
    * - R7
      - An aligned pattern matches on three samples, and pattern 0 wakes at reset.
      - minor
-     - Belongs to the correlator, which is not written yet; the rule is in the pending
-       row ``correlator``.
-     - The correlator's wake and reset benches (pending ``correlator``).
+     - Mended in ``rtl/correlator.sv``: wake for one clock on the rising edge of a
+       registered match, a 64-sample hold-off, no wake on a constant pattern, and every
+       register cleared by reset.
+     - Benches wake and reset (rows ``wake_logic``, ``reset_x``; see F4 to F6 below).
    * - R8
      - The slicer sees noise up to the chain's poles, beyond 100 kHz.
      - minor
@@ -178,15 +179,17 @@ specification. The reading worked by hand and simulated nothing.
      - With the as-built noise (107 to 121 nV/sqrt(Hz) at det) the slicing budget does
        not close at fast and cold with T fixed.
      - serious
-     - Open. A deliberate noise pole and a gain-tracking T are the planned fix; the BER
-       row waits for the model.
-     - Bench noise (``slicer_mv``, row ``slicer_noise``); pending ``model``.
+     - The threshold was moved to the middle of the data eye (10.6 mV at tt), and the
+       noise at the slicer is 2.08 to 2.16 mV. The bit error rate on the model at
+       -50 dBm with ripple is 0 in 20,000 bits at every corner (bench ber).
+     - Bench noise (row ``slicer_noise``, pending); bench ber (row ``ber``).
    * - A5
      - The plan's model still describes the sign-dependent clamp.
      - serious
-     - The model is not written yet; its coupling must follow the decision-directed
-       circuit and carry the leakage, and that rule stands in the pending row ``model``.
-     - Pending ``model``.
+     - Mended. The model's coupling is decision-directed as in the circuit, with the
+       unit's exponential I-V, the node behind each switch and the gainstage leakage
+       at each corner (``model/instar_afe.va``).
+     - Benches model and ber (rows ``model_gain``, ``model_threshold``, ``ber``).
    * - A6
      - The follower drain sits at vdd - VSG, so it moves with the supply.
      - minor
@@ -204,8 +207,8 @@ specification. The reading worked by hand and simulated nothing.
      - The preamp pole is nearer 76 kHz than 120 kHz, which widens marks by 1.4 to
        2.2 us.
      - minor
-     - The rx bench prints the dout edges; the correlator bench must cover the measured
-       widening (pending ``correlator``).
+     - The rx bench prints the dout edges, and the wake bench runs its cases with the
+       model's threshold moved to give rx's widening at tt (2.16 us).
      - Bench rx (t_rise, t_fall).
    * - A9
      - After power-up or a long strong carrier the nodes recover at the saturated
@@ -254,9 +257,10 @@ gated by dout like outp (see ``doc/failures.md``).
      - At 2.8 mV rms at the slicer a centred eye must be 23.2 mV wide, against 18 to
        22 mV of data eye, so the bit error rate fails at every corner whatever T is.
      - serious
-     - Open: the slicer noise must come down to about 1.9 mV or the eye must widen. The
-       bit error rate row waits for the model.
-     - Row ``slicer_noise`` (pending); pending ``model``.
+     - The threshold was moved to the middle of the data eye and the eye rows read
+       5.86 to 8.51 sigma; the slicer noise row stays open. The bit error rate on the
+       model is 0 in 20,000 bits at every corner (bench ber).
+     - Row ``slicer_noise`` (pending); rows ``eye``, ``ber``.
    * - B4
      - The quiet offsets at fast (20.4 and 17.8 mV above the returns with both strong
        paths closed) imply a unit current near 0.5 pA, ten times below what the 196 Hz
@@ -270,17 +274,18 @@ gated by dout like outp (see ``doc/failures.md``).
      - A model with a fixed slicing level would pass the bit error rate where the
        transistors give little margin, and would never lock.
      - minor
-     - The model must carry the unit's exponential I-V and the leakage at each corner,
-       and its settled space level must be compared with the transistors; the rule
-       stands in the pending row ``model``.
-     - Pending ``model``.
+     - Mended. The model carries the unit's exponential I-V and the leakage at each
+       corner, and the ber bench prints its settled space and mark levels on random
+       data beside the eye bench's on transistors (model -24.3 and +21.1 mV against -24.7 and +21.5 mV at tt, -24.5 and +20.5 against -25.0 and +21.0 mV at slow, -14.5 and +19.1 against -15.5 and +18.4 mV at fast).
+     - Benches ber and eye (``model_space_mv``, ``model_mark_mv``, ``space_mv``,
+       ``mark_mv``).
    * - B6
      - At ss, 1.08 V, 70 C the rx bench has the space at -6.5 mV, 3.6 mV from the trip
        after e, r and h, or 2.6 sigma at the budget's 1.4 mV.
      - minor
      - Open: every bit of the rx run is read there, but the margin needs the noise and
        clamp work of B3 and C1.
-     - Row ``mark_space_slow_hot``; pending ``model``.
+     - Row ``mark_space_slow_hot``; rows ``eye_slow_hot`` and ``ber``.
    * - B7
      - The xstrongp comment quoted an older corner and leakage.
      - minor
@@ -774,3 +779,102 @@ idle timer's thin-oxide inverter leaked 15 nA out of its timing node at ff and 7
 and its pull-up are thick-oxide. With the stack wells on out or on the held nodes the held
 difference moved by 68 or 34 uV over the offsetloop bench's data at fast, against 3.8 uV
 with the wells on vgb.
+
+Reading of the targets for the model, correlator and flow
+----------------------------------------------------------
+
+The targets of the model, the bit error rate, the correlator, the flow and the last two
+planted faults were read once against the specification and the sign-off rules before the
+work began. The reading worked by hand and simulated nothing. Figures in the last two
+columns come from the runs named there (extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - run
+   * - F1
+     - A seeded PWL noise source for 20,000 bits needs a vertex every 0.5 us, 400,000 in
+       all, and ngspice scans a PWL's vertices from the start at every step: 2.5 to 8
+       minutes for the source alone.
+     - serious
+     - Mended. The noise is seeded trrandom (Gaussian, held 0.5 us), whose cost is the
+       same at every step, and the data come from a filesource. The ripple steps through
+       10, 20, 50, 100 and 200 kHz in one run, 4,000 of the 20,000 bits each, with its
+       phase continuous. The model's run of 20,400 bits takes 92 to 107 s on one core of the loaded machine, and the whole bench 5 to 6 minutes.
+     - Bench ber (rows ber, ber_bits).
+   * - F2
+     - The slicer's noise density is already shaped by the preamp pole; injected at the
+       slicer or referred to det by the midband gain it passes the pole twice and reads
+       too low, a false pass.
+     - serious
+     - Mended. The ber bench runs .noise of the transistors at its corner, refers the
+       slicer's density to det - rep by the AC gain, and injects its rms over 1 to
+       100 kHz at the model's input, so the model's own poles shape it. It prints the
+       model's rms at the slicer beside the .noise integral (100 Hz to 10 MHz) and fails
+       when they differ by more than 10%: the model reads 0.955 (tt), 0.963 (slow) and 0.943 (fast) of it.
+     - Bench ber (model_noise_mv, noise_mv, noise_ratio).
+   * - F3
+     - At rest the gainstage is saturated, so the chain's gain from det - rep to the
+       comparator inputs reads about 45 dB against 76 dB for a linear model.
+     - serious
+     - Mended. The model bench sweeps a source on the outn return down from vthr to the
+       gainstage's trip (gout = gmir) with dout held low, and moves the model's
+       threshold to its own trip; the largest difference at 1, 10 and 50 kHz is 0.07 dB
+       (tt), 0.24 dB (slow) and 0.10 dB (fast).
+     - Bench model (row model_gain).
+   * - F4
+     - A gainstage mirror of the wrong length moves the block runs and the chain alike,
+       so model_gain does not move; a hold-off off by one passes unless two matches fall
+       63 to 65 samples apart, and a dropped synchroniser stage moves wake by one clock.
+     - serious
+     - Mended. Row model_threshold bounds the model's threshold at the slicer within the
+       eye budget (9 to 12.5 mV; 9.96 to 10.72 mV), and the planted fault
+       gainstage_mirror_length (lower output-side mirror device at L 5 um) reads 17.8 mV
+       (tt), 15.5 mV (slow) and 20.1 mV (fast), while model_gain stays within 0.13 dB.
+       At L 1 um the trip at fast lay beyond the reach of the outn return, and a run with
+       no figure is an error to signoff, not the row's failure. The wake bench checks each wake's clock exactly and sends patterns
+       whose matches rise 63, 64 and 65 samples apart; the planted fault
+       correlator_holdoff wakes twice at 64 and fails it, and a dropped synchroniser stage
+       gives 16 failures on the digital stand-in (tests/test_wake.py).
+     - Rows model_threshold, wake_logic; faults gainstage_mirror_length,
+       correlator_holdoff.
+   * - F5
+     - A bench around the model cannot have no corners, since the model takes its
+       parameters from block runs at a corner.
+     - serious
+     - Mended. The wake bench is a command bench at tt that lists its blocks in cell and
+       runs them itself. The widening is made by moving the model's threshold and printed
+       (tshift_mv, widening_us). The reset test is logic alone and keeps no_corners.
+     - Bench wake (row wake_logic); bench reset (row reset_x).
+   * - F6
+     - With 3.1 us of widening an isolated space holds only two samples at some phases,
+       so a dropout there cannot be read.
+     - minor
+     - The dropout is one sample of carrier missing inside the isolated mark, sent at the
+       model's own threshold, and a wake is expected. rx now widens an isolated mark by
+       2.16 us at tt (the figure was 3.1 us before the rework), and the widened group
+       uses that figure.
+     - Bench wake (case dropout).
+   * - F7
+     - A derate that the flow script reports about itself passes whether or not it was
+       applied.
+     - minor
+     - Mended. flow/sta.tcl times one register-to-register path with and without the
+       derate, and derate_pct is the ratio of the two arrivals (2.169 against 2.066 ns).
+     - Bench flow (row flow_derate).
+
+The plan's own findings that waited for these parts are now covered as follows. R1's model
+case, the bit error rate with the threshold moved by the worst threshold_error sample
+(1.86 mV) each way at -50 dBm, is run by ``make ber-sweep`` (``doc/ber_sweep.csv``,
+no error in 20,000 bits at any corner with the threshold moved 1.86 mV either way). R7's cases (four phases, widening, 1% rate each way, a one-sample dropout,
+pattern 0 at reset release) are cases of the wake bench, and the reset bench releases reset
+with pattern 0, 0xFFFF and 0xB2E6. A5 and B5 are mended by the model: its coupling follows
+the decision-directed circuit with the unit's exponential I-V, the node behind each switch
+and the gainstage leakage at each corner (bench model), and the ber bench prints its settled
+space and mark levels on random data beside those of the eye bench on transistors
+(model -24.3 and +21.1 mV against -24.7 and +21.5 mV at tt, -24.5 and +20.5 against -25.0 and +21.0 mV at slow, -14.5 and +19.1 against -15.5 and +18.4 mV at fast).
