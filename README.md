@@ -61,7 +61,7 @@ with its parameters from block runs on that same netlist, and "logic" is the cor
 Icarus or the flow. Each bench runs at tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, high
 resistance and capacitance) and fast (ff, 1.32 V, 70 C), with 20 fixed-seed mismatch samples
 where the row asks for them; the correlator's benches run once. Unmet rows stand in
-`signoff/pending` with their best figures and attempts. @CIRUN@
+`signoff/pending` with their best figures and attempts. One whole `bash .ci/run` on a clean clone of commit 223e25e took 65 min on this machine's 8 cores (2026-12-26: signoff/instar.toml SIGNOFF OPEN with 44 of 49 spec items met, every other on the pending list, and its three planted faults caught, signoff/core.toml SIGNOFF PASS); its figures equal those of the run above in every row that both ran, and it gives the eye figures.
 
 Rows of the specification:
 
@@ -725,7 +725,7 @@ and a 160 us carrier against the pattern 0xFFFF. Each wake is checked against th
 cycle that the correlator's rules give from din as sampled at the clock edges, exactly, and
 within a window after the last bit; the repeat cases also check that the matches rose
 the intended number of samples apart. Where ngspice cut a step back after Icarus passed
-a clock edge (a co-simulation time reversal, 13 a run), that sample is tried both ways,
+a clock edge (a co-simulation time reversal, 13 to 15 a run), that sample is tried both ways,
 and a case that the two values decide differently fails. The planted fault
 correlator_holdoff (hold-off loaded with 63) wakes twice in the 64-sample case, and the
 bench fails on it. `make wake-stand-in` runs the same checks on a digital stand-in for the

@@ -165,7 +165,7 @@ the Verilog-A model. The runs are listed under the table.
 | run | command | date | what it ran |
 |---|---|---|---|
 | S | `signoff run -j 8 signoff/instar.toml` | 2026-12-26 | every bench at tt, slow and fast, with 20 samples where a row asks for them, in 74 minutes on eight processes. The eye runs reached their 40-minute time-out and gave no figure (their figures are run R's), and every unmet row stands in `signoff/pending`. |
-| C | `bash .ci/run` on a clean clone of commit 223e25e | 2026-12-26 | the whole CI: @CIDESC@ |
+| C | `bash .ci/run` on a clean clone of commit 223e25e | 2026-12-26 | the whole CI: every configuration in signoff/, 65 min, signoff/instar.toml SIGNOFF OPEN with 44 of 49 spec items met, every other on the pending list, and its three planted faults caught |
 | R | `signoff run -j 5 signoff/instar.toml` | 2026-12-26 | the same configuration on the same design, as recorded in the README |
 | D | `make -o nodesets datasheet`, with the guesses of `make nodesets` of the same day | 2026-12-26 | `signoff sim signoff/instar.toml noise psrr preamp offset --corner tt,slow,fast -j 2 --out build/datasheet` and the plots |
 | P | `make powerup` | 2026-12-26 | power-up, brown-out and dropout with dout held high (`signoff/long/powerup.toml`), as recorded in the README |
